@@ -1,0 +1,126 @@
+namespace eval coalt::layout {
+    # shapes are kept in nm until the cell is painted
+    variable shapes {}
+    variable labels {}
+
+    # Magic composes some layers when they overlap, so wells and diffusion
+    # go down before gates, and contacts before the metal above them.
+    variable order {
+        nwell
+        hvndiff hvpdiff hvpsd hvnsd
+        hvnfet hvpfet
+        poly
+        hvndc hvpdc hvpsc hvnsc pc
+        metal1 via1 metal2 via2 metal3
+    }
+}
+
+proc coalt::layout::reset {} {
+    variable shapes {}
+    variable labels {}
+}
+
+proc coalt::layout::nm {value} {
+    return [expr {5 * round($value / 0.005)}]
+}
+
+# rectangle in um, corners in any order
+proc coalt::layout::rect {layer x1 y1 x2 y2} {
+    variable shapes
+    variable order
+    if {$layer ni $order} {
+        return -code error "coalt::layout: no paint order for layer $layer"
+    }
+    set a [nm [expr {min($x1, $x2)}]]
+    set b [nm [expr {min($y1, $y2)}]]
+    set c [nm [expr {max($x1, $x2)}]]
+    set d [nm [expr {max($y1, $y2)}]]
+    if {$c <= $a || $d <= $b} {
+        return -code error "coalt::layout: empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    lappend shapes [list $layer $a $b $c $d]
+}
+
+# centred square or rectangle
+proc coalt::layout::patch {layer x y width {height ""}} {
+    if {$height eq ""} {
+        set height $width
+    }
+    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
+        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+}
+
+proc coalt::layout::pin {name layer index x1 y1 x2 y2} {
+    variable labels
+    lappend labels [list $name $layer $index \
+        [nm [expr {min($x1, $x2)}]] [nm [expr {min($y1, $y2)}]] \
+        [nm [expr {max($x1, $x2)}]] [nm [expr {max($y1, $y2)}]]]
+}
+
+proc coalt::layout::bbox {} {
+    variable shapes
+    if {![llength $shapes]} {
+        return -code error "coalt::layout: nothing drawn"
+    }
+    lassign [lrange [lindex $shapes 0] 1 end] left bottom right top
+    foreach shape $shapes {
+        lassign $shape layer a b c d
+        set left [expr {min($left, $a)}]
+        set bottom [expr {min($bottom, $b)}]
+        set right [expr {max($right, $c)}]
+        set top [expr {max($top, $d)}]
+    }
+    return [list $left $bottom $right $top]
+}
+
+proc coalt::layout::shapes {{layer ""}} {
+    variable shapes
+    if {$layer eq ""} {
+        return $shapes
+    }
+    return [lsearch -all -inline -index 0 $shapes $layer]
+}
+
+proc coalt::layout::um {value} {
+    return [format %.3fum [expr {$value / 1000.0}]]
+}
+
+# paint everything into a fresh cell and save it as FOLDER/CELL.mag
+proc coalt::layout::write {cell folder {properties {}}} {
+    variable shapes
+    variable labels
+    variable order
+    if {[info commands ::magic::paint] eq ""} {
+        return -code error "coalt: cells are drawn inside Magic; paint is not available here"
+    }
+
+    # start from an empty cell even if one of this name is loaded
+    magic::load coalt_scratch -silent
+    if {$cell in [magic::cellname list allcells]} {
+        magic::cellname delete $cell
+    }
+    magic::cellname create $cell
+    magic::load $cell -silent
+    magic::box values 0 0 0 0
+
+    foreach layer $order {
+        foreach shape [lsearch -all -inline -index 0 $shapes $layer] {
+            lassign $shape layer a b c d
+            magic::box values [um $a] [um $b] [um $c] [um $d]
+            magic::paint $layer
+        }
+    }
+    foreach label $labels {
+        lassign $label name layer index a b c d
+        magic::box values [um $a] [um $b] [um $c] [um $d]
+        magic::label $name c $layer
+        magic::port make $index
+    }
+    dict for {key value} $properties {
+        magic::property $key $value
+    }
+    magic::select clear
+    magic::save [file join $folder $cell]
+    magic::load coalt_scratch -silent
+    return $cell
+}

@@ -1,0 +1,289 @@
+namespace eval coalt::unit {}
+
+# Geometry of one unit transistor with W along x and L along y, origin at
+# the lower left of its diffusion. Source contacts run along the bottom,
+# drain contacts along the top, and the gate contact sits right of the
+# diffusion. SLOTS is the number of vertical Metal2 tracks that must cross
+# the source and drain straps.
+proc coalt::unit::frame {w l slots} {
+    set contact [coalt::kit::rule contact]
+    set enclosure [coalt::kit::rule activ_contact]
+    set end [expr {$enclosure + $contact + [coalt::kit::rule contact_gate]}]
+    set height [expr {$l + 2 * $end}]
+    set inset [expr {$w >= 0.40 ? 0.12 : ($w - $contact) / 2.0}]
+    set inset [coalt::kit::snap $inset]
+    set pitch [coalt::kit::rule track_pitch]
+    set margin 0.16
+
+    # straps grow to the left when W is too short for the tracks
+    set reach [expr {($slots - 1) * $pitch + 2 * $margin}]
+    set right [expr {$w - $inset}]
+    set left [expr {$inset - max(0.0, $reach - ($w - 2 * $inset))}]
+
+    set polycontact [expr {max($w + [coalt::kit::rule polycontact_activ], $right + 0.25)}]
+    set polyend [expr {$polycontact + $contact + [coalt::kit::rule poly_contact]}]
+    set tracks {}
+    for {set i 0} {$i < $slots} {incr i} {
+        lappend tracks [coalt::kit::snap [expr {$left + $margin + $i * $pitch}]]
+    }
+    return [dict create w $w l $l end $end height $height inset $inset \
+        left $left right $right polycontact $polycontact polyend $polyend \
+        gate [expr {$polycontact + $contact / 2.0}] tracks $tracks \
+        xmin [expr {min($left, -[coalt::kit::rule poly_endcap])}] xmax $polyend]
+}
+
+# Paint one unit at X Y. DRAIN is the index of its drain track, or "" for a
+# dummy, whose gate, source and drain all go to track 0.
+proc coalt::unit::draw {frame device x y drain} {
+    dict with frame {}
+    set diffusion [dict get $device diffusion]
+    set contact [dict get $device contact]
+    set top [expr {$y + $height}]
+    set via [coalt::kit::rule via]
+    set gatebottom [expr {$y + $end}]
+    set gatetop [expr {$gatebottom + $l}]
+
+    coalt::layout::rect $diffusion $x $y [expr {$x + $w}] $top
+    coalt::layout::rect [dict get $device gate] $x $gatebottom [expr {$x + $w}] $gatetop
+    coalt::layout::rect poly [expr {$x - [coalt::kit::rule poly_endcap]}] $gatebottom $x $gatetop
+    coalt::layout::rect poly [expr {$x + $w}] $gatebottom [expr {$x + $polyend}] $gatetop
+
+    # source and drain contacts with their straps
+    coalt::layout::rect $contact [expr {$x + $inset}] [expr {$y + 0.07}] \
+        [expr {$x + $right}] [expr {$y + 0.23}]
+    coalt::layout::rect $contact [expr {$x + $inset}] [expr {$top - 0.23}] \
+        [expr {$x + $right}] [expr {$top - 0.07}]
+    coalt::layout::rect metal1 [expr {$x + $left}] [expr {$y + 0.02}] \
+        [expr {$x + $right}] [expr {$y + 0.28}]
+    coalt::layout::rect metal1 [expr {$x + $left}] [expr {$top - 0.28}] \
+        [expr {$x + $right}] [expr {$top - 0.02}]
+
+    # gate contact, and a pad tall enough for the Metal1 area rule
+    set padbottom [expr {$gatebottom + 0.07}]
+    set padtop [expr {$gatetop - 0.07}]
+    coalt::layout::rect pc [expr {$x + $polycontact}] $padbottom \
+        [expr {$x + $polycontact + 0.16}] $padtop
+    set grow [expr {max(0.0, (0.36 - ($padtop - $padbottom)) / 2.0)}]
+    set padbottom [expr {$padbottom - $grow}]
+    set padtop [expr {$padtop + $grow}]
+    coalt::layout::rect metal1 [expr {$x + $polycontact - 0.05}] $padbottom \
+        [expr {$x + $polycontact + 0.21}] $padtop
+
+    set source [expr {$x + [lindex $tracks 0]}]
+    coalt::layout::patch via1 $source [expr {$y + 0.15}] $via
+    if {$drain eq ""} {
+        # dummy: gate pad and drain strap tied to the source
+        coalt::layout::rect metal1 [expr {$x + $right}] [expr {$y + 0.02}] \
+            [expr {$x + $polycontact + 0.21}] [expr {$y + 0.28}]
+        coalt::layout::rect metal1 [expr {$x + $polycontact - 0.05}] [expr {$y + 0.02}] \
+            [expr {$x + $polycontact + 0.21}] $padbottom
+        coalt::layout::patch via1 $source [expr {$top - 0.15}] $via
+        return
+    }
+    coalt::layout::patch via1 [expr {$x + [lindex $tracks $drain]}] [expr {$top - 0.15}] $via
+    coalt::layout::patch via1 [expr {$x + $gate}] [expr {($gatebottom + $gatetop) / 2.0}] $via
+}
+
+# A tap ring of the device's tap type around a box, or only its top side
+# when SIDES is "top". Returns the outer box of what was drawn.
+proc coalt::unit::ring {device box sides} {
+    lassign $box left bottom right top
+    set width [coalt::kit::rule tap_width]
+    set outer [list [expr {$left - $width}] [expr {$bottom - $width}] \
+        [expr {$right + $width}] [expr {$top + $width}]]
+    lassign $outer l b r t
+    set bars [list [list $l $top $r $t]]
+    if {$sides eq "all"} {
+        lappend bars [list $l $b $r $bottom] [list $l $b $left $t] [list $right $b $r $t]
+    } else {
+        set outer [list $l $bottom $r $t]
+    }
+    foreach bar $bars {
+        lassign $bar x1 y1 x2 y2
+        coalt::layout::rect [dict get $device tap] $x1 $y1 $x2 $y2
+        coalt::layout::rect [dict get $device tapcontact] \
+            [expr {$x1 + 0.10}] [expr {$y1 + 0.10}] [expr {$x2 - 0.10}] [expr {$y2 - 0.10}]
+        coalt::layout::rect metal1 \
+            [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]
+    }
+    return $outer
+}
+
+proc coalt::mirror {name args} {
+    set command coalt::mirror
+    set call [concat [list $command $name] $args]
+    coalt::options::cellname $command $name
+    set options [coalt::options::parse $command {
+        -dev "" -w "" -l "" -ratio "" -ref 1 -pattern centroid -dummy 1 -ring ""
+    } {-dev -w -l -ratio} $args]
+    dict with options {}
+
+    # checks, all before anything is drawn
+    set device [coalt::kit::device $command ${-dev}]
+    set w [coalt::options::length $command -w ${-w} [dict get $device wmin] \
+        "kit's minimum width"]
+    set w [coalt::options::length $command -w $w $coalt::kit::unit_wmin \
+        "smallest unit width (one contact and its enclosure)"]
+    set l [coalt::options::length $command -l ${-l} [dict get $device lmin] \
+        "kit's minimum length"]
+    if {![llength ${-ratio}]} {
+        return -code error "$command: -ratio needs at least one unit count"
+    }
+    set groups {}
+    set index 0
+    foreach units ${-ratio} {
+        lappend groups [list D$index [coalt::options::count $command -ratio $units 1]]
+        incr index
+    }
+    set ref [coalt::options::count $command -ref ${-ref} 0]
+    if {$ref > 0} {
+        lappend groups [list DREF $ref]
+    }
+    set pattern [coalt::options::oneof $command -pattern ${-pattern} \
+        {centroid interdigit abba abab row}]
+    if {$pattern eq "abba"} {
+        set pattern interdigit
+    }
+    set dummy [coalt::options::count $command -dummy ${-dummy} 0]
+    set ring ${-ring}
+    if {$ring eq ""} {
+        set ring [dict get $device ring]
+    }
+    coalt::options::oneof $command -ring $ring [list [dict get $device ring] none]
+
+    lassign [coalt::place::assign $pattern $groups] rows columns places
+    set drains [lmap group $groups {lindex $group 0}]
+    set nets [concat S $drains]
+
+    set frame [coalt::unit::frame $w $l [llength $nets]]
+    set gap [coalt::kit::rule unit_gap]
+    set xpitch [coalt::kit::snap [expr {[dict get $frame xmax] - [dict get $frame xmin] + $gap}]]
+    set ypitch [coalt::kit::snap [expr {[dict get $frame height] + $gap}]]
+    set allrows [expr {$rows + 2 * $dummy}]
+    set allcolumns [expr {$columns + 2 * $dummy}]
+
+    # the lower left of the well, ring or array sits at 0 0
+    set margin 0.0
+    if {$ring ne "none"} {
+        set margin [expr {[coalt::kit::rule ring_clearance] + [coalt::kit::rule tap_width]}]
+    }
+    if {[dict get $device polarity] eq "p"} {
+        set margin [expr {$margin + [coalt::kit::rule nwell_margin]}]
+    }
+    set x0 [coalt::kit::snap [expr {$margin - [dict get $frame xmin]}]]
+    set y0 [coalt::kit::snap $margin]
+
+    coalt::layout::reset
+    set lines {}
+    set tracks {}
+    set model ${-dev}
+    set body body
+    set size "w=[coalt::spice::number $w]u l=[coalt::spice::number $l]u ng=1"
+
+    for {set r 0} {$r < $allrows} {incr r} {
+        for {set c 0} {$c < $allcolumns} {incr c} {
+            set x [expr {$x0 + $c * $xpitch}]
+            set y [expr {$y0 + $r * $ypitch}]
+            set place [list [expr {$r - $dummy}] [expr {$c - $dummy}]]
+            if {[dict exists $places $place]} {
+                set net [dict get $places $place]
+                coalt::unit::draw $frame $device $x $y [lsearch $nets $net]
+                lappend lines "XA${r}_$c $net G S $body $model $size"
+            } else {
+                coalt::unit::draw $frame $device $x $y ""
+                lappend lines "XD${r}_$c S S S $body $model $size"
+            }
+        }
+    }
+
+    # vertical tracks: all nets over active columns, the source alone over dummy columns
+    for {set c 0} {$c < $allcolumns} {incr c} {
+        set x [expr {$x0 + $c * $xpitch}]
+        set active [expr {$c >= $dummy && $c < $dummy + $columns}]
+        foreach net $nets trackx [dict get $frame tracks] {
+            if {$active || $net eq "S"} {
+                dict lappend tracks $net [expr {$x + $trackx}]
+            }
+        }
+        if {$active} {
+            dict lappend tracks G [expr {$x + [dict get $frame gate]}]
+        }
+    }
+
+    set array [list [expr {$x0 + [dict get $frame xmin]}] $y0 \
+        [expr {$x0 + ($allcolumns - 1) * $xpitch + [dict get $frame xmax]}] \
+        [expr {$y0 + ($allrows - 1) * $ypitch + [dict get $frame height]}]]
+    set clearance [coalt::kit::rule ring_clearance]
+    lassign $array left bottom right top
+    if {$ring ne "none"} {
+        set inner [list [expr {$left - $clearance}] [expr {$bottom - $clearance}] \
+            [expr {$right + $clearance}] [expr {$top + $clearance}]]
+        set outer [coalt::unit::ring $device $inner all]
+    } else {
+        # no ring: one tap bar above the array still ties the body
+        set inner [list $left $bottom $right [expr {$top + $clearance}]]
+        set outer [coalt::unit::ring $device $inner top]
+    }
+    lappend lines "XTAP $body B [dict get $device tapdevice]"
+    set tapbar [expr {[lindex $outer 3] - [coalt::kit::rule tap_width] / 2.0}]
+    set tapend [expr {[lindex $outer 2] - 0.02}]
+    if {[dict get $device polarity] eq "p"} {
+        set well [coalt::kit::rule nwell_margin]
+        lassign $outer left bottom right top
+        set outer [list [expr {$left - $well}] [expr {$bottom - $well}] \
+            [expr {$right + $well}] [expr {$top + $well}]]
+        coalt::layout::rect nwell {*}$outer
+    }
+
+    # buses over the array, one Metal3 line per net, and Metal2 pins above
+    set ports [concat $drains G S B]
+    set bustop [expr {[lindex $outer 3] + [coalt::kit::rule pin_margin]}]
+    set busnets [concat S G $drains]
+    set pinpitch [coalt::kit::rule pin_pitch]
+    set firstpin [expr {ceil(([lindex $outer 2] + [coalt::kit::rule pin_margin]) / $pinpitch)}]
+    set width [coalt::kit::rule bus_width]
+    set via [coalt::kit::rule via]
+    set half [expr {[coalt::kit::rule metal2_width] / 2.0}]
+    set trackbottom $y0
+    set pins {}
+    set slot $firstpin
+    foreach net $ports {
+        dict set pins $net [coalt::kit::snap [expr {$slot * $pinpitch}]]
+        set slot [expr {$slot + 1}]
+    }
+    set top [expr {$bustop + [llength $busnets] * [coalt::kit::rule bus_pitch] + [coalt::kit::rule pin_margin]}]
+    foreach net $busnets {
+        set y [expr {$bustop + $width / 2.0}]
+        set bustop [expr {$bustop + [coalt::kit::rule bus_pitch]}]
+        set xs [dict get $tracks $net]
+        set pin [dict get $pins $net]
+        foreach x $xs {
+            coalt::layout::rect metal2 [expr {$x - $half}] $trackbottom [expr {$x + $half}] [expr {$y + 0.15}]
+            coalt::layout::patch via2 $x $y $via
+        }
+        coalt::layout::rect metal3 [expr {min(0.0 + [lindex $xs 0], $pin) - 0.15}] [expr {$y - $width / 2.0}] \
+            [expr {$pin + 0.15}] [expr {$y + $width / 2.0}]
+        coalt::layout::patch via2 $pin $y $via
+        coalt::layout::rect metal2 [expr {$pin - $half}] [expr {$y - 0.15}] [expr {$pin + $half}] $top
+    }
+
+    # body pin, from the top side of the ring
+    set pin [dict get $pins B]
+    coalt::layout::rect metal1 $tapend [expr {$tapbar - 0.13}] [expr {$pin + 0.15}] [expr {$tapbar + 0.13}]
+    coalt::layout::patch via1 $pin $tapbar $via
+    coalt::layout::rect metal2 [expr {$pin - $half}] [expr {$tapbar - 0.15}] [expr {$pin + $half}] $top
+
+    set index 1
+    foreach net $ports {
+        set x [dict get $pins $net]
+        coalt::layout::pin $net metal2 $index [expr {$x - $half}] [expr {$top - 0.2}] [expr {$x + $half}] $top
+        incr index
+    }
+
+    set folder [coalt::outdir]
+    coalt::layout::write $name $folder [dict create \
+        coalt_command mirror coalt_device ${-dev} coalt_pattern $pattern \
+        coalt_groups [join $groups] coalt_grid "$allrows $allcolumns $dummy"]
+    coalt::spice::write $name $folder $call $ports $lines
+    return $name
+}

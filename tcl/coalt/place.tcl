@@ -1,0 +1,194 @@
+namespace eval coalt::place {}
+
+# Choose rows and columns for COUNT units. A centroid array has the fewest
+# spare places with at most twice as many columns as rows, then the squarest;
+# the other patterns are one row.
+proc coalt::place::shape {pattern count singles} {
+    if {$pattern in {row abab}} {
+        return [list 1 $count]
+    }
+    if {$pattern ne "centroid"} {
+        set columns $count
+        while {![fits 1 $columns $count $singles]} {
+            incr columns
+        }
+        return [list 1 $columns]
+    }
+    set best {}
+    for {set rows 1} {$rows <= $count} {incr rows} {
+        set columns [expr {($count + $rows - 1) / $rows}]
+        if {$columns < $rows} {
+            break
+        }
+        while {![fits $rows $columns $count $singles]} {
+            incr columns
+        }
+        if {$columns > 2 * $rows} {
+            continue
+        }
+        set score [list [expr {$rows * $columns - $count}] [expr {$columns - $rows}]]
+        if {$best eq "" || [lindex $score 0] < [lindex $best 0] ||
+            ([lindex $score 0] == [lindex $best 0] && [lindex $score 1] < [lindex $best 1])} {
+            set best [concat $score $rows $columns]
+        }
+    }
+    return [lrange $best 2 3]
+}
+
+proc coalt::place::fits {rows columns count singles} {
+    set places [expr {$rows * $columns}]
+    return [expr {$places >= $count + [spares $places $singles]}]
+}
+
+# An odd array has a centre place that no pair can use, and an odd number
+# of single units leaves one place of a pair empty.
+proc coalt::place::spares {places singles} {
+    if {$places % 2} {
+        return [expr {$singles % 2 ? 0 : 1}]
+    }
+    return [expr {$singles % 2}]
+}
+
+# Places paired by a half turn about the array centre, nearest first.
+proc coalt::place::pairs {rows columns} {
+    set seen {}
+    set list {}
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c < $columns} {incr c} {
+            set mate [list [expr {$rows - 1 - $r}] [expr {$columns - 1 - $c}]]
+            if {[dict exists $seen $mate]} {
+                continue
+            }
+            dict set seen [list $r $c] 1
+            set dr [expr {$r - ($rows - 1) / 2.0}]
+            set dc [expr {$c - ($columns - 1) / 2.0}]
+            lappend list [list [expr {$dr * $dr + $dc * $dc}] $r $c {*}$mate]
+        }
+    }
+    set order {}
+    foreach item [lsort -real -index 0 [lsort -integer -index 2 [lsort -integer -index 1 $list]]] {
+        lassign $item distance r c mr mc
+        lappend order [list [list $r $c] [list $mr $mc]]
+    }
+    return $order
+}
+
+# Assign groups to places. GROUPS is a list of {net count}; the result is a
+# dict from {row column} to net, with spare places left out.
+proc coalt::place::assign {pattern groups} {
+    set count 0
+    set singles {}
+    foreach group $groups {
+        lassign $group net units
+        incr count $units
+        if {$units % 2} {
+            lappend singles $net
+        }
+    }
+    lassign [shape $pattern $count [llength $singles]] rows columns
+
+    switch -- $pattern {
+        row {
+            return [list $rows $columns [sequence $groups]]
+        }
+        abab {
+            return [list $rows $columns [roundrobin $groups]]
+        }
+    }
+
+    set pairs [pairs $rows $columns]
+    set places {}
+
+    # odd units take the centre place, if there is one, then share the
+    # nearest pairs two groups to a pair
+    if {[llength $pairs] && [lindex $pairs 0 0] eq [lindex $pairs 0 1]} {
+        set centre [lindex $pairs 0 0]
+        set pairs [lrange $pairs 1 end]
+        if {[llength $singles] % 2} {
+            dict set places $centre [lindex $singles 0]
+            set singles [lrange $singles 1 end]
+        }
+    }
+    foreach {first second} $singles {
+        lassign [lindex $pairs 0] a b
+        set pairs [lrange $pairs 1 end]
+        dict set places $a $first
+        if {$second ne ""} {
+            dict set places $b $second
+        }
+    }
+
+    # the rest by pairs; the group furthest from its share goes next,
+    # the smaller group first on a tie
+    set need {}
+    foreach group $groups {
+        lassign $group net units
+        dict set need $net [list [expr {$units / 2}] [expr {$units / 2}]]
+    }
+    foreach pair $pairs {
+        set pick ""
+        set pickshare -1
+        set picksize 0
+        foreach group $groups {
+            set net [lindex $group 0]
+            lassign [dict get $need $net] left total
+            if {$left == 0} {
+                continue
+            }
+            set share [expr {double($left) / $total}]
+            if {$share > $pickshare + 1e-12 ||
+                (abs($share - $pickshare) < 1e-12 && $total < $picksize)} {
+                set pick $net
+                set pickshare $share
+                set picksize $total
+            }
+        }
+        if {$pick eq ""} {
+            break
+        }
+        lassign $pair a b
+        dict set places $a $pick
+        dict set places $b $pick
+        lassign [dict get $need $pick] left total
+        dict set need $pick [list [expr {$left - 1}] $total]
+    }
+    dict for {net state} $need {
+        if {[lindex $state 0] > 0} {
+            return -code error "coalt::place: no room left for $net"
+        }
+    }
+    return [list $rows $columns $places]
+}
+
+proc coalt::place::sequence {groups} {
+    set places {}
+    set c 0
+    foreach group $groups {
+        lassign $group net units
+        for {set i 0} {$i < $units} {incr i} {
+            dict set places [list 0 $c] $net
+            incr c
+        }
+    }
+    return $places
+}
+
+proc coalt::place::roundrobin {groups} {
+    set left {}
+    foreach group $groups {
+        dict set left {*}$group
+    }
+    set places {}
+    set c 0
+    while {[dict size $left]} {
+        foreach net [dict keys $left] {
+            dict set places [list 0 $c] $net
+            incr c
+            dict incr left $net -1
+            if {[dict get $left $net] == 0} {
+                dict unset left $net
+            }
+        }
+    }
+    return $places
+}

@@ -1,0 +1,157 @@
+package require tcltest 2.5
+namespace import tcltest::*
+source [file join [file dirname [info script]] common.tcl]
+
+set good {-dev sg13_hv_nmos -w 4 -l 2 -ratio {1 2 4 8 16} -pattern centroid -dummy 1 -ring psub}
+
+proc badcall {args} {
+    lassign [refused coalt::mirror bad {*}$args] failed message left
+    return [list $failed [expr {$left eq ""}] $message]
+}
+
+# bad calls: each names its option and writes nothing
+
+test mirror-dev-unknown {a device that is not in the library} -body {
+    badcall -dev nokit -w 4 -l 2 -ratio {1 2}
+} -match glob -result {1 1 {coalt::mirror: -dev nokit is not a device*}}
+
+test mirror-l-under {L just under the kit's 0.45 um} -body {
+    badcall -dev sg13_hv_nmos -w 4 -l 0.44 -ratio {1 2}
+} -match glob -result {1 1 {*-l 0.44 is under the kit's minimum length of 0.45 um}}
+
+test mirror-l-at {L at the kit's minimum is drawn} -body {
+    lassign [refused coalt::mirror ok -dev sg13_hv_nmos -w 4 -l 0.45 -ratio {1 2}] failed message left
+    list $failed $left
+} -result {0 {ok.mag ok.spice}}
+
+test mirror-w-under-kit {W just under the kit's 0.15 um} -body {
+    badcall -dev sg13_hv_pmos -w 0.145 -l 1 -ratio {1 2}
+} -match glob -result {1 1 {*-w 0.145 is under the kit's minimum width of 0.15 um}}
+
+test mirror-w-under-unit {W just under one contact and its enclosure} -body {
+    badcall -dev sg13_hv_nmos -w 0.295 -l 1 -ratio {1 2}
+} -match glob -result {1 1 {*-w 0.295 is under the smallest unit width*0.3 um}}
+
+test mirror-w-offgrid {W off the 5 nm grid} -body {
+    badcall -dev sg13_hv_nmos -w 4.001 -l 1 -ratio {1 2}
+} -match glob -result {1 1 {*-w 4.001 is off the kit's 0.005 um grid}}
+
+test mirror-w-text {W that is not a number} -body {
+    badcall -dev sg13_hv_nmos -w 4um -l 1 -ratio {1 2}
+} -match glob -result {1 1 {*-w 4um is not a number of um}}
+
+test mirror-ratio-zero {a ratio of 0} -body {
+    badcall -dev sg13_hv_nmos -w 4 -l 2 -ratio {1 0 4}
+} -match glob -result {1 1 {*-ratio 0 must be a whole number of at least 1}}
+
+test mirror-ratio-negative {a negative ratio} -body {
+    badcall -dev sg13_hv_nmos -w 4 -l 2 -ratio {1 -2 4}
+} -match glob -result {1 1 {*-ratio -2 must be a whole number*}}
+
+test mirror-ratio-fraction {a ratio that is not whole} -body {
+    badcall -dev sg13_hv_nmos -w 4 -l 2 -ratio {1 2.5}
+} -match glob -result {1 1 {*-ratio 2.5 must be a whole number*}}
+
+test mirror-ratio-empty {an empty ratio list} -body {
+    badcall -dev sg13_hv_nmos -w 4 -l 2 -ratio { }
+} -match glob -result {1 1 {*-ratio needs*}}
+
+test mirror-pattern-unknown {an unknown pattern} -body {
+    badcall -dev sg13_hv_nmos -w 4 -l 2 -ratio {1 2} -pattern spiral
+} -match glob -result {1 1 {*-pattern spiral is not one of centroid, interdigit, abba, abab, row}}
+
+test mirror-ring-wrong {a p+ ring around PMOS} -body {
+    badcall -dev sg13_hv_pmos -w 4 -l 2 -ratio {1 2} -ring psub
+} -match glob -result {1 1 {*-ring psub is not one of nwell, none}}
+
+test mirror-value-missing {an option at the end without its value} -body {
+    badcall -dev sg13_hv_nmos -w 4 -ratio {1 2} -l
+} -match glob -result {1 1 {*-l needs a value}}
+
+test mirror-required {a required option left out} -body {
+    badcall -w 4 -l 2 -ratio {1 2}
+} -match glob -result {1 1 {*-dev is required}}
+
+test mirror-option-unknown {an option the command does not have} -body {
+    badcall -dev sg13_hv_nmos -w 4 -l 2 -ratio {1 2} -fingers 2
+} -match glob -result {1 1 {*unknown option -fingers*}}
+
+test mirror-dummy-negative {a negative dummy count} -body {
+    badcall -dev sg13_hv_nmos -w 4 -l 2 -ratio {1 2} -dummy -1
+} -match glob -result {1 1 {*-dummy -1 must be a whole number of at least 0}}
+
+test mirror-name-bad {a cell name Magic and SPICE cannot share} -body {
+    lassign [refused coalt::mirror 9bad -dev sg13_hv_nmos -w 4 -l 2 -ratio {1 2}] failed message left
+    list $failed $left [string match {*cell name "9bad"*} $message]
+} -result {1 {} 1}
+
+# the call exactly as the requirements type it
+
+test mirror-sinkdac-files {the sinkdac call writes the cell and its subcircuit} -body {
+    lassign [refused coalt::mirror sinkdac {*}$good] failed message left
+    list $failed $message $left
+} -result {0 sinkdac {sinkdac.mag sinkdac.spice}}
+
+test mirror-sinkdac-ports {ports in order, dummies and the ring tap in the subcircuit} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::mirror sinkdac {*}$good
+    coalt::outdir ""
+    set text [read [set channel [open [file join $folder sinkdac.spice]]]]
+    close $channel
+    list [regexp -line {^\.subckt sinkdac D0 D1 D2 D3 D4 DREF G S B$} $text] \
+        [regexp -all -line {^XD\S+ S S S body sg13_hv_nmos w=4u l=2u ng=1$} $text] \
+        [regexp -all -line {^XTAP body B ptap1$} $text]
+} -result {1 28 1}
+
+test mirror-sinkdac-drawn {units drawn in each group equal the subcircuit's, read back from extraction} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::mirror sinkdac {*}$good
+    coalt::outdir ""
+    set drawn [sorted [drawn_units $folder sinkdac]]
+    set listed [sorted [schematic_units [file join $folder sinkdac.spice]]]
+    list [expr {$drawn eq $listed}] $drawn
+} -result {1 {D0 1 D1 2 D2 4 D3 8 D4 16 DREF 1 dummy 28}}
+
+test mirror-pmos-drawn {a PMOS mirror in an n-well ring, read back from extraction} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::mirror pm -dev sg13_hv_pmos -w 1 -l 0.5 -ratio {3 1} -ref 0 -ring nwell
+    coalt::outdir ""
+    set drawn [sorted [drawn_units $folder pm]]
+    list [expr {$drawn eq [sorted [schematic_units [file join $folder pm.spice]]]}] $drawn
+} -result {1 {D0 3 D1 1 dummy 12}}
+
+test mirror-pins-grid {every pin sits on the 0.48 um routing grid at the top edge} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::mirror sinkdac {*}$good
+    coalt::outdir ""
+    set text [read [set channel [open [file join $folder sinkdac.mag]]]]
+    close $channel
+    set scale 1
+    regexp {magscale 1 (\d+)} $text -> scale
+    set unit [expr {0.01 / $scale}]
+    set top -1e9
+    set layer ""
+    foreach line [split $text \n] {
+        regexp {^<< (\S+) >>$} $line -> layer
+        if {$layer ne "checkpaint" && [regexp {^rect -?\d+ -?\d+ -?\d+ (-?\d+)$} $line -> y]} {
+            set top [expr {max($top, $y)}]
+        }
+    }
+    set bad {}
+    foreach {-> layer x1 y1 x2 y2 name} [regexp -all -inline -line \
+            {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        set centre [expr {($x1 + $x2) / 2.0 * $unit}]
+        set steps [expr {$centre / 0.48}]
+        if {$layer ne "metal2" || abs($steps - round($steps)) > 1e-6 || $y2 != $top} {
+            lappend bad $name
+        }
+    }
+    set bad
+} -result {}
+
+scratch_cleanup
+cleanupTests

@@ -1,0 +1,70 @@
+# coalt
+
+coalt is a Tcl layout library for the 3.3 V devices of the IHP SG13G2 process, run inside Magic, and a
+biphasic stimulator channel for a retinal implant built with it. Each library call draws one cell and
+writes both its layout (NAME.mag) and the matching SPICE subcircuit (NAME.spice), dummies and ring taps
+included, so the layout and the schematic come from the same call.
+
+## Set-up
+
+| command | what it does |
+|---|---|
+| `make` | builds every layout and netlist from source into build/ (nothing built is committed) |
+| `make test` | runs the library's tests inside Magic, then `signoff run signoff/stim_channel.toml` on what was just built, and prints signoff/pending; it fails when either fails |
+
+`.ci/run` installs the Debian packages these need and calls `make test`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Magic 8.3 with the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk) | drawing, extraction in the tests |
+| GNU make, patch, Tcl 8.6 (tcltest) | build and tests |
+| `signoff` | the project's sign-off, installed on the machine |
+
+`signoff` is the sign-off command this project needs. It is not part of this repository. It runs the
+kit's DRC and LVS, extracts parasitics, runs the project's benches on the extracted netlists at the
+specification's corners, and holds every figure against the locked specification in
+signoff/stim_channel.limits.toml. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed in signoff/pending, so it is not a sign-off.
+
+Every package that the requirements name is served on this machine, and none has been replaced.
+
+## Using the library
+
+In Magic's console, after the kit's rc file:
+
+```
+magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+% lappend auto_path /path/to/coalt/tcl
+% package require coalt
+% coalt::mirror sinkdac -dev sg13_hv_nmos -w 4 -l 2 -ratio {1 2 4 8 16} -pattern centroid -dummy 1 -ring psub
+```
+
+Setting `TCLLIBPATH` to the tcl/ folder works as well as `lappend auto_path`. Cells are written to the
+current folder, or to the folder given by `coalt::outdir`. Magic leaves a batch script that fails with
+exit status 0, so batch runs go through tcl/batch.tcl, which runs the script named by `COALT_SCRIPT` and
+exits with status 1 on any error:
+
+```
+COALT_SCRIPT=cells.tcl magic -dnull -noconsole -rcfile ... tcl/batch.tcl < /dev/null
+```
+
+The library is described in doc/coalt.rst.
+
+## Status
+
+coalt::mirror is built, and the sink DAC array drawn with it passes DRC, LVS and extraction in
+signoff. Everything not built or not met yet stands in signoff/pending, one row each.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| tcl/coalt/ | the library |
+| design/stim_channel/ | the channel's coalt calls |
+| signoff/ | sign-off configuration, the locked specification and the pending list |
+| tests/tcl/ | the library's tests, run in Magic |
+| tests/faults/ | planted faults, applied to a copy by signoff |
+| tests/cases/, tests/fixtures/ | own test inputs, and files taken from elsewhere |
+| doc/ | library manual and design review |
