@@ -1,8 +1,9 @@
 namespace eval coalt::place {}
 
-# Choose rows and columns for COUNT units. A centroid array has the fewest
-# spare places with at most twice as many columns as rows, then the squarest;
-# the other patterns are one row.
+# Choose rows and columns for COUNT units. A centroid array has no more rows
+# than columns and at most twice as many columns as rows; of those, the one
+# with the fewest spare places, then the squarest. The other patterns are one
+# row.
 proc coalt::place::shape {pattern count singles} {
     if {$pattern in {row abab}} {
         return [list 1 $count]
@@ -118,8 +119,8 @@ proc coalt::place::assign {pattern groups} {
         }
     }
 
-    # the rest by pairs; the group furthest from its share goes next,
-    # the smaller group first on a tie
+    # the rest by pairs; next goes the group with the largest fraction of its
+    # pairs still to place, the smaller group first on a tie
     set need {}
     foreach group $groups {
         lassign $group net units

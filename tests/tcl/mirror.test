@@ -32,6 +32,11 @@ test mirror-w-under-unit {W just under one contact and its enclosure} -body {
     badcall -dev sg13_hv_nmos -w 0.295 -l 1 -ratio {1 2}
 } -match glob -result {1 1 {*-w 0.295 is under the smallest unit width*0.3 um}}
 
+test mirror-w-at-unit {W at the smallest unit width is drawn} -body {
+    lassign [refused coalt::mirror ok -dev sg13_hv_pmos -w 0.3 -l 1 -ratio {1 2}] failed message left
+    list $failed $left
+} -result {0 {ok.mag ok.spice}}
+
 test mirror-w-offgrid {W off the 5 nm grid} -body {
     badcall -dev sg13_hv_nmos -w 4.001 -l 1 -ratio {1 2}
 } -match glob -result {1 1 {*-w 4.001 is off the kit's 0.005 um grid}}

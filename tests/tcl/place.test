@@ -82,6 +82,25 @@ test place-centre {an odd array puts a lone single on its centre place} -body {
     list $rows $columns [dict get $places {1 1}] [offsets $rows $columns $places]
 } -result {3 3 C {A 0.000 B 0.000 C 0.000}}
 
+test place-grid-sizes {31, 32, 33 and 3 units: no more rows than columns, at most twice as many columns} -body {
+    set result {}
+    foreach groups {
+        {{D0 1} {D1 2} {D2 4} {D3 8} {D4 16}}
+        {{D0 1} {D1 2} {D2 4} {D3 8} {D4 16} {DREF 1}}
+        {{D0 1} {D1 2} {D2 4} {D3 8} {D4 16} {DREF 2}}
+        {{D0 1} {D1 1} {DREF 1}}
+    } {
+        lassign [coalt::place::assign centroid $groups] rows columns places
+        lappend result "${rows}x$columns"
+    }
+    set result
+} -result {4x8 4x8 5x7 2x2}
+
+test place-three-singles {three single units on 2 by 2: each half a place off on both axes} -body {
+    lassign [coalt::place::assign centroid {{D0 1} {D1 1} {DREF 1}}] rows columns places
+    offsets $rows $columns $places
+} -result {D0 0.707 D1 0.707 DREF 0.707}
+
 test place-interdigit {one row, mirrored about its centre} -body {
     lassign [coalt::place::assign interdigit {{A 2} {B 2} {C 1} {D 1}}] rows columns places
     set row {}

@@ -1,0 +1,160 @@
+coalt library manual
+====================
+
+coalt draws matched device arrays for the 3.3 V transistors of the IHP SG13G2 process inside Magic.
+Every command draws one cell and writes two files into the current folder: the layout ``NAME.mag``
+and the SPICE subcircuit ``NAME.spice``. Both come from the same placement, so every dummy and every
+ring tap is in the subcircuit and LVS sees the same devices as the layout.
+
+The package is loaded after the kit's rc file::
+
+    magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+    % lappend auto_path /path/to/coalt/tcl
+    % package require coalt
+
+A call that cannot be met stops with a Tcl error whose message names the command and the option,
+and writes no file.
+
+coalt::mirror
+-------------
+
+::
+
+    coalt::mirror NAME -dev D -w W -l L -ratio LIST ?-ref N? ?-pattern P? ?-dummy K? ?-ring R?
+
+draws a ratioed array of unit transistors with a common gate and a common source. A unit is one
+transistor of W by L in one finger. ``-ratio {1 2 4 8 16}`` makes five outputs of 1, 2, 4, 8 and 16
+units.
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - option
+     - values
+     - default
+   * - ``-dev``
+     - ``sg13_hv_nmos`` or ``sg13_hv_pmos``
+     - required
+   * - ``-w``
+     - unit width in um, at least 0.30 and on the 5 nm grid
+     - required
+   * - ``-l``
+     - unit length in um, at least 0.45 and on the 5 nm grid
+     - required
+   * - ``-ratio``
+     - list of unit counts, each a whole number of at least 1
+     - required
+   * - ``-ref``
+     - units of the reference device, 0 for none
+     - 1
+   * - ``-pattern``
+     - ``centroid``, ``interdigit`` (also called ``abba``), ``abab`` or ``row``
+     - ``centroid``
+   * - ``-dummy``
+     - rows and columns of dummy units around the array
+     - 1
+   * - ``-ring``
+     - ``psub`` (NMOS), ``nwell`` (PMOS) or ``none``
+     - ``psub`` for NMOS, ``nwell`` for PMOS
+
+The kit allows a width down to 0.15 um, but a unit carries a full row of contacts across its width,
+so coalt needs 0.30 um (one contact and its enclosure).
+
+.. list-table:: Ports of the subcircuit, in order
+   :header-rows: 1
+
+   * - port
+     - connects
+   * - ``D0`` .. ``Dn-1``
+     - drains of the groups given by ``-ratio``, in the order given
+   * - ``DREF``
+     - drain of the reference device, present when ``-ref`` is above 0
+   * - ``G``
+     - common gate
+   * - ``S``
+     - common source, and every terminal of every dummy
+   * - ``B``
+     - body, through the ring or tap bar
+
+The reference device is meant to be diode-connected, but DREF and G stay separate ports. The level
+above ties them, so that no two ports of the cell share a net and a cascoded reference can also be
+built. B is tied to the source rail at the level above (VSS for an NMOS sink).
+
+Patterns
+~~~~~~~~
+
+``centroid`` places the units in two dimensions. The grid has no more rows than columns and at most
+twice as many columns as rows. Of those grids, the one with the fewest spare places is taken, and the
+squarest on a tie. Places are paired by a half turn about the array centre, so a group made of such
+pairs has its centroid exactly on the centre. A group with an odd unit count leaves one single unit.
+An odd grid puts one single on its centre place, and the other singles share the nearest pairs, two
+groups to a pair, so each sits half a place pitch off the centre on both axes. The remaining pairs go
+out nearest first, each to the group with the largest fraction of its pairs still to place, the
+smaller group first on a tie.
+
+.. list-table:: Grids chosen for the binary arrays
+   :header-rows: 1
+
+   * - units
+     - grid
+   * - ``-ratio {1 2 4 8 16} -ref 0`` (31)
+     - 4 by 8, one spare
+   * - ``-ratio {1 2 4 8 16} -ref 1`` (32)
+     - 4 by 8
+   * - ``-ratio {1 2 4 8 16} -ref 2`` (33)
+     - 5 by 7, two spares
+
+For ``-ratio {1 2 4 8 16}`` with one reference unit, the LSB and the reference sit on one diagonal of
+the centre 2 by 2 and bit 1 on the other diagonal.
+
+``interdigit`` uses the same rule on one row, so the row is mirrored about its centre (ABBA for two
+equal groups). ``abab`` repeats the groups in turn along one row, and ``row`` places each group whole,
+one after the other.
+
+Spare places of the grid are drawn as dummies.
+
+Layout
+~~~~~~
+
+Each unit has its width along x and its length along y. The source contacts run along the bottom of
+the diffusion, the drain contacts along the top, and the gate contact sits right of the diffusion on
+the poly. Vertical Metal2 tracks over each column carry the source, every drain net and the gate, and
+connect to the units by Via1. Above the array, one Metal3 bus per net joins the columns. Every port
+leaves the cell as a Metal2 pin at the top edge, centred on the 0.48 um routing grid measured from the
+cell's lower left corner.
+
+Dummy units tie their gate, source and drain to S. Columns of dummies carry only the source track.
+
+``-ring psub`` draws a 0.36 um p+ tap ring 0.6 um outside the array, and ``-ring nwell`` an n+ tap
+ring inside an n-well that encloses the ring by 0.62 um. ``-ring none`` draws no ring, only one tap
+bar along the top of the array, so that B still ties the body. The ring or bar appears in the
+subcircuit as the kit's ``ptap1`` or ``ntap1`` between the devices' body node and B.
+
+Examples
+~~~~~~~~
+
+The sink DAC array of the stimulator channel::
+
+    coalt::mirror sinkdac -dev sg13_hv_nmos -w 4 -l 2 -ratio {1 2 4 8 16} -pattern centroid -dummy 1 -ring psub
+
+A PMOS mirror of 1 to 3 in an n-well ring, without a reference::
+
+    coalt::mirror pmirror -dev sg13_hv_pmos -w 2 -l 1 -ratio {1 3} -ref 0 -ring nwell
+
+coalt::outdir
+-------------
+
+::
+
+    coalt::outdir ?FOLDER?
+
+sets the folder that cells are written to, and returns it. An empty string returns to the current
+folder.
+
+Batch runs
+----------
+
+Magic exits with status 0 when a batch script fails. ``tcl/batch.tcl`` runs the script named by the
+environment variable ``COALT_SCRIPT`` and exits with status 1 on any error::
+
+    COALT_SCRIPT=cells.tcl magic -dnull -noconsole -rcfile ... tcl/batch.tcl < /dev/null

@@ -1,0 +1,192 @@
+Design review
+=============
+
+The plan of the library and the channel was reviewed before design work by reviewers who had only the
+requirements and the plan, and who worked concrete cases through it with small ngspice probes. Their
+findings are R1 to R11. A second reading of the plan, without simulation, gave N1 to N4. The first
+library call and the answers to N1 to N4 changed the plan, and that change was reviewed by a reviewer
+given only the requirements and the change, who ran short Magic, netgen and ngspice probes. Those
+findings are C1 to C5.
+No limit of the specification was eased for any finding.
+
+Each row names the test or run that covers it. Where that test or run does not exist yet, the row
+says so, and the part it belongs to stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - key
+     - severity
+     - failing case
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - high
+     - S5, SS and DN all switch on the edge that ends sampling. With no skew the anodic error was
+       -0.37 %. SS opening 0.2 ns before S5 gave -2.1 %, and DN closing 0.5 ns before S5 opened gave
+       -6.2 %. SS has about 150 times the gate area of S5, so the skew follows from driver sizes.
+     - S5 gets its own control SG, which falls one clock (1 us) before SMP. SS opens before DN closes.
+     - Not built yet: an Icarus test that SG falls 1 us before SMP, a charge bench with ±0.5 ns skew on
+       SS and DN, and the charge rows.
+   * - R2
+     - high
+     - A centroid check with a tolerance of one grid step fails on a correct sinkdac, because the LSB
+       and the reference are single units and cannot both sit on the centre of an even grid (at least
+       2.4 um off). A neighbour rule that looks only at the four sides misses a corner dummy removed.
+     - The tolerance of a group is the best offset its unit count allows on the grid, plus one grid
+       step. ``-pattern centroid`` puts the LSB and the reference on one diagonal of the centre 2 by 2
+       and bit 1 on the other. All eight neighbours of an active unit count.
+     - The placement rule is held by the place-centre-diagonals and place-binary tests. The check and
+       its two dummy faults are not built yet.
+   * - R3
+     - high
+     - With an OTA1 that swings to 3 V, the cascode fault is hidden: MC1 at 1/20 of its width needs
+       1.9 V to 2.3 V on its gate, and the OTA holds the current within 0.02 % at every corner.
+     - OTA1 is the single-stage PMOS-input OTA with its pair's well on VDD, whose output reaches about
+       1.5 V. That holds the full-width MC1 (1.24 V to 1.38 V). If MC1 ever needs more swing for its
+       own margin, OTA1 gets it and the fault becomes a listed miss.
+     - Not built yet: a schematic run of the cut at five corners, then the cascode_cut fault on
+       compliance_cathodic.
+   * - R4
+     - high
+     - The C1 fault moves the short-timing charge row by only 0.15 % to 0.27 %, because MOP's own
+       gate capacitance (0.15 pF to 0.19 pF) stays on the hold node and the hold lasts only 110 us.
+     - The fault is aimed at the full-timing row charge_mismatch_full. N2 moves it further, to ff at
+       85 °C.
+     - Not built yet: a schematic run of the fault, then the c1_cut fault.
+   * - R5
+     - high
+     - Two cores do not hold the CI budget: about 44 ms of transistor-level transient per run plus the
+       faults, at 0.23 s per simulated microsecond, is about 170 core-minutes.
+     - The sequencer's clock is an event-driven ``d_osc`` (1.6 to 1.8 time points per us, against
+       28.6 from a pulse source), benches set no small time step, extraction is C only, and the budget
+       is measured again on the first extracted channel.
+     - Not built yet: a timing table in doc/ from a measured CI run. This release has no benches, and
+       its .ci/run on a clean clone took 9 s.
+   * - R6
+     - medium
+     - In the full timing, O2 floats to VDD while C1 holds, and S5's PMOS leaks 13.1 pA at ff and
+       85 °C. The hold node droops by 3.2 mV, about 1.9 % of the anodic current. The short-timing
+       crossing run cannot see it.
+     - S5 may leak at most 1.6 pA at ff and 85 °C over the full hold, by a longer S5 channel or by
+       holding O2 near the hold voltage. charge_full runs at that crossing.
+     - Not built yet: the crossings run of charge_full at ff and 85 °C, kept as a row or listed.
+   * - R7
+     - medium
+     - At a hold voltage of 2.4 V the NMOS half of S5 is off, so the PMOS alone injects 1.7 fC to
+       2.2 fC, 0.26 % to 0.36 % of the current before compensation, against 0.13 % in the plan.
+     - The budget counts the PMOS charge alone, and the hold-side PMOS dummy is sized for it.
+     - Not built yet: a schematic probe of S5 with and without its dummies, the charge rows and the
+       0.1 % stretch row.
+   * - R8
+     - medium
+     - A unit of W = 4 um and L = 2 um gives 0.54 LSB at 4 sigma of DNL at ff_cold (gm/I of 9.8 /V,
+       7 mV·um mismatch), over the 4 sigma rule of the plan.
+     - The unit sizing study chooses the size (W·L of at least 9.3 um²) and the channel's sinkdac
+       uses it. The call as the requirements type it stays valid and is built as typed until then.
+     - Not built yet: the unit sizing study and dac_dc with 40 samples. The mirror-sinkdac tests build
+       the call as typed.
+   * - R9
+     - medium
+     - A quiescent bench that measures only shorting and all controls low misses sampling and the dump
+       gaps, which carry 248 uA outside stimulation: 101 uA averaged over the short form, 17.4 uA plus
+       bias over the full timing.
+     - The row is the full-timing average over sampling, the gaps and shorting, and the bench runs one
+       full period.
+     - Not built yet: the quiescent bench, with a hand sum of the sampling charge.
+   * - R10
+     - low
+     - ``-total 4p -unit 8x8`` gave 39 units, 3.79 pF by the model, because Magic's generator uses a
+       different perimeter capacitance from the model.
+     - Units are counted from the model's 97.3 fF each: 41 units, 3.99 pF.
+     - Not built yet: a capbank test that compares the extracted capacitance with the total.
+   * - R11
+     - medium
+     - One microsecond of full current is 248 pC, 1 % of the short-form cathodic charge, and the plan
+       had no budget for the phase edges.
+     - The edge charges of CAT and ANO must agree within 25 pC, and the charge bench prints the charge
+       in the first and last microsecond of each phase.
+     - Not built yet: the charge bench's edge figures.
+   * - N1
+     - high
+     - THR and OFF drive the sink's drain switches directly. With both codes at 31, sampling stores
+       248 uA on C1. If the codes change to 0 in the gap before CAT, the sink delivers nothing while
+       MOP still returns 248 uA in ANO, about 248 nC of net charge. The charge benches hold the codes
+       constant, so every row would pass.
+     - The sequencer registers THR and OFF at the start of SMP and drives the channel from those
+       registers to the end of the period.
+     - Not built yet: a sequencer test that changes the input codes on the SMP start edge, late in SMP,
+       in the gap and during CAT (C4). The rule stands in the sequencer's row of signoff/pending.
+   * - N2
+     - high
+     - Once S5 meets its leakage budget (1.6 pA at ff and 85 °C, a cut of about eight times), ss_hot
+       leaks about 0.14 pA by the same scaling, and C1 at 0.1 pF droops by about 0.25 %. That scaling
+       is an estimate; the ratio of ff to ss leakage depends on S5's size and hold bias, and was not
+       simulated. With 0.15 % to 0.27 % of the short
+       timing this stays near 0.5 %, under the 1 % limit, and the other locked corners leak less. The
+       c1_cut fault would then be missed.
+     - charge_full is run at ff and 85 °C as a gated row of the project's own configuration, and c1_cut
+       is aimed at it: 1.6 pA into about 0.27 pF gives over 3 %. The S5 leakage limit is unchanged.
+     - Not built yet: the row and the fault come with the source driver. The rule stands in the c1_cut
+       row of signoff/pending.
+   * - N3
+     - medium
+     - The plan puts the transmission gate's dummies on "the hold side" and ties them to A or Z, and no
+       option picks the side. If the dummies land on O2 instead of MOP's gate, LVS still passes, and the
+       uncompensated 0.26 % to 0.36 % injection still leaves the binding rows under 1 %, so the shipped
+       S5 would have no compensation.
+     - Z is the hold port of coalt::tgate and carries all dummies. S5 connects Z to MOP's gate and A to
+       O2, and a check of the built channel netlist holds that connection.
+     - Not built yet: the rule stands in the tgate row of signoff/pending.
+   * - N4
+     - medium
+     - ``coalt::block stim_channel -netlist stim_channel.spice`` has no placement without ``-place``, and
+       would write stim_channel.spice over its own input when run in the netlist's folder.
+       ``coalt::tgate s5 -dummy half`` gives no sizes. The project's own scripts could pass the missing
+       options, so sign-off would pass while the calls as typed fail.
+     - coalt::tgate has default sizes. coalt::block places by a default rule when ``-place`` is absent
+       and never writes over its input netlist (C2 gives the rule). Both calls are tested exactly as
+       typed, from the netlist's folder.
+     - Not built yet: the rules stand in the tgate and block rows of signoff/pending.
+   * - C1
+     - high
+     - The ring tap is written as ptap1 between a body node of the cell and B. With Magic's LVS
+       extraction style and netgen run by hand, an NMOS cell gains a substrate port, and a parent with
+       two such cells whose S and B are tied above does not match (6 nets against 7), because the
+       substrate is one net for every NMOS on the chip.
+     - None in this release. signoff's LVS treats ptap1 and ntap1 as wires, so the body node and B are
+       one net, and sinkdac matches (60 devices, 9 ports). Every NMOS cell's B goes to the one
+       substrate net at the level above. The two-cell case is tested when coalt::block can build a
+       parent.
+     - The sinkdac lvs item of signoff; the block row of signoff/pending for the two-cell case.
+   * - C2
+     - high
+     - ``coalt::block stim_channel -netlist stim_channel.spice`` writes NAME.spice, which is
+       stim_channel.spice. Run from the netlist's folder, the output is the input, so a rule that
+       refuses to write over the input refuses the call as the requirements type it.
+     - The block adds nothing to the netlist it reads, so its subcircuit is the input's own. When the
+       output path is the input file, the call leaves that file untouched and writes only the layout.
+     - Not built yet: the rule stands in the block row of signoff/pending.
+   * - C3
+     - medium
+     - The grid rule as first written limited only the columns, so 31 units could give 31 rows by 1
+       column, 32 units tied between 4 by 8 and 8 by 4, and "furthest from its share" was undefined.
+     - The code already took no more rows than columns. The manual now states that, and defines the
+       share as the fraction of a group's pairs still to place.
+     - The place-grid-sizes test (31, 32, 33 and 3 units) and the place-three-singles test.
+   * - C4
+     - medium
+     - N1's test changes the codes in the gap and during CAT only. A latch that is open during SMP
+       passes it, yet a code change 1 us before SMP ends leaves the copy unsettled and the charges
+       unequal.
+     - The sequencer test also changes the codes on the SMP start edge and late in SMP, and checks the
+       charge of that period and of the next.
+     - Not built yet: the rule stands in the sequencer row of signoff/pending.
+   * - C5
+     - low
+     - ``-dummy half`` halves the switch width. A default S5 width of 0.45 um gives 0.225 um dummies,
+       under the 0.30 um unit minimum, and 0.65 um gives 0.325 um, off the 5 nm grid.
+     - coalt::tgate's default widths are at least 0.60 um and multiples of 10 nm, and ``-dummy half``
+       refuses any other width with an error that names ``-w``.
+     - Not built yet: the rule stands in the tgate row of signoff/pending.
