@@ -141,6 +141,46 @@ A PMOS mirror of 1 to 3 in an n-well ring, without a reference::
 
     coalt::mirror pmirror -dev sg13_hv_pmos -w 2 -l 1 -ratio {1 3} -ref 0 -ring nwell
 
+coalt::check
+------------
+
+::
+
+    coalt::check centroid NAME
+    coalt::check ring NAME ?-psub NET? ?-nwell NET?
+
+read the drawn cell NAME.mag from the current folder, with NAME.spice beside it. Each prints one line
+per finding, then PASS or FAIL. FAIL also returns a Tcl error, so a batch run through
+``tcl/batch.tcl`` ends with status 1. A check that cannot run (a missing cell or subcircuit, an
+extraction without transistors, a line it cannot read, an unknown option) prints ``cannot run`` and
+fails. Magic's extraction and the flattened cell go into ``check/`` beside the cell.
+
+``centroid`` extracts the cell with Magic and reads each transistor's position, gate and diffusion
+nets from the extraction. A transistor whose gate and diffusions share one net is a dummy. The other
+units are grouped by drain, which is the diffusion net that names a group of the subcircuit. The
+positions give the array's grid, and the centre is the middle of the active units. The check fails
+where:
+
+- a group's centroid lies further from the centre than its tolerance. A group of even unit count
+  can sit on the centre, so its tolerance is one routing-grid step (0.48 um). A group of n units,
+  n odd, can do no better than half a pitch over n along each axis with an even number of active
+  places, and that offset is added to the step.
+- any of the eight places around an active unit holds neither a unit nor a dummy. Rows and columns
+  in the message count from the lowest and leftmost transistor of the cell.
+- a group has a different number of units drawn than the subcircuit lists.
+
+The PASS line names the group furthest beyond its best offset. For sinkdac this is D0, 2.850 um from
+the centre (half the unit pitch of 4.86 um by 2.98 um on both axes), against a tolerance of 3.330 um.
+A ``row`` array fails this check, because its groups are not interleaved.
+
+``ring`` flattens the cell and floods the layout from outside its bounding box. Every NMOS gate must
+be out of reach without crossing p+ tap, and every PMOS gate without crossing n+ tap. A gap of one
+5 nm grid step is enough to fail. Every transistor's body, as extracted, must also be on the rail
+that its ring needs: ``-psub`` for NMOS and ``-nwell`` for PMOS, both B by default, which is the body
+port of a coalt cell. A block names its supplies instead, for example ``-psub VSS -nwell VDD``.
+
+``make check-layout`` runs both checks on every built array, and the ring check on every built cell.
+
 coalt::outdir
 -------------
 

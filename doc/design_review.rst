@@ -37,8 +37,9 @@ says so, and the part it belongs to stands in signoff/pending.
      - The tolerance of a group is the best offset its unit count allows on the grid, plus one grid
        step. ``-pattern centroid`` puts the LSB and the reference on one diagonal of the centre 2 by 2
        and bit 1 on the other. All eight neighbours of an active unit count.
-     - The placement rule is held by the place-centre-diagonals and place-binary tests. The check and
-       its two dummy faults are not built yet.
+     - The placement rule is held by the place-centre-diagonals and place-binary tests, the tolerance
+       by the centroid-single-best and centroid-sinkdac-hand tests, and the eight neighbours by the
+       dummy_removed_edge and dummy_removed_corner faults and the centroid-corner-dummy test.
    * - R3
      - high
      - With an OTA1 that swings to 3 V, the cascode fault is hidden: MC1 at 1/20 of its width needs

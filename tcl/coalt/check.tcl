@@ -1,0 +1,473 @@
+namespace eval coalt::check {
+    # Magic's layer names in a saved cell
+    variable taps {
+        p {psubdiff psubdiffcont hvpsubdiff hvpsubdiffcont}
+        n {nsubdiff nsubdiffcont hvnsubdiff hvnsubdiffcont}
+    }
+    variable gates {
+        n {nmos hvnmos}
+        p {pmos hvpmos}
+    }
+    variable tapname {p p+ n n+}
+}
+
+# Run one layout check on a drawn cell. Every finding is printed on its own
+# line, then PASS or FAIL; FAIL is also returned as an error, so a batch run
+# stops with a non-zero status. A check that cannot run fails.
+proc coalt::check {kind name args} {
+    switch -- $kind {
+        centroid -
+        ring {}
+        default {
+            return -code error "coalt::check: unknown check $kind (known: centroid, ring)"
+        }
+    }
+    if {[catch {coalt::check::$kind $name {*}$args} result]} {
+        set findings [list "cannot run: $result"]
+        set summary ""
+    } else {
+        lassign $result findings summary
+    }
+    foreach finding $findings {
+        puts "$kind $name: $finding"
+    }
+    if {[llength $findings]} {
+        puts "$kind $name: FAIL"
+        return -code error "coalt::check $kind $name: FAIL, [llength $findings] findings"
+    }
+    puts "$kind $name: PASS$summary"
+    return PASS
+}
+
+proc coalt::check::cellfile {name extension} {
+    set path [file join [coalt::outdir] $name.$extension]
+    if {![file readable $path]} {
+        return -code error "no readable $name.$extension in [coalt::outdir]"
+    }
+    return $path
+}
+
+proc coalt::check::um {value} {
+    return [format %.3f $value]
+}
+
+# Extract the cell from its file with Magic; returns the .ext path
+proc coalt::check::extract {name} {
+    set layout [cellfile $name mag]
+    set folder [file join [coalt::outdir] check]
+    file mkdir $folder
+    file delete -force [file join $folder $name.ext]
+    magic::load coalt_scratch -silent
+    if {$name in [magic::cellname list allcells]} {
+        magic::cellname delete $name
+    }
+    magic::load [file rootname $layout] -silent
+    magic::select top cell
+    magic::extract path $folder
+    magic::extract all
+    magic::extract path .
+    magic::load coalt_scratch -silent
+    return [cellfile check/$name ext]
+}
+
+# Devices of a flat .ext file, each a dict of model, position in um, body,
+# gate and diffusion terminals
+proc coalt::check::read_ext {path} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set scale ""
+    set devices {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {[regexp {^scale \S+ \S+ (\S+)$} $line -> scale]} {
+            if {![string is double -strict $scale] || $scale <= 0} {
+                return -code error "[file tail $path] line $number: unreadable scale"
+            }
+            continue
+        }
+        if {![string match "device *" $line]} {
+            continue
+        }
+        if {$scale eq ""} {
+            return -code error "[file tail $path] line $number: device before the scale line"
+        }
+        set names [lmap {all name} [regexp -all -inline {"([^"]*)"} $line] {set name}]
+        if {![regexp {^device \S+ (\S+) (-?\d+) (-?\d+) -?\d+ -?\d+ } $line -> model x y] ||
+            [llength $names] != 4} {
+            return -code error "[file tail $path] line $number: unreadable device line"
+        }
+        lassign $names body gate first second
+        lappend devices [dict create model $model \
+            x [expr {$x * $scale / 100.0}] y [expr {$y * $scale / 100.0}] \
+            body $body gate $gate terminals [list $first $second]]
+    }
+    if {$scale eq ""} {
+        return -code error "[file tail $path]: no scale line"
+    }
+    if {![llength $devices]} {
+        return -code error "[file tail $path]: no transistors in the cell"
+    }
+    return $devices
+}
+
+# Units of each group in a coalt subcircuit: every transistor whose gate is
+# not tied to its drain and source, counted by drain
+proc coalt::check::read_subckt {path name} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set inside 0
+    set counts {}
+    set found 0
+    foreach line $lines {
+        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {
+            set inside 1
+            set found 1
+            continue
+        }
+        if {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        }
+        if {!$inside || ![regexp {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_\S+)} $line -> drain gate source model]} {
+            continue
+        }
+        if {$drain eq $gate && $gate eq $source} {
+            continue
+        }
+        dict incr counts $drain
+    }
+    if {!$found} {
+        return -code error "[file tail $path]: no subcircuit $name"
+    }
+    return $counts
+}
+
+# The column and row of each device on the array's grid
+proc coalt::check::grid {devices} {
+    set result {}
+    foreach axis {x y} {
+        set values [lsort -real -unique [lmap device $devices {dict get $device $axis}]]
+        set pitch 0.0
+        for {set i 1} {$i < [llength $values]} {incr i} {
+            set step [expr {[lindex $values $i] - [lindex $values $i-1]}]
+            if {$step > 0.001 && ($pitch == 0.0 || $step < $pitch)} {
+                set pitch $step
+            }
+        }
+        dict set result $axis [list [lindex $values 0] $pitch]
+    }
+    return $result
+}
+
+# Findings of the centroid check on extracted DEVICES against the subcircuit's
+# unit COUNTS. STEP is the routing grid in um.
+proc coalt::check::centroid_judge {devices counts step} {
+    set findings {}
+
+    # failing a group name, the common source is the diffusion net that most
+    # active units share
+    set shared {}
+    foreach device $devices {
+        lassign [dict get $device terminals] first second
+        if {$first eq $second && $first eq [dict get $device gate]} {
+            continue
+        }
+        foreach net [lsort -unique [list $first $second]] {
+            dict incr shared $net
+        }
+    }
+    if {![dict size $shared]} {
+        return [list [list "no active units, only dummies"] ""]
+    }
+    set source [lindex [lsort -stride 2 -index 1 -integer -decreasing $shared] 0]
+
+    lassign [dict get [grid $devices] x] x0 xpitch
+    lassign [dict get [grid $devices] y] y0 ypitch
+    set occupied {}
+    set units {}
+    foreach device $devices {
+        set x [dict get $device x]
+        set y [dict get $device y]
+        set column [expr {$xpitch > 0 ? ($x - $x0) / $xpitch : 0.0}]
+        set row [expr {$ypitch > 0 ? ($y - $y0) / $ypitch : 0.0}]
+        if {abs($column - round($column)) > 0.01 || abs($row - round($row)) > 0.01} {
+            lappend findings "unit at ([um $x], [um $y]) is off the array's grid"
+            continue
+        }
+        set place [list [expr {round($row)}] [expr {round($column)}]]
+        dict set occupied $place 1
+        lassign [dict get $device terminals] first second
+        if {$first eq $second && $first eq [dict get $device gate]} {
+            continue
+        }
+        # the drain is the terminal that names a group of the subcircuit
+        if {[dict exists $counts $first] && ![dict exists $counts $second]} {
+            set group $first
+        } elseif {[dict exists $counts $second] && ![dict exists $counts $first]} {
+            set group $second
+        } else {
+            set group [expr {$first eq $source ? $second : $first}]
+        }
+        dict lappend units $group [list {*}$place $x $y]
+    }
+
+    # array centre and extent over the active units
+    set all [concat {*}[dict values $units]]
+    set rows [lsort -integer -unique [lmap unit $all {lindex $unit 0}]]
+    set columns [lsort -integer -unique [lmap unit $all {lindex $unit 1}]]
+    set xs [lsort -real [lmap unit $all {lindex $unit 2}]]
+    set ys [lsort -real [lmap unit $all {lindex $unit 3}]]
+    set xc [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+    set yc [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]
+    set evenx [expr {([lindex $columns end] - [lindex $columns 0] + 1) % 2 == 0}]
+    set eveny [expr {([lindex $rows end] - [lindex $rows 0] + 1) % 2 == 0}]
+
+    set worst ""
+    foreach group [lsort [dict keys $units]] {
+        set members [dict get $units $group]
+        set n [llength $members]
+        set sx 0.0
+        set sy 0.0
+        foreach unit $members {
+            set sx [expr {$sx + [lindex $unit 2]}]
+            set sy [expr {$sy + [lindex $unit 3]}]
+        }
+        set offset [expr {hypot($sx / $n - $xc, $sy / $n - $yc)}]
+
+        # an odd group cannot do better than half a pitch over n on each even axis
+        set best 0.0
+        if {$n % 2} {
+            set best [expr {hypot($evenx * $xpitch / (2.0 * $n), $eveny * $ypitch / (2.0 * $n))}]
+        }
+        set tolerance [expr {$best + $step}]
+        if {$offset > $tolerance + 1e-6} {
+            lappend findings "$group centroid is [um $offset] um from the array centre,\
+                over its tolerance of [um $tolerance] um"
+        }
+        set excess [expr {$offset - $best}]
+        if {$worst eq "" || $excess > [lindex $worst 0] + 1e-9} {
+            set worst [list $excess $group $offset $tolerance]
+        }
+    }
+
+    # unit counts against the subcircuit
+    foreach group [lsort -unique [concat [dict keys $units] [dict keys $counts]]] {
+        set drawn [expr {[dict exists $units $group] ? [llength [dict get $units $group]] : 0}]
+        set listed [expr {[dict exists $counts $group] ? [dict get $counts $group] : 0}]
+        if {$drawn != $listed} {
+            lappend findings "$group has $drawn units drawn and $listed in the subcircuit"
+        }
+    }
+
+    # every active unit needs a unit or a dummy on all eight sides
+    foreach group [lsort [dict keys $units]] {
+        foreach unit [dict get $units $group] {
+            lassign $unit row column
+            foreach dr {-1 0 1} {
+                foreach dc {-1 0 1} {
+                    set place [list [expr {$row + $dr}] [expr {$column + $dc}]]
+                    if {($dr || $dc) && ![dict exists $occupied $place]} {
+                        lappend findings "$group unit at row $row column $column has no unit\
+                            or dummy at row [lindex $place 0] column [lindex $place 1]"
+                    }
+                }
+            }
+        }
+    }
+
+    lassign $worst excess group offset tolerance
+    set summary " (worst group $group, [um $offset] um from the centre, tolerance [um $tolerance] um)"
+    return [list $findings $summary]
+}
+
+proc coalt::check::centroid {name args} {
+    if {[llength $args]} {
+        return -code error "coalt::check centroid takes no options"
+    }
+    set devices [read_ext [extract $name]]
+    set counts [read_subckt [cellfile $name spice] $name]
+    return [centroid_judge $devices $counts [coalt::kit::rule pin_pitch]]
+}
+
+# Rectangles of a saved .mag file by layer, in um
+proc coalt::check::read_mag {path} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    if {[lindex $lines 0] ne "magic"} {
+        return -code error "[file tail $path] is not a Magic cell"
+    }
+    set unit 0.01
+    set layer ""
+    set layers {}
+    foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            set unit [expr {0.01 * $numerator / $denominator}]
+        } elseif {[regexp {^<< (\S+) >>$} $line -> layer]} {
+        } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d]} {
+            if {$layer ni {checkpaint labels properties}} {
+                dict lappend layers $layer [lmap value [list $a $b $c $d] {expr {$value * $unit}}]
+            }
+        } elseif {[string match "use *" $line]} {
+            return -code error "[file tail $path] still holds subcells"
+        }
+    }
+    return $layers
+}
+
+# Target rectangles that can be reached from outside all barriers without
+# crossing one; rectangles in um, compared on the 5 nm grid
+proc coalt::check::reachable {barriers targets} {
+    set rects [concat $barriers $targets]
+    if {![llength $rects]} {
+        return {}
+    }
+    set xs {}
+    set ys {}
+    foreach rect $rects {
+        lassign [lmap value $rect {expr {round($value * 200)}}] a b c d
+        lappend xs $a $c
+        lappend ys $b $d
+    }
+    set xs [lsort -integer -unique $xs]
+    set ys [lsort -integer -unique $ys]
+    set xs [concat [expr {[lindex $xs 0] - 1}] $xs [expr {[lindex $xs end] + 1}]]
+    set ys [concat [expr {[lindex $ys 0] - 1}] $ys [expr {[lindex $ys end] + 1}]]
+    set i 0
+    foreach x $xs {
+        set xindex($x) $i
+        incr i
+    }
+    set j 0
+    foreach y $ys {
+        set yindex($y) $j
+        incr j
+    }
+    set nx [expr {[llength $xs] - 1}]
+    set ny [expr {[llength $ys] - 1}]
+
+    foreach rect $barriers {
+        lassign [lmap value $rect {expr {round($value * 200)}}] a b c d
+        for {set i $xindex($a)} {$i < $xindex($c)} {incr i} {
+            for {set j $yindex($b)} {$j < $yindex($d)} {incr j} {
+                set blocked($i,$j) 1
+            }
+        }
+    }
+
+    # flood from the border cells, which lie outside every rectangle
+    set queue {}
+    for {set i 0} {$i < $nx} {incr i} {
+        lappend queue $i 0 $i [expr {$ny - 1}]
+    }
+    for {set j 0} {$j < $ny} {incr j} {
+        lappend queue 0 $j [expr {$nx - 1}] $j
+    }
+    while {[llength $queue]} {
+        set next {}
+        foreach {i j} $queue {
+            if {$i < 0 || $j < 0 || $i >= $nx || $j >= $ny ||
+                [info exists blocked($i,$j)] || [info exists seen($i,$j)]} {
+                continue
+            }
+            set seen($i,$j) 1
+            lappend next [expr {$i + 1}] $j [expr {$i - 1}] $j $i [expr {$j + 1}] $i [expr {$j - 1}]
+        }
+        set queue $next
+    }
+
+    set reached {}
+    foreach rect $targets {
+        lassign [lmap value $rect {expr {round($value * 200)}}] a b c d
+        set hit 0
+        for {set i $xindex($a)} {$i < $xindex($c) && !$hit} {incr i} {
+            for {set j $yindex($b)} {$j < $yindex($d)} {incr j} {
+                if {[info exists seen($i,$j)]} {
+                    set hit 1
+                    break
+                }
+            }
+        }
+        if {$hit} {
+            lappend reached $rect
+        }
+    }
+    return $reached
+}
+
+# Findings of the ring check. LAYERS are the flattened rectangles by layer,
+# DEVICES the extracted transistors, RAILS the net each tap kind must be on.
+proc coalt::check::ring_judge {layers devices rails} {
+    variable taps
+    variable gates
+    variable tapname
+    set findings {}
+    set count 0
+    foreach kind {n p} {
+        set barrier [expr {$kind eq "n" ? "p" : "n"}]
+        set tap {}
+        foreach layer [dict get $taps $barrier] {
+            if {[dict exists $layers $layer]} {
+                lappend tap {*}[dict get $layers $layer]
+            }
+        }
+        set channel {}
+        foreach layer [dict get $gates $kind] {
+            if {[dict exists $layers $layer]} {
+                lappend channel {*}[dict get $layers $layer]
+            }
+        }
+        incr count [llength $channel]
+        foreach rect [reachable $tap $channel] {
+            lassign $rect a b
+            lappend findings "${kind}MOS gate at ([um $a], [um $b]) can be reached from outside\
+                its ring without crossing [dict get $tapname $barrier] tap"
+        }
+    }
+    if {!$count} {
+        return -code error "no transistors in the cell"
+    }
+
+    # the body of every transistor is the net of the ring around it
+    foreach device $devices {
+        set model [dict get $device model]
+        if {[string match *nmos* $model]} {
+            set rail [dict get $rails psub]
+        } elseif {[string match *pmos* $model]} {
+            set rail [dict get $rails nwell]
+        } else {
+            continue
+        }
+        if {[dict get $device body] ne $rail} {
+            lappend findings "$model at ([um [dict get $device x]], [um [dict get $device y]])\
+                has its body on [dict get $device body], not on the rail $rail"
+        }
+    }
+    return [list $findings " ([llength $devices] transistors inside their rings)"]
+}
+
+proc coalt::check::ring {name args} {
+    set rails [coalt::options::parse "coalt::check ring" {-psub B -nwell B} {} $args]
+    set rails [dict create psub [dict get $rails -psub] nwell [dict get $rails -nwell]]
+    set devices [read_ext [extract $name]]
+
+    # flatten into a scratch cell and read its geometry back from disk
+    set folder [file join [coalt::outdir] check]
+    set flat coalt_flat_$name
+    magic::load coalt_scratch -silent
+    if {$name in [magic::cellname list allcells]} {
+        magic::cellname delete $name
+    }
+    if {$flat in [magic::cellname list allcells]} {
+        magic::cellname delete $flat
+    }
+    magic::load [file rootname [cellfile $name mag]] -silent
+    magic::flatten $flat
+    magic::load $flat -silent
+    magic::save [file join $folder $flat]
+    magic::load coalt_scratch -silent
+    magic::cellname delete $flat
+    return [ring_judge [read_mag [file join $folder $flat.mag]] $devices $rails]
+}
