@@ -10,7 +10,7 @@ included, so the layout and the schematic come from the same call.
 | command | what it does |
 |---|---|
 | `make` | builds every layout and netlist from source into build/ (nothing built is committed) |
-| `make test` | runs the library's tests inside Magic, then `signoff run signoff/stim_channel.toml` on what was just built, and prints signoff/pending; it fails when either fails |
+| `make test` | runs the library's tests inside Magic, the layout checks on every built cell (`make check-layout`), then `signoff run signoff/stim_channel.toml` on what was just built, and prints signoff/pending; it fails when any of them fails |
 
 `.ci/run` installs the Debian packages these need and calls `make test`.
 
@@ -54,8 +54,9 @@ The library is described in doc/coalt.rst.
 
 ## Status
 
-coalt::mirror is built, and the sink DAC array drawn with it passes DRC, LVS and extraction in
-signoff. Everything not built or not met yet stands in signoff/pending, one row each.
+coalt::mirror and the two layout checks (coalt::check centroid and ring) are built. The sink DAC
+array and three library cells drawn with the mirror pass DRC, LVS and extraction in signoff, and the
+layout checks. Everything not built or not met yet stands in signoff/pending, one row each.
 
 ## Folders
 
@@ -63,6 +64,8 @@ signoff. Everything not built or not met yet stands in signoff/pending, one row 
 |---|---|
 | tcl/coalt/ | the library |
 | design/stim_channel/ | the channel's coalt calls |
+| design/library/ | library cells that the channel does not use yet, drawn and signed off |
+| design/checks.tcl | the layout checks that `make check-layout` runs |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | tests/tcl/ | the library's tests, run in Magic |
 | tests/faults/ | planted faults, applied to a copy by signoff |
