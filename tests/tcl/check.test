@@ -69,12 +69,12 @@ test centroid-corner-dummy {a missing corner dummy is a diagonal neighbour only}
 # inputs that cannot be read must fail
 
 test centroid-garbled {a device line without its terminals} -body {
-    list [catch {coalt::check::read_ext [file join $cases garbled.ext]} message] $message
-} -result {1 {garbled.ext line 8: unreadable device line}}
+    list [catch {coalt::check::read_ext [file join $cases garbled_extraction.txt]} message] $message
+} -result {1 {garbled_extraction.txt line 8: unreadable device line}}
 
 test centroid-no-scale {an extraction without its scale line} -body {
-    list [catch {coalt::check::read_ext [file join $cases noscale.ext]} message] $message
-} -result {1 {noscale.ext line 5: device before the scale line}}
+    list [catch {coalt::check::read_ext [file join $cases noscale_extraction.txt]} message] $message
+} -result {1 {noscale_extraction.txt line 5: device before the scale line}}
 
 test centroid-missing {a cell that was never drawn} -body {
     coalt::outdir [scratch]
