@@ -63,8 +63,8 @@ says so, and the part it belongs to stands in signoff/pending.
      - The sequencer's clock is an event-driven ``d_osc`` (1.6 to 1.8 time points per us, against
        28.6 from a pulse source), benches set no small time step, extraction is C only, and the budget
        is measured again on the first extracted channel.
-     - Not built yet: a timing table in doc/ from a measured CI run. This release has no benches, and
-       its .ci/run on a clean clone took 9 s.
+     - Not built yet: a timing table in doc/ from a measured CI run. There are no benches yet, and the
+       clean-clone .ci/run of the commit that added the layout checks took 11.5 s.
    * - R6
      - medium
      - In the full timing, O2 floats to VDD while C1 holds, and S5's PMOS leaks 13.1 pA at ff and
