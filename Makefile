@@ -1,4 +1,6 @@
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+JOBS ?= 2
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 SHELL := bash
@@ -9,6 +11,8 @@ export TCLLIBPATH := $(CURDIR)/tcl
 LIBRARY := $(wildcard tcl/coalt/*.tcl)
 CELLS := sinkdac lib_pmirror lib_interdigit lib_row
 SCRIPTS := design/stim_channel/cells.tcl design/library/cells.tcl
+SIZES := $(BUILD)/sizes.tcl
+STUDY := $(wildcard tcl/study/*.tcl)
 
 .PHONY: all cells test test-tcl check-layout signoff clean
 
@@ -16,10 +20,17 @@ all: cells
 
 cells: $(MAG)/.built
 
-$(MAG)/.built: $(SCRIPTS) $(LIBRARY)
+# unit size of the sink DAC, from a Monte Carlo of a unit pair
+$(SIZES): $(STUDY) signoff/stim_channel.limits.toml
+	mkdir -p $(BUILD)/study
+	tclsh tcl/study/unit_sigma.tcl -jobs $(JOBS) -out $(BUILD)/study -sizes $@.part \
+	    -report $(BUILD)/study/unit_sizing_table.rst
+	mv $@.part $@
+
+$(MAG)/.built: $(SCRIPTS) $(LIBRARY) $(SIZES)
 	mkdir -p $(MAG)
 	for script in $(SCRIPTS); do \
-	    (cd $(MAG) && COALT_SCRIPT=$(CURDIR)/$$script $(MAGIC) $(CURDIR)/tcl/batch.tcl < /dev/null > cells.out 2>&1) || { cat $(MAG)/cells.out; exit 1; }; \
+	    (cd $(MAG) && COALT_SIZES=$(CURDIR)/$(SIZES) COALT_SCRIPT=$(CURDIR)/$$script $(MAGIC) $(CURDIR)/tcl/batch.tcl < /dev/null > cells.out 2>&1) || { cat $(MAG)/cells.out; exit 1; }; \
 	done
 	for cell in $(CELLS); do test -s $(MAG)/$$cell.mag && test -s $(MAG)/$$cell.spice || { echo "missing $$cell"; exit 1; }; done
 	touch $@
@@ -29,7 +40,7 @@ test: test-tcl check-layout signoff
 check-layout: cells
 	cd $(MAG) && COALT_SCRIPT=$(CURDIR)/design/checks.tcl $(MAGIC) $(CURDIR)/tcl/batch.tcl < /dev/null 2>&1 | grep -E '^(centroid|ring) |^error' ; exit $${PIPESTATUS[0]}
 
-test-tcl:
+test-tcl: cells
 	mkdir -p $(BUILD)/tests
 	cd $(BUILD)/tests && COALT_SCRIPT=$(CURDIR)/tests/tcl/all.tcl $(MAGIC) $(CURDIR)/tcl/batch.tcl < /dev/null
 

@@ -169,8 +169,9 @@ where:
   in the message count from the lowest and leftmost transistor of the cell.
 - a group has a different number of units drawn than the subcircuit lists.
 
-The PASS line names the group furthest beyond its best offset. For sinkdac this is D0, 2.850 um from
-the centre (half the unit pitch of 4.86 um by 2.98 um on both axes), against a tolerance of 3.330 um.
+The PASS line names the group furthest beyond its best offset. For the sinkdac call as the
+requirements type it (W = 4 um, L = 2 um) this is D0, 2.850 um from the centre (half the unit pitch
+of 4.86 um by 2.98 um on both axes), against a tolerance of 3.330 um.
 A ``row`` array fails this check, because its groups are not interleaved.
 
 ``ring`` flattens the cell and floods the layout from outside its bounding box. Every NMOS gate must

@@ -84,10 +84,11 @@ says so, and the part it belongs to stands in signoff/pending.
      - medium
      - A unit of W = 4 um and L = 2 um gives 0.54 LSB at 4 sigma of DNL at ff_cold (gm/I of 9.8 /V,
        7 mV·um mismatch), over the 4 sigma rule of the plan.
-     - The unit sizing study chooses the size (W·L of at least 9.3 um²) and the channel's sinkdac
-       uses it. The call as the requirements type it stays valid and is built as typed until then.
-     - Not built yet: the unit sizing study and dac_dc with 40 samples. The mirror-sinkdac tests build
-       the call as typed.
+     - The unit sizing study chooses the size and the channel's sinkdac uses it. The study measures
+       gm/I for each candidate instead of taking 9.8 /V for all, and chose W = 1.5 um, L = 3 um
+       (4.5 um², 0.456 LSB at 4 sigma at ff_cold). The call as the requirements type it stays valid.
+     - The unit sizing study run by ``make`` and its report; the mirror-sinkdac tests for the call as
+       typed. Not built yet: dac_dc with 40 samples.
    * - R9
      - medium
      - A quiescent bench that measures only shorting and all controls low misses sampling and the dump

@@ -1,0 +1,3 @@
+[[corner]]
+name = "slow"
+process = "ss"

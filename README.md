@@ -19,7 +19,8 @@ included, so the layout and the schematic come from the same call.
 | tool | used for |
 |---|---|
 | Magic 8.3 with the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk) | drawing, extraction in the tests |
-| GNU make, patch, Tcl 8.6 (tcltest) | build and tests |
+| GNU make, patch, Tcl 8.6 (tclsh, tcltest) | build, the unit sizing study and tests |
+| ngspice with the kit's models | the unit sizing study |
 | `signoff` | the project's sign-off, installed on the machine |
 
 `signoff` is the sign-off command this project needs. It is not part of this repository. It runs the
@@ -55,14 +56,16 @@ The library is described in doc/coalt.rst.
 ## Status
 
 coalt::mirror and the two layout checks (coalt::check centroid and ring) are built. The sink DAC
-array and three library cells drawn with the mirror pass DRC, LVS and extraction in signoff, and the
-layout checks. Everything not built or not met yet stands in signoff/pending, one row each.
+unit is sized by a Monte Carlo study of a unit pair (doc/unit_sizing.rst), which `make` runs first.
+The sink DAC array and three library cells drawn with the mirror pass DRC, LVS and extraction in
+signoff, and the layout checks. Everything not built or not met yet stands in signoff/pending, one row each.
 
 ## Folders
 
 | folder | contents |
 |---|---|
 | tcl/coalt/ | the library |
+| tcl/study/ | the unit sizing study |
 | design/stim_channel/ | the channel's coalt calls |
 | design/library/ | library cells that the channel does not use yet, drawn and signed off |
 | design/checks.tcl | the layout checks that `make check-layout` runs |
