@@ -14,7 +14,7 @@ SCRIPTS := design/stim_channel/cells.tcl design/library/cells.tcl
 SIZES := $(BUILD)/sizes.tcl
 STUDY := $(wildcard tcl/study/*.tcl)
 
-.PHONY: all cells test test-tcl check-layout signoff clean
+.PHONY: all cells test test-tcl test-python check-layout signoff clean
 
 all: cells
 
@@ -35,7 +35,7 @@ $(MAG)/.built: $(SCRIPTS) $(LIBRARY) $(SIZES)
 	for cell in $(CELLS); do test -s $(MAG)/$$cell.mag && test -s $(MAG)/$$cell.spice || { echo "missing $$cell"; exit 1; }; done
 	touch $@
 
-test: test-tcl check-layout signoff
+test: test-tcl test-python check-layout signoff
 
 check-layout: cells
 	cd $(MAG) && COALT_SCRIPT=$(CURDIR)/design/checks.tcl $(MAGIC) $(CURDIR)/tcl/batch.tcl < /dev/null 2>&1 | grep -E '^(centroid|ring) |^error' ; exit $${PIPESTATUS[0]}
@@ -43,6 +43,9 @@ check-layout: cells
 test-tcl: cells
 	mkdir -p $(BUILD)/tests
 	cd $(BUILD)/tests && COALT_SCRIPT=$(CURDIR)/tests/tcl/all.tcl $(MAGIC) $(CURDIR)/tcl/batch.tcl < /dev/null
+
+test-python: cells
+	python3 -m pytest -q tests/python
 
 # signoff's verdict decides; the pending list is printed either way
 signoff: cells
