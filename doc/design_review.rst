@@ -47,8 +47,9 @@ says so, and the part it belongs to stands in signoff/pending.
      - OTA1 is the single-stage PMOS-input OTA with its pair's well on VDD, whose output reaches about
        1.5 V. That holds the full-width MC1 (1.24 V to 1.38 V). If MC1 ever needs more swing for its
        own margin, OTA1 gets it and the fault becomes a listed miss.
-     - Not built yet: a schematic run of the cut at five corners, then the cascode_cut fault on
-       compliance_cathodic.
+     - The cascode_cut fault on compliance_cathodic, run on the schematic at the five corners: 0.95 %
+       at ff_cold and 1.5 % to 2.7 % at the other four, against 0.14 % to 0.24 % for the full MC1.
+       The patch cuts the netlist only, because the channel has no layout yet.
    * - R4
      - high
      - The C1 fault moves the short-timing charge row by only 0.15 % to 0.27 %, because MOP's own
@@ -63,8 +64,11 @@ says so, and the part it belongs to stands in signoff/pending.
      - The sequencer's clock is an event-driven ``d_osc`` (1.6 to 1.8 time points per us, against
        28.6 from a pulse source), benches set no small time step, extraction is C only, and the budget
        is measured again on the first extracted channel.
-     - Not built yet: a timing table in doc/ from a measured CI run. There are no benches yet, and the
-       clean-clone .ci/run of the commit that added the layout checks took 11.5 s.
+     - Not built yet: a timing table in doc/ from a measured CI run of the full channel. The
+       clean-clone .ci/run of the commit that added the sink driver took 3 min 28 s on this machine,
+       with 14 min 41 s of processor time, the faults taking 15 s of it. Run alone
+       (``--only faults``), the cascode_cut fault first reran the whole spec on one core as its
+       baseline, which took 607 s.
    * - R6
      - medium
      - In the full timing, O2 floats to VDD while C1 holds, and S5's PMOS leaks 13.1 pA at ff and

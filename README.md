@@ -10,7 +10,7 @@ included, so the layout and the schematic come from the same call.
 | command | what it does |
 |---|---|
 | `make` | builds every layout and netlist from source into build/ (nothing built is committed) |
-| `make test` | runs the library's tests inside Magic, the layout checks on every built cell (`make check-layout`), then `signoff run signoff/stim_channel.toml` on what was just built, and prints signoff/pending; it fails when any of them fails |
+| `make test` | runs the library's tests inside Magic, the post scripts' tests with pytest, the layout checks on every built cell (`make check-layout`), then `signoff run signoff/stim_channel.toml` on what was just built, and prints signoff/pending; it fails when any of them fails |
 
 `.ci/run` installs the Debian packages these need and calls `make test`.
 
@@ -20,7 +20,8 @@ included, so the layout and the schematic come from the same call.
 |---|---|
 | Magic 8.3 with the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk) | drawing, extraction in the tests |
 | GNU make, patch, Tcl 8.6 (tclsh, tcltest) | build, the unit sizing study and tests |
-| ngspice with the kit's models | the unit sizing study |
+| ngspice with the kit's models | the unit sizing study and the benches |
+| Python 3 with numpy and pytest | the benches' post scripts and their tests |
 | `signoff` | the project's sign-off, installed on the machine |
 
 `signoff` is the sign-off command this project needs. It is not part of this repository. It runs the
@@ -58,7 +59,9 @@ The library is described in doc/coalt.rst.
 coalt::mirror and the two layout checks (coalt::check centroid and ring) are built. The sink DAC
 unit is sized by a Monte Carlo study of a unit pair (doc/unit_sizing.rst), which `make` runs first.
 The sink DAC array and three library cells drawn with the mirror pass DRC, LVS and extraction in
-signoff, and the layout checks. Everything not built or not met yet stands in signoff/pending, one row each.
+signoff, and the layout checks. The sink driver of the channel exists as a schematic
+(design/stim_channel/stim_channel.spice, doc/sink_driver.rst), and signoff runs the DAC linearity
+and cathodic compliance benches on it. Everything not built or not met yet stands in signoff/pending, one row each.
 
 ## Folders
 
@@ -70,7 +73,9 @@ signoff, and the layout checks. Everything not built or not met yet stands in si
 | design/library/ | library cells that the channel does not use yet, drawn and signed off |
 | design/checks.tcl | the layout checks that `make check-layout` runs |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
+| benches/ | ngspice testbenches and their post scripts |
 | tests/tcl/ | the library's tests, run in Magic |
+| tests/python/ | tests of the post scripts, with pytest |
 | tests/faults/ | planted faults, applied to a copy by signoff |
 | tests/cases/, tests/fixtures/ | own test inputs, and files taken from elsewhere |
 | doc/ | library manual and design review |
