@@ -171,7 +171,8 @@ where:
 
 The PASS line names the group furthest beyond its best offset. For the sinkdac call as the
 requirements type it (W = 4 um, L = 2 um) this is D0, 2.850 um from the centre (half the unit pitch
-of 4.86 um by 2.98 um on both axes), against a tolerance of 3.330 um.
+of 4.86 um by 2.98 um on both axes), against a tolerance of 3.330 um, as the centroid-sinkdac-hand
+test holds.
 A ``row`` array fails this check, because its groups are not interleaved.
 
 ``ring`` flattens the cell and floods the layout from outside its bounding box. Every NMOS gate must

@@ -47,8 +47,9 @@ says so, and the part it belongs to stands in signoff/pending.
      - OTA1 is the single-stage PMOS-input OTA with its pair's well on VDD, whose output reaches about
        1.5 V. That holds the full-width MC1 (1.24 V to 1.38 V). If MC1 ever needs more swing for its
        own margin, OTA1 gets it and the fault becomes a listed miss.
-     - The cascode_cut fault on compliance_cathodic, run on the schematic at the five corners: 0.95 %
-       at ff_cold and 1.5 % to 2.7 % at the other four, against 0.14 % to 0.24 % for the full MC1.
+     - The cascode_cut fault on compliance_cathodic, run on the schematic at the five corners by
+       ``signoff run --only faults`` on the commit that added the sink driver: 0.95 % at ff_cold and
+       1.5 % to 2.7 % at the other four, against 0.14 % to 0.24 % for the full MC1.
        The patch cuts the netlist only, because the channel has no layout yet.
    * - R4
      - high
