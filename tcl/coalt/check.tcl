@@ -51,17 +51,22 @@ proc coalt::check::um {value} {
     return [format %.3f $value]
 }
 
-# Extract the cell from its file with Magic; returns the .ext path
-proc coalt::check::extract {name} {
+# Load the cell from its file, never from a copy already in memory
+proc coalt::check::reload {name} {
     set layout [cellfile $name mag]
-    set folder [file join [coalt::outdir] check]
-    file mkdir $folder
-    file delete -force [file join $folder $name.ext]
     magic::load coalt_scratch -silent
     if {$name in [magic::cellname list allcells]} {
         magic::cellname delete $name
     }
     magic::load [file rootname $layout] -silent
+}
+
+# Extract the cell from its file with Magic; returns the .ext path
+proc coalt::check::extract {name} {
+    set folder [file join [coalt::outdir] check]
+    file mkdir $folder
+    file delete -force [file join $folder $name.ext]
+    reload $name
     magic::select top cell
     magic::extract path $folder
     magic::extract all
@@ -183,8 +188,9 @@ proc coalt::check::centroid_judge {devices counts step} {
     }
     set source [lindex [lsort -stride 2 -index 1 -integer -decreasing $shared] 0]
 
-    lassign [dict get [grid $devices] x] x0 xpitch
-    lassign [dict get [grid $devices] y] y0 ypitch
+    set pitches [grid $devices]
+    lassign [dict get $pitches x] x0 xpitch
+    lassign [dict get $pitches y] y0 ypitch
     set occupied {}
     set units {}
     foreach device $devices {
@@ -457,13 +463,10 @@ proc coalt::check::ring {name args} {
     set folder [file join [coalt::outdir] check]
     set flat coalt_flat_$name
     magic::load coalt_scratch -silent
-    if {$name in [magic::cellname list allcells]} {
-        magic::cellname delete $name
-    }
     if {$flat in [magic::cellname list allcells]} {
         magic::cellname delete $flat
     }
-    magic::load [file rootname [cellfile $name mag]] -silent
+    reload $name
     magic::flatten $flat
     magic::load $flat -silent
     magic::save [file join $folder $flat]

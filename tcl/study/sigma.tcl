@@ -58,6 +58,20 @@ print samples current sigma gm_over_id saturation
 }]
 }
 
+# A run folder: the kit's ngspice set-up with one thread, and the deck.
+# ngspice starts OpenMP threads for device loading unless num_threads is set.
+proc study::prepare {folder deck} {
+    variable kit
+    file mkdir $folder
+    file copy -force [file join $kit .spiceinit] [file join $folder .spiceinit]
+    set channel [open [file join $folder .spiceinit] a]
+    puts $channel "set num_threads=1"
+    close $channel
+    set channel [open [file join $folder pair.sp] w]
+    puts -nonewline $channel $deck
+    close $channel
+}
+
 # Figures printed by one run: current, pair sigma, gm/I and the current at the
 # summing node over that at 1 V. Anything missing, or a run that ngspice
 # reported as failed, is an error.

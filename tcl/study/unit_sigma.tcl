@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# tclsh tcl/study/unit_sigma.tcl ?-jobs N? ?-samples N? ?-seed N? ?-out FOLDER?
-#     ?-sizes FILE? ?-report FILE? ?-limits FILE? ?-candidates {{W L} ...}?
 
 source [file join [file dirname [file normalize [info script]]] sigma.tcl]
 
@@ -24,14 +22,12 @@ foreach key {-jobs -samples -seed} {
 }
 
 set corners [study::corners ${-limits}]
-set kitinit [file join $study::kit .spiceinit]
-if {![file readable $kitinit]} {
-    puts stderr "unit_sigma.tcl: no ngspice set-up at $kitinit"
+if {![file readable [file join $study::kit .spiceinit]]} {
+    puts stderr "unit_sigma.tcl: no ngspice set-up in $study::kit"
     exit 1
 }
 
-# One thread and one folder for each ngspice run. ngspice starts OpenMP
-# threads for device loading unless num_threads is set in .spiceinit.
+# one thread and one folder for each ngspice run
 set env(OMP_NUM_THREADS) 1
 set env(PDK) ihp-sg13g2
 set runs {}
@@ -40,14 +36,7 @@ foreach candidate ${-candidates} {
     foreach corner $corners {
         set folder [file join ${-out} [dict get $corner name]_${w}x$l]
         file delete -force $folder
-        file mkdir $folder
-        file copy $kitinit [file join $folder .spiceinit]
-        set channel [open [file join $folder .spiceinit] a]
-        puts $channel "set num_threads=1"
-        close $channel
-        set channel [open [file join $folder pair.sp] w]
-        puts -nonewline $channel [study::deck $w $l $corner ${-samples} ${-seed}]
-        close $channel
+        study::prepare $folder [study::deck $w $l $corner ${-samples} ${-seed}]
         lappend runs [list $w $l [dict get $corner name] $folder]
     }
 }

@@ -88,14 +88,7 @@ test study-corners-incomplete {a corner without its temperature} -body {
 # real ngspice runs, a few samples each
 
 proc run {folder deck} {
-    file mkdir $folder
-    file copy -force [file join $study::kit .spiceinit] [file join $folder .spiceinit]
-    set channel [open [file join $folder .spiceinit] a]
-    puts $channel "set num_threads=1"
-    close $channel
-    set channel [open [file join $folder pair.sp] w]
-    puts -nonewline $channel $deck
-    close $channel
+    study::prepare $folder $deck
     set ::env(PDK) ihp-sg13g2
     catch {exec sh -c {cd "$1" && exec ngspice -b pair.sp 2>&1} sh $folder} output
     return $output
