@@ -14,14 +14,14 @@ SCRIPTS := design/stim_channel/cells.tcl design/library/cells.tcl
 SIZES := $(BUILD)/sizes.tcl
 STUDY := $(wildcard tcl/study/*.tcl)
 
-.PHONY: all cells test test-tcl test-python check-layout signoff clean
+.PHONY: all cells test test-tcl test-python check-layout signoff crossings clean
 
 all: cells
 
 cells: $(MAG)/.built
 
 # unit size of the sink DAC, from a Monte Carlo of a unit pair
-$(SIZES): $(STUDY) signoff/stim_channel.limits.toml
+$(SIZES): $(STUDY) signoff/stim_channel.limits.toml design/stim_channel/stim_channel.spice
 	mkdir -p $(BUILD)/study
 	tclsh tcl/study/unit_sigma.tcl -jobs $(JOBS) -out $(BUILD)/study -sizes $@.part \
 	    -report $(BUILD)/study/unit_sizing_table.rst
@@ -51,6 +51,18 @@ test-python: cells
 signoff: cells
 	status=0; signoff run signoff/stim_channel.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# the corner crossings, by hand outside CI; figures go into doc/crossings.rst
+CROSSINGS := ss_cold_low ff_hot_low ss_passives_bcs ff_passives_wcs
+crossings: cells
+	for corner in $(CROSSINGS); do \
+	    for bench in dac_dc compliance sink_op replica; do \
+	        signoff sim signoff/crossings.toml $$bench --schematic --corner $$corner --samples 0 || exit 1; \
+	    done; \
+	done
+	for corner in tt ss_hot ff_cold sf fs; do \
+	    signoff sim signoff/crossings.toml sink_op --schematic --corner $$corner --samples 0 || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

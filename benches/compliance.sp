@@ -1,6 +1,7 @@
 compliance: full-scale cathodic current from the 1 kOhm point up to 2.4 V on the electrode
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include ../build/mag/sinkdac.spice
 .include ../design/stim_channel/stim_channel.spice
 .param vdd=3.3

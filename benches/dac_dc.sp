@@ -1,6 +1,7 @@
 dac_dc: DAC code sweep at operating points, cathodic phase held, 1 kOhm
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include ../build/mag/sinkdac.spice
 .include ../design/stim_channel/stim_channel.spice
 .param vdd=3.3

@@ -1,6 +1,7 @@
 dac_step: DAC codes stepped every 10 us in one transient, cathodic phase held, 1 kOhm
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
 .include ../build/mag/sinkdac.spice
 .include ../design/stim_channel/stim_channel.spice
 .param vdd=3.3

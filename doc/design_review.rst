@@ -6,7 +6,10 @@ requirements and the plan, and who worked concrete cases through it with small n
 findings are R1 to R11. A second reading of the plan, without simulation, gave N1 to N4. The first
 library call and the answers to N1 to N4 changed the plan, and that change was reviewed by a reviewer
 given only the requirements and the change, who ran short Magic, netgen and ngspice probes. Those
-findings are C1 to C5.
+findings are C1 to C5. The review of the first landing gave L1 to L6, and the review of the plan's
+changes that followed gave P1 to P5. The sink DAC's reference replica, the new VREFN and the
+resized unit were reviewed in the same way, given only the requirements and that change, with
+ngspice probes at the corners and crossings. Those findings are S1 onwards.
 No limit of the specification was eased for any finding.
 
 Each row names the test or run that covers it. Where that test or run does not exist yet, the row
@@ -90,10 +93,10 @@ says so, and the part it belongs to stands in signoff/pending.
      - A unit of W = 4 um and L = 2 um gives 0.54 LSB at 4 sigma of DNL at ff_cold (gm/I of 9.8 /V,
        7 mV·um mismatch), over the 4 sigma rule of the plan.
      - The unit sizing study chooses the size and the channel's sinkdac uses it. The study measures
-       gm/I for each candidate instead of taking 9.8 /V for all, and chose W = 1.5 um, L = 3 um
-       (4.5 um², 0.456 LSB at 4 sigma at ff_cold). The call as the requirements type it stays valid.
+       gm/I for each candidate instead of taking 9.8 /V for all. Under the saturation rule of L2 it
+       chose W = 3 um, L = 3 um (9 um²). The call as the requirements type it stays valid.
      - The unit sizing study run by ``make`` and its report; the mirror-sinkdac tests for the call as
-       typed. Not built yet: dac_dc with 40 samples.
+       typed; dac_dc with 40 samples in signoff.
    * - R9
      - medium
      - A quiescent bench that measures only shorting and all controls low misses sampling and the dump
@@ -197,3 +200,53 @@ says so, and the part it belongs to stands in signoff/pending.
      - coalt::tgate's default widths are at least 0.60 um and multiples of 10 nm, and ``-dummy half``
        refuses any other width with an error that names ``-w``.
      - Not built yet: the rule stands in the tgate row of signoff/pending.
+   * - L1
+     - high
+     - The diode-connected reference unit runs at VDS = VGS, about 1.0 V, and the output units at
+       VX = 0.35 V. The LSB was 3.82 uA to 3.84 uA over the five corners and 3.31 uA at ff, 85 °C,
+       3.0 V with bcs resistors.
+     - Each reference unit sinks its IREF through a replica bit switch and a replica cascode, whose
+       gate is driven by a replica OTA that holds the replica node at VREFN. The reference then
+       sees the drain voltage of the output units.
+     - The lsb_threshold and lsb_offset rows on dac_dc at the five corners (4.01 uA to 4.02 uA on the
+       schematic), and the crossings run of dac_dc in the sink section of Corner crossings (4.00 uA to 4.02 uA).
+   * - L2
+     - medium
+     - The output units sat −7 mV to +9 mV from saturation at the corners, and −142 mV at ff, 85 °C,
+       3.0 V with bcs resistors, where VREFN from rhigh fell to 0.23 V.
+     - The unit sizing study keeps VDS − VDSAT of at least 50 mV at VX = VREFN at every corner and
+       chose W = 3 um, L = 3 um. VREFN comes from rppd instead of rhigh, which has a flat temperature
+       coefficient and ±10 % corners instead of −2300 ppm/K and −25 %.
+     - The study's margin rule and the tests study-choose-saturation and study-bias-run; the
+       sink_op bench at the crossings, in the sink section of Corner crossings.
+   * - L3
+     - medium
+     - The study's sigma from 200 samples at tt (2.43 %) was 1.6 sampling deviations above a
+       4000-sample run (2.24 %), one seed served every corner, and the factors √2 and √31 were
+       compared with nothing but a restatement of the same formula.
+     - 600 samples at each corner (2.9 % sampling error, and the study refuses under 557), a seed of
+       its own for each corner, and a numerical Monte Carlo of binary DACs as a second method for
+       the spread at the MSB step.
+     - The tests study-samples-edge, study-seed-corners, study-seed-repeats and study-msb-spread.
+   * - P3
+     - high
+     - The plan called the mirror's reference diode-connected. The replica needs DREF apart from G,
+       or G is pulled to VX.
+     - sinkdac keeps DREF and G as separate ports. The channel joins IREF to G, and DREF to the
+       replica bit switch.
+     - The sinkdac lvs item of signoff (DREF and G are separate ports), and dac_dc on the schematic.
+   * - P4
+     - medium
+     - With EN low, a replica loop that lets go of its cascode gate leaves IREF with no DC path, and
+       the units' gates run past VDD.
+     - A PMOS pulls each replica cascode gate to VDD while EN is low, so the reference stays
+       diode-connected.
+     - The replica bench's operating point with every control low (ct_off_v and co_off_v at VDD,
+       g_thr_off_v at one VGS, idd_off_ua).
+   * - P5
+     - medium
+     - Held under 40 mismatch samples, the LSB rows would fail, because a one-unit reference has a
+       sigma of 2.6 % to 3.2 % against the LSB.
+     - The LSB rows hold at the corners with mismatch off, as locked. The spread over 40 samples is
+       printed by signoff's dac_dc run and not held.
+     - The lsb_threshold and lsb_offset rows as locked (no samples).

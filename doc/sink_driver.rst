@@ -20,38 +20,62 @@ Circuit
      - size
    * - DACs ``XTHR``, ``XOFF``
      - two ``sinkdac`` arrays, 1 + 2 + 4 + 8 + 16 units and one reference unit each
-     - unit sg13_hv_nmos W = 1.5 um, L = 3 um, from the unit sizing study
+     - unit sg13_hv_nmos W = 3 um, L = 3 um, from the unit sizing study
    * - bit switches ``XST0`` .. ``XSO4``
      - sg13_hv_nmos, gate on THRk or OFFk
      - one finger of 1 um by 0.45 um for each unit of the bit, so every unit sees the same drop
+   * - reference replicas ``XSRT``, ``XMRT``, ``XSRO``, ``XMRO``
+     - a bit switch with its gate on VDD and a cascode for each reference unit
+     - switch 1 um by 0.45 um, cascode 4 um by 2 um
+   * - replica OTAs ``XRT1`` .. ``XRT6``, ``XRO1`` .. ``XRO6``
+     - as OTA1, with a switch on EN in the mirror's source, and a cap_cmim on the output
+     - pair 4 um by 2 um, tail 4 um by 2 um (2 uA), capacitor 7 um by 7 um
    * - cascode MC1
      - sg13_hv_nmos
      - W = 200 um in 20 fingers, L = 2 um
    * - OTA1
      - PMOS pair in its own well on VDD, NMOS mirror load, PMOS tail
      - pair 4 um by 2 um, load 2 um by 2 um, tail 8 um by 2 um (4 uA)
-   * - bias
-     - IBIAS diode, NMOS and PMOS mirrors, rhigh resistor for VREFN
-     - VREFN = 0.35 V at tt from 2 uA into 0.5 um by 52 um of rhigh
+   * - bias ``stim_bias``
+     - IBIAS diode, NMOS and PMOS mirrors, rppd resistor for VREFN
+     - VREFN = 0.387 V at tt from 4 uA into two rppd segments of 0.5 um by 92 um
    * - SC, SRH
      - transmission gate O1 to AE; PMOS RE to VDD
      - NMOS 60 um, PMOS 160 um, both L = 0.45 um
 
-The reference unit of each DAC is diode-connected to the DAC's gate in the channel and fed by
-IREF_THR or IREF_OFF. When EN is low, the bias mirrors are cut off and OTA1 has no tail current.
+Each reference unit sinks its IREF_THR or IREF_OFF through a replica of a bit switch and a replica
+cascode. IREF enters at the DAC's gate, which is the replica cascode's drain, and the replica OTA
+drives the cascode's gate so that the replica node (RT or RO) sits at VREFN, where OTA1 holds VX.
+The reference unit then runs at the drain voltage of the output units, and the copy ratio no longer
+depends on VREFN or on the units' output conductance. sinkdac keeps DREF and G as separate ports for
+this reason.
+
+When EN is low, the bias mirrors are cut off and OTA1 has no tail current. A PMOS pulls each replica
+cascode gate to VDD, so the reference stays diode-connected through the replica devices and IREF
+keeps a path to VSS. An NMOS on EN opens the replica OTA's mirror source at the same time. Without
+it the pulled-up output drives the OTA's input pair backwards into the mirror, and 73 uA flowed in
+each replica with every control low.
+
+The replica loop is closed through the cascode's source, a fast node, so its OTA output sees only
+the cascode's gate. The 7 um by 7 um capacitor on each OTA output sets the dominant pole. Without it
+the loop had 29 to 34 degrees of phase margin.
+
+VREFN is set by rppd, whose sheet resistance moves by ±10 % over its corners with a small
+temperature coefficient. The rhigh resistor of the first schematic moves by −25 % at bcs and by
+−2300 ppm/K, which took VREFN to 0.23 V at ff, 85 °C, 3.0 V with bcs resistors.
 
 OTA1's output can rise only to about one PMOS gate-source voltage above VREFN less a saturation
-voltage, because the pair's inputs sit at 0.35 V. The pair's common source sits at 1.76 V to 1.89 V
+voltage, because the pair's inputs sit at VREFN. The pair's common source sits at 1.79 V to 1.92 V
 over the five corners, and the output ceiling is one saturation voltage below that, against the
-1.17 V to 1.32 V that the full MC1 needs at full scale. A cascode cut to 1/20
+1.23 V to 1.38 V that the full MC1 needs at full scale. A cascode cut to 1/20
 of its width needs more than the ceiling, so the cascode fault shows as lost current instead of being
 hidden by a wider OTA (Design review, R3).
 
 Operating points
 ----------------
 
-At full scale into 1 kOhm and into 9.9 kOhm, from operating points at each corner (a probe deck run
-by hand with the schematic, not part of CI):
+At full scale into 1 kOhm, from the sink_op bench on the schematic at the specification's corners
+(``make crossings``, which also runs it at the crossings):
 
 .. list-table::
    :header-rows: 1
@@ -61,42 +85,47 @@ by hand with the schematic, not part of CI):
      - VX (V)
      - MC1 gate (V)
      - OTA1 tail (V)
+     - unit VDS − VDSAT (mV)
      - current into 1 kOhm (uA)
    * - tt
-     - 0.348
-     - 0.344
-     - 1.248
-     - 1.831
-     - 237.5
+     - 0.387
+     - 0.383
+     - 1.302
+     - 1.860
+     - 117
+     - 248.3
    * - ss, 85 °C, resistors wcs
-     - 0.379
-     - 0.374
-     - 1.310
-     - 1.887
-     - 236.6
+     - 0.429
+     - 0.424
+     - 1.380
+     - 1.924
+     - 125
+     - 248.2
    * - ff, −40 °C, resistors bcs
-     - 0.306
-     - 0.302
-     - 1.169
-     - 1.763
-     - 237.4
+     - 0.347
+     - 0.343
+     - 1.225
+     - 1.794
+     - 108
+     - 248.5
    * - sf
-     - 0.348
-     - 0.344
-     - 1.273
-     - 1.803
-     - 237.2
+     - 0.387
+     - 0.383
+     - 1.328
+     - 1.832
+     - 115
+     - 248.3
    * - fs
-     - 0.349
-     - 0.344
-     - 1.221
-     - 1.859
-     - 237.9
+     - 0.387
+     - 0.383
+     - 1.274
+     - 1.888
+     - 119
+     - 248.3
 
-Full scale is 237.5 uA rather than 248 uA, because the diode-connected reference unit runs at its
-gate voltage while the output units run at VX, and the units' output conductance makes the LSB
-about 4 % low. The specification's rows are relative (DNL and INL in LSB, compliance and charge as a
-fraction of the delivered current), so this gain error does not enter them.
+Full scale is 248.3 uA to 248.5 uA, within 0.2 % of 31 times the 4 uA references. The margin is
+read from the PSP model's ``vdss`` on the LSB unit, and the MSB and reference units give the same
+figure within 0.2 mV.
 
 Benches
 -------
@@ -118,6 +147,14 @@ Benches
    * - ``benches/compliance.sp``
      - full scale, the load stepped from 1 kOhm to the value that puts 2.42 V on the electrode
      - cath_err_pct, cath_ua, cath_top_v
+   * - ``benches/replica.sp``
+     - loop gains of the two replica loops and OTA1, each opened at a twin of the OTA's inverting
+       input device; start-up after EN rises; an operating point with every control low
+     - thr_pm_deg, off_pm_deg, ota1_pm_deg, startup_thr_us, startup_off_us, idd_off_ua, ct_off_v,
+       co_off_v, g_thr_off_v
+   * - ``benches/sink_op.sp``
+     - one operating point at full scale; run by hand at the corners and crossings, not in CI
+     - vrefn_v, vx_v, ng_v, tail_v, full_scale_ua, and VDS − VDSAT of three DAC units
 
 DNL and INL are taken against the end-point line of each DAC, and the largest magnitude over the
 codes is printed.
@@ -125,8 +162,8 @@ codes is printed.
 Results on the schematic
 ------------------------
 
-From the clean-clone .ci/run of the commit that added the sink driver, with signoff's 40 fixed-seed
-mismatch samples of dac_dc at tt and the five corners of the specification:
+From a ``signoff run`` of the commit that added the reference replicas, with signoff's 40
+fixed-seed mismatch samples of dac_dc at tt and the five corners of the specification:
 
 .. list-table::
    :header-rows: 1
@@ -134,18 +171,40 @@ mismatch samples of dac_dc at tt and the five corners of the specification:
    * - row
      - limit
      - worst value
+   * - lsb_threshold, lsb_offset
+     - 3.92 uA to 4.08 uA
+     - 4.009 uA to 4.015 uA
    * - dnl_threshold, dnl_offset
      - 0.5 LSB
-     - 0.189, 0.249 LSB
+     - 0.183, 0.243 LSB
    * - inl_threshold, inl_offset
      - 1 LSB
-     - 0.139, 0.147 LSB
+     - 0.132, 0.140 LSB
    * - dnl and inl from steps (both DACs)
      - 0.5 LSB, 1 LSB
-     - 0.005 LSB, 0.027 LSB
+     - 0.004 LSB, 0.023 LSB
    * - compliance_cathodic
      - 1 %
-     - 0.24 % at ff_cold
+     - 0.19 % at ff_cold
+   * - replica_margin_threshold, replica_margin_offset (own rows)
+     - at least 60 degrees
+     - 72.8 degrees at ff_cold
+   * - ota1_margin (own row)
+     - at least 60 degrees
+     - 84.3 degrees at ff_cold
+
+The LSB rows hold without mismatch, as the specification locks them. Under the 40 mismatch samples
+at tt the LSB spreads from 3.85 uA to 4.13 uA (sigma 0.053 uA and 0.056 uA), because a single reference unit
+sets it. That spread is printed by signoff and not held.
+
+With every control low the channel draws only the 10 uA of the bench's own reference and bias
+sources, the replica cascode gates sit at VDD and each DAC gate at one VGS (0.86 V to 0.91 V).
+Start-up after EN rises takes 0.41 us to 0.50 us to 0.1 % of the final current, set by OTA1
+charging the gate of MC1.
+
+The replica bench opens each loop at a twin of a named transistor, so it needs the schematic's
+device names. Signoff's extracted netlist renumbers devices, so the bench has to change when the
+channel is laid out. Its rows say so in signoff/pending.
 
 The layout of the channel does not exist yet, so none of these is a sign-off figure. The rows stand
 in signoff/pending until the extracted channel meets them.

@@ -1,26 +1,36 @@
 Unit sizing of the sink DAC
 ===========================
 
-The unit transistor of both sink DACs is sized from its mismatch. The study in
-``tcl/study/unit_sigma.tcl`` simulates a pair of sg13_hv_nmos units in ngspice with the kit's
-mismatch models, reads the standard deviation of the relative current difference of the pair, and
-takes the smallest unit that keeps the DNL within the specification at every corner with a
-margin of four sigma. ``make`` runs it before the cells are drawn, and the sinkdac call reads the
-chosen size from ``build/sizes.tcl``.
+The unit transistor of both sink DACs is sized from its mismatch and its saturation margin. The
+study in ``tcl/study/unit_sigma.tcl`` simulates a pair of sg13_hv_nmos units in ngspice with the
+kit's mismatch models, reads the standard deviation of the relative current difference of the pair,
+and takes the smallest unit that keeps the DNL within the specification at every corner with a
+margin of four sigma, while every unit stays at least 50 mV above its saturation voltage.
+``make`` runs it before the cells are drawn, and the sinkdac call reads the chosen size from
+``build/sizes.tcl``.
 
 Bench
 -----
 
-A diode-connected unit carries the LSB current of 4 uA and sets the gate voltage of the pair. Both
-units of the pair have their drains at 0.35 V, the summing-node voltage VX that OTA1 holds, as they
-will in the DAC. Each sample redraws the kit's mismatch with ``reset``, and the draw is fixed by
-``setseed`` at the start of the deck's control section, so the same seed gives the same figures to
-the last digit (test study-seed-repeats). In a probe of the same deck, ``option seed=5`` and
-``set rndseed=5`` at that place still gave a different draw on each run, and ``setseed 5`` gave the
-same draw every time. Every run uses one thread (``set num_threads=1``, which ngspice needs besides
-``OMP_NUM_THREADS``) and a folder of its own, and runs go in parallel up to ``-jobs``.
+The study first runs the channel's own bias subcircuit (``stim_bias`` in
+design/stim_channel/stim_channel.spice) at each corner of the specification, with the corner's MOS,
+resistor and temperature settings, and reads VREFN. OTA1 holds the summing node VX at VREFN, so the
+unit pair runs with both drains at that voltage. A diode-connected unit carries the LSB current of
+4 uA and sets the gate voltage of the pair.
 
-Each run prints, over 200 samples:
+Each sample redraws the kit's mismatch with ``reset``. The draw is fixed by ``setseed`` at the start
+of the deck's control section, and each corner has its own seed, the base seed plus the corner's
+place in the limits file (1 to 5 for the base seed 1). In a probe of the first study deck,
+``option seed=5`` and ``set rndseed=5`` at that place still gave a different draw on each run, and
+``setseed 5`` gave the same draw every time. Every run uses one thread (``set num_threads=1``, which
+ngspice needs besides ``OMP_NUM_THREADS``) and a folder of its own, and runs go in parallel up to
+``-jobs``.
+
+A sigma estimated from N samples has a relative standard error of 1/√(2(N − 1)). The study runs
+600 samples at each corner (2.9 %), and refuses fewer than 557, the count at which the error reaches
+3 %.
+
+Each run prints, over its samples:
 
 .. list-table::
    :header-rows: 1
@@ -30,39 +40,48 @@ Each run prints, over 200 samples:
    * - current
      - mean drain current of unit A
    * - sigma
-     - standard deviation of (IA - IB) / mean(IA, IB)
+     - standard deviation of (IA − IB) / mean(IA, IB)
    * - gm_over_id
-     - mean gm/I of unit A, from a 1 mV step of its gate
-   * - saturation
-     - current at 0.35 V over the current at 1 V on the drain
+     - mean gm/I of unit A, from the model's operating point
+   * - margin
+     - least VDS − VDSAT of units A and B over the samples, with VDSAT the PSP model's ``vdss``
 
 Rule
 ----
 
 The unit's own sigma is the pair's over √2. At the MSB transition of a 5-bit binary DAC, 16 units
 replace 15, so the DNL there has a sigma of √31 unit sigmas, in LSB. A candidate is accepted when
-four times that sigma is at most 0.5 LSB at every corner of the specification, and its current at
-0.35 V is at least 90 % of its current at 1 V, so that the unit stays in saturation at the summing
-node. The accepted candidate with the smallest gate area is chosen, the narrower one on a tie.
+four times that sigma is at most 0.5 LSB and its margin is at least 50 mV at every corner of the
+specification. The accepted candidate with the smallest gate area is chosen, the narrower one on a
+tie.
 
-Candidates are W of 1.5, 2, 3 and 4 um by L of 2, 3 and 4 um. The plan's estimate of at least
-9.3 um² took the gm/I of a W = 4 um, L = 2 um unit (9.8 /V at ff_cold) for every size. A narrower
-unit runs at a lower gm/I, so a smaller area meets the rule.
+Both factors are compared with a second method in the test study-msb-spread: a numerical Monte
+Carlo of 20,000 binary DACs built from units with a known sigma, whose pair sigma is taken from unit
+pairs as the ngspice deck takes it. The spread of its DNL at the MSB step agrees with the closed
+form within 1 % (the test allows 4 %), so a missing or doubled √2 (41 %) fails the test.
+
+Candidates are W of 3, 4, 5, 6 and 8 um by L of 2, 3 and 4 um. A unit with a low W/L needs a large
+VDSAT at 4 uA. The unit of the first study (W = 1.5 um, L = 3 um) has a VDSAT of 0.29 V to 0.37 V
+over the corners (from single operating points, not from the study), which meets the 50 mV rule by
+only 2 mV to 7 mV at the present VREFN and leaves it about 10 mV into triode at ff, 85 °C, 3.0 V
+with bcs resistors. Units under 3 um wide are therefore not offered to the study.
 
 Results
 -------
 
-The tables below are written by the study run of ``make`` (seed 1, 200 samples, the five corners of
-the specification) and are checked against each new build by signoff's ``rebuilt`` check. The chosen
-unit is W = 1.5 um, L = 3 um (4.5 um²), with 4 sigma of DNL of 0.456 LSB at ff_cold, the worst
-corner. The unit typed in the requirements, W = 4 um, L = 2 um, reaches 0.594 LSB at ff_cold and
-is not accepted, although the call stays valid.
+The tables below are written by the study run of ``make`` and are checked against each new build
+by signoff's ``rebuilt`` check.
 
 .. include:: unit_sizing_table.rst
 
-The Monte Carlo sigma of the chosen unit lies within 11 % of the Pelgrom estimate from the kit's
-mismatch parameters (7 mV·um on the threshold, 0.5 %·um on the current factor) and the measured
-gm/I, at every corner. The build's test study-build-pelgrom holds it within 25 %.
+The chosen unit is W = 3 um, L = 3 um (9 um²). The Monte Carlo sigma lies within 10 % of the
+Pelgrom estimate from the kit's mismatch parameters (7 mV·um on the threshold, 0.5 %·um on the
+current factor) and the measured gm/I, at every corner. The build's test study-build-pelgrom holds
+it within 25 %. The unit typed in the requirements, W = 4 um, L = 2 um, keeps its margin but reaches
+0.54 LSB of 4 sigma DNL at ff_cold and is not accepted, although the call stays valid.
+
+The study of ``make`` took 83 s with six parallel runs on an 8-core machine, and about three times
+that with the two runs of ``JOBS=2``. It prints its time on its last line.
 
 To repeat the study by hand::
 

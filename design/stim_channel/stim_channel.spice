@@ -1,12 +1,26 @@
 * stim_channel: biphasic stimulator channel, sink driver and cathodic switches
 
+* bias: NMOS and PMOS rails from IBIAS, and VREFN from 4 uA into rppd, cut off when EN is low
+.subckt stim_bias VDD VSS IBIAS EN ENB BN BP VREFN
+XB1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XB2 IBIAS EN BN VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XB3 BN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XB4 BP BN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XB5 BP BP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XB6 BP EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XB7 VREFN BP VDD VDD sg13_hv_pmos w=8u l=2u ng=2
+XRN1 VREFN RN VSS rppd w=0.5u l=92u
+XRN2 RN VSS VSS rppd w=0.5u l=92u
+.ends stim_bias
+
 .subckt stim_channel VDD VSS AE RE VSH IREF_THR IREF_OFF IBIAS
 + THR0 THR1 THR2 THR3 THR4 OFF0 OFF1 OFF2 OFF3 OFF4
 + EN SG SMP CAT ANO SHT DN DP CMPC CMPA
 
-* threshold and offset DACs; each reference unit is diode-connected to its gate
-XTHR DT0 DT1 DT2 DT3 DT4 IREF_THR IREF_THR VSS VSS sinkdac
-XOFF DO0 DO1 DO2 DO3 DO4 IREF_OFF IREF_OFF VSS VSS sinkdac
+* threshold and offset DACs; each reference unit sinks its IREF through a replica of the
+* bit switch and of the cascode, so it sees the drain voltage of the output units
+XTHR DT0 DT1 DT2 DT3 DT4 DRT IREF_THR VSS VSS sinkdac
+XOFF DO0 DO1 DO2 DO3 DO4 DRO IREF_OFF VSS VSS sinkdac
 
 * bit switches onto the summing node, one 1 um finger per unit of the bit
 XST0 DT0 THR0 VX VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -20,6 +34,36 @@ XSO2 DO2 OFF2 VX VSS sg13_hv_nmos w=4u l=0.45u ng=4
 XSO3 DO3 OFF3 VX VSS sg13_hv_nmos w=8u l=0.45u ng=8
 XSO4 DO4 OFF4 VX VSS sg13_hv_nmos w=16u l=0.45u ng=16
 
+* reference replicas: bit switch always on, cascode held by its own OTA so that RT and RO sit at VREFN
+XSRT DRT VDD RT VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMRT IREF_THR CT RT VSS sg13_hv_nmos w=4u l=2u ng=1
+XSRO DRO VDD RO VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XMRO IREF_OFF CO RO VSS sg13_hv_nmos w=4u l=2u ng=1
+
+* replica OTAs, as OTA1 at half its tail current
+XRT1 NRT VREFN TRT VDD sg13_hv_pmos w=4u l=2u ng=1
+XRT2 CT RT TRT VDD sg13_hv_pmos w=4u l=2u ng=1
+XRT3 NRT NRT SRT VSS sg13_hv_nmos w=2u l=2u ng=1
+XRT4 CT NRT SRT VSS sg13_hv_nmos w=2u l=2u ng=1
+XRT5 TRT BP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XRT6 SRT EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XRO1 NRO VREFN TRO VDD sg13_hv_pmos w=4u l=2u ng=1
+XRO2 CO RO TRO VDD sg13_hv_pmos w=4u l=2u ng=1
+XRO3 NRO NRO SRO VSS sg13_hv_nmos w=2u l=2u ng=1
+XRO4 CO NRO SRO VSS sg13_hv_nmos w=2u l=2u ng=1
+XRO5 TRO BP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XRO6 SRO EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* with EN low the replica cascodes are held fully on, so each reference stays
+* diode-connected and its IREF keeps a path to VSS. XRT6 and XRO6 open the OTA
+* mirrors then, or the pulled-up output drives the input pair backwards into them
+XPT CT EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XPO CO EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+
+* replica OTA compensation
+XCT CT VSS cap_cmim w=7u l=7u
+XCO CO VSS cap_cmim w=7u l=7u
+
 * sink cascode
 XMC1 O1 NG VX VSS sg13_hv_nmos w=200u l=2u ng=20
 
@@ -30,15 +74,7 @@ XA3 NA NA VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 XA4 NG NA VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 XA5 TAIL BP VDD VDD sg13_hv_pmos w=8u l=2u ng=2
 
-* bias from IBIAS, cut off when EN is low
-XB1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-XB2 IBIAS EN BN VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XB3 BN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XB4 BP BN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-XB5 BP BP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-XB6 BP EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XB7 VREFN BP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-XRN VREFN VSS VSS rhigh w=0.5u l=52u
+XBIAS VDD VSS IBIAS EN ENB BN BP VREFN stim_bias
 
 * cathodic switches: O1 to AE, RE to VDD
 XSCN O1 CAT AE VSS sg13_hv_nmos w=60u l=0.45u ng=6

@@ -1,15 +1,45 @@
 namespace eval study {
     variable lsb 4e-6
-    variable drain 0.35
+    variable bias 2e-6
+    variable margin 0.05
+    variable spread 0.03
     variable kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    variable netlist [file normalize [file join [file dirname [info script]] .. .. design stim_channel stim_channel.spice]]
+}
+
+# VREFN of the channel's bias at a corner, nominal models
+proc study::bias_deck {corner} {
+    variable bias
+    variable netlist
+    set process [dict get $corner process]
+    set temp [dict get $corner temp]
+    set vdd [expr {[dict exists $corner vdd] ? [dict get $corner vdd] : 3.3}]
+    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
+    return [string map [list @PROCESS@ $process @TEMP@ $temp @VDD@ $vdd @RES@ $res \
+        @BIAS@ $bias @NETLIST@ $netlist] {channel bias, @PROCESS@ at @TEMP@ C, @VDD@ V, resistors @RES@
+.lib cornerMOShv.lib mos_@PROCESS@
+.lib cornerRES.lib res_@RES@
+.include @NETLIST@
+.options temp=@TEMP@ tnom=27
+vdd vdd 0 @VDD@
+ibias vdd ibias @BIAS@
+xbias vdd 0 ibias vdd 0 bn bp vrefn stim_bias
+.control
+op
+let vrefn = v(vrefn)
+print vrefn
+.endc
+.end
+}]
 }
 
 # ngspice deck of a unit pair mirrored from a diode-connected unit at the LSB
-# current, drains at the summing node. Each sample redraws the kit's mismatch
-# with reset; setseed makes the draw the same on every run.
-proc study::deck {w l corner samples seed} {
+# current, drains at VREFN, where OTA1 holds the summing node. Each sample
+# redraws the kit's mismatch with reset; setseed makes the draw the same on
+# every run. The saturation margin is the least VDS - VDSAT of the pair over
+# the samples, from the model's own vdss.
+proc study::deck {w l corner samples seed drain} {
     variable lsb
-    variable drain
     set process [dict get $corner process]
     set temp [dict get $corner temp]
     return [string map [list @W@ $w @L@ $l @PROCESS@ $process @TEMP@ $temp \
@@ -18,9 +48,8 @@ proc study::deck {w l corner samples seed} {
 .options temp=@TEMP@ tnom=27
 iref 0 gate @LSB@
 xref gate gate 0 0 sg13_hv_nmos w=@W@u l=@L@u ng=1
-vshift shifted gate 0
-xa da shifted 0 0 sg13_hv_nmos w=@W@u l=@L@u ng=1
-xb db shifted 0 0 sg13_hv_nmos w=@W@u l=@L@u ng=1
+xa da gate 0 0 sg13_hv_nmos w=@W@u l=@L@u ng=1
+xb db gate 0 0 sg13_hv_nmos w=@W@u l=@L@u ng=1
 va da 0 @DRAIN@
 vb db 0 @DRAIN@
 .control
@@ -29,21 +58,20 @@ let samples = @SAMPLES@
 let ia = vector(samples)
 let ib = vector(samples)
 let gmid = vector(samples)
-let ihigh = vector(samples)
+let headroom = vector(samples)
 let k = 0
 dowhile k < samples
   reset
   op
   let ia[k] = -i(va)
   let ib[k] = -i(vb)
-  alter vshift dc = 1m
-  op
-  let gmid[k] = ln(-i(va) / ia[k]) / 1m
-  alter vshift dc = 0
-  alter va dc = 1.0
-  op
-  let ihigh[k] = -i(va)
-  alter va dc = @DRAIN@
+  let gmid[k] = @n.xa.nsg13_hv_nmos[gm] / @n.xa.nsg13_hv_nmos[ids]
+  let ma = @n.xa.nsg13_hv_nmos[vds] - @n.xa.nsg13_hv_nmos[vdss]
+  let mb = @n.xb.nsg13_hv_nmos[vds] - @n.xb.nsg13_hv_nmos[vdss]
+  let headroom[k] = ma
+  if mb < ma
+    let headroom[k] = mb
+  end
   let k = k + 1
 end
 let ratio = (ia - ib) / ((ia + ib) / 2)
@@ -51,8 +79,8 @@ let centre = mean(ratio)
 let current = mean(ia)
 let sigma = sqrt(mean((ratio - centre) * (ratio - centre)))
 let gm_over_id = mean(gmid)
-let saturation = mean(ia) / mean(ihigh)
-print samples current sigma gm_over_id saturation
+let margin = vecmin(headroom)
+print samples current sigma gm_over_id margin
 .endc
 .end
 }]
@@ -60,32 +88,35 @@ print samples current sigma gm_over_id saturation
 
 # A run folder: the kit's ngspice set-up with one thread, and the deck.
 # ngspice starts OpenMP threads for device loading unless num_threads is set.
-proc study::prepare {folder deck} {
+proc study::prepare {folder deck {name pair.sp}} {
     variable kit
     file mkdir $folder
     file copy -force [file join $kit .spiceinit] [file join $folder .spiceinit]
     set channel [open [file join $folder .spiceinit] a]
     puts $channel "set num_threads=1"
     close $channel
-    set channel [open [file join $folder pair.sp] w]
+    set channel [open [file join $folder $name] w]
     puts -nonewline $channel $deck
     close $channel
 }
 
-# Figures printed by one run: current, pair sigma, gm/I and the current at the
-# summing node over that at 1 V. Anything missing, or a run that ngspice
-# reported as failed, is an error.
-proc study::read_result {text samples} {
+proc study::failed {text} {
     if {[regexp -nocase -line {^error.*$|^.*could not find.*$} $text line]} {
         return -code error "ngspice failed: $line"
     }
+}
+
+# Figures printed by one pair run. Anything missing, or a run that ngspice
+# reported as failed, is an error.
+proc study::read_result {text samples} {
+    failed $text
     set result {}
     foreach {key pattern} {
         current {^(?:\w+\.)?current = (\S+)$}
         sigma {^(?:\w+\.)?sigma = (\S+)$}
         gmid {^(?:\w+\.)?gm_over_id = (\S+)$}
         samples {^(?:\w+\.)?samples = (\S+)$}
-        saturation {^(?:\w+\.)?saturation = (\S+)$}
+        margin {^(?:\w+\.)?margin = (\S+)$}
     } {
         if {![regexp -line $pattern $text -> value] || ![string is double -strict $value]} {
             return -code error "no $key in the ngspice output"
@@ -101,16 +132,89 @@ proc study::read_result {text samples} {
     return $result
 }
 
+proc study::read_vrefn {text} {
+    failed $text
+    if {![regexp -line {^vrefn = (\S+)$} $text -> value] || ![string is double -strict $value]} {
+        return -code error "no vrefn in the ngspice output"
+    }
+    if {$value <= 0.1 || $value >= 1.0} {
+        return -code error "VREFN of $value V is outside 0.1 V to 1 V"
+    }
+    return $value
+}
+
+# Each corner draws from its own seed: the base seed plus the corner's place
+# in the limits file.
+proc study::seed {base index} {
+    return [expr {$base + $index}]
+}
+
+# relative standard error of a sigma estimated from N samples
+proc study::sigma_error {samples} {
+    return [expr {1.0 / sqrt(2.0 * ($samples - 1))}]
+}
+
+proc study::check_samples {samples} {
+    variable spread
+    if {$samples < 2 || [sigma_error $samples] > $spread} {
+        return -code error "$samples samples estimate sigma to [format %.2f [expr {100 * [sigma_error [expr {max($samples, 2)}]]}]] %, more than [format %g [expr {100 * $spread}]] %"
+    }
+}
+
 # sigma of one unit in LSB at the MSB transition of a 5-bit binary DAC
 proc study::dnl_sigma {pair} {
     return [expr {sqrt(31.0) * $pair / sqrt(2.0)}]
 }
 
+# Second method for the DNL spread: a numerical Monte Carlo of 5-bit binary
+# DACs of units with relative sigma UNIT. The pair sigma is taken from unit
+# pairs as the ngspice deck takes it, and the DNL at the MSB step against the
+# end-point line. Returns {pair_sigma msb_dnl_sigma}.
+proc study::msb_spread {unit dacs seed} {
+    expr {srand($seed)}
+    set ratios {}
+    set steps {}
+    for {set dac 0} {$dac < $dacs} {incr dac} {
+        set bits {}
+        foreach weight {1 2 4 8 16} {
+            set sum 0.0
+            for {set k 0} {$k < $weight} {incr k} {
+                set sum [expr {$sum + 1.0 + $unit * [normal]}]
+            }
+            lappend bits $sum
+        }
+        lassign $bits b0 b1 b2 b3 b4
+        set lsb [expr {($b0 + $b1 + $b2 + $b3 + $b4) / 31.0}]
+        lappend steps [expr {($b4 - ($b0 + $b1 + $b2 + $b3)) / $lsb - 1.0}]
+        set a [expr {1.0 + $unit * [normal]}]
+        set b [expr {1.0 + $unit * [normal]}]
+        lappend ratios [expr {($a - $b) / (($a + $b) / 2.0)}]
+    }
+    return [list [deviation $ratios] [deviation $steps]]
+}
+
+proc study::normal {} {
+    return [expr {sqrt(-2.0 * log(1.0 - rand())) * cos(6.283185307179586 * rand())}]
+}
+
+proc study::deviation {values} {
+    set mean [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    return [expr {sqrt($sum / [llength $values])}]
+}
+
 # The smallest gate area whose 4 sigma DNL is within 0.5 LSB at every corner,
-# among units that stay in saturation at the summing node (their current there
-# at least 90 % of that at 1 V). RESULTS is a list of {w l corner sigma_pair
-# saturation}; ties go to the narrower unit.
-proc study::choose {results {bound 0.5} {sigmas 4.0} {saturated 0.9}} {
+# among units that keep VDS - VDSAT of at least 50 mV at VREFN at every corner.
+# RESULTS is a list of {w l corner sigma_pair margin}; ties go to the narrower
+# unit.
+proc study::choose {results {bound 0.5} {sigmas 4.0} {headroom ""}} {
+    variable margin
+    if {$headroom eq ""} {
+        set headroom $margin
+    }
     set worst {}
     set lowest {}
     foreach row $results {
@@ -126,7 +230,7 @@ proc study::choose {results {bound 0.5} {sigmas 4.0} {saturated 0.9}} {
     set best ""
     dict for {key sigma} $worst {
         lassign $key w l
-        if {$sigmas * [dnl_sigma $sigma] > $bound || [dict get $lowest $key] < $saturated} {
+        if {$sigmas * [dnl_sigma $sigma] > $bound || [dict get $lowest $key] < $headroom} {
             continue
         }
         set area [expr {$w * $l}]
@@ -136,7 +240,7 @@ proc study::choose {results {bound 0.5} {sigmas 4.0} {saturated 0.9}} {
         }
     }
     if {$best eq ""} {
-        return -code error "no candidate meets $sigmas sigma of DNL within $bound LSB at every corner"
+        return -code error "no candidate meets $sigmas sigma of DNL within $bound LSB and [format %g [expr {1000 * $headroom}]] mV of saturation margin at every corner"
     }
     return [lrange $best 1 2]
 }
@@ -197,26 +301,38 @@ proc study::corners {path} {
 }
 
 # reStructuredText tables of the study, for the unit sizing report
-proc study::report {path table chosen corners seed samples candidates} {
+proc study::report {path table chosen corners vrefn seeds samples candidates} {
+    variable margin
     set names [lmap corner $corners {dict get $corner name}]
-    set text ".. written by tcl/study/unit_sigma.tcl (seed $seed, $samples samples); do not edit\n\n"
-    append text ".. list-table:: 4 sigma of DNL at the MSB transition, in LSB, and the lowest saturation ratio\n"
+    set text ".. written by tcl/study/unit_sigma.tcl ($samples samples at each corner); do not edit\n\n"
+    append text ".. list-table:: Corners, seeds and VREFN of the channel's bias\n"
+    append text "   :header-rows: 1\n\n"
+    append text "   * - corner\n     - MOS\n     - temperature (°C)\n     - resistors\n     - seed\n     - VREFN (V)\n"
+    foreach corner $corners name $names {
+        set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
+        append text "   * - $name\n     - [dict get $corner process]\n     - [dict get $corner temp]\n"
+        append text "     - $res\n     - [dict get $seeds $name]\n     - [format %.3f [dict get $vrefn $name]]\n"
+    }
+
+    append text "\n.. list-table:: 4 sigma of DNL at the MSB transition, in LSB, and the least VDS - VDSAT at VREFN\n"
     append text "   :header-rows: 1\n\n"
     append text "   * - W (um)\n     - L (um)\n     - W·L (um²)\n"
     foreach name $names {
         append text "     - $name\n"
     }
-    append text "     - saturation\n"
+    append text "     - margin (mV)\n"
     foreach candidate $candidates {
         lassign $candidate w l
-        set saturation 1.0
+        set least ""
         set cells {}
         foreach name $names {
             foreach row $table {
-                lassign $row rw rl corner current sigma gmid count ratio
+                lassign $row rw rl corner current sigma gmid count headroom
                 if {$rw == $w && $rl == $l && $corner eq $name} {
                     lappend cells [format %.3f [expr {4 * [dnl_sigma $sigma]}]]
-                    set saturation [expr {min($saturation, $ratio)}]
+                    if {$least eq "" || $headroom < $least} {
+                        set least $headroom
+                    }
                 }
             }
         }
@@ -224,19 +340,19 @@ proc study::report {path table chosen corners seed samples candidates} {
         foreach cell $cells {
             append text "     - $cell\n"
         }
-        append text "     - [format %.3f $saturation]\n"
+        append text "     - [format %.0f [expr {1000 * $least}]]\n"
     }
 
     lassign $chosen w l
-    append text "\n.. list-table:: Pair sigma of the chosen unit, Monte Carlo against the Pelgrom estimate\n"
+    append text "\n.. list-table:: The chosen unit, Monte Carlo sigma against the Pelgrom estimate\n"
     append text "   :header-rows: 1\n\n"
-    append text "   * - corner\n     - gm/I (1/V)\n     - Monte Carlo\n     - Pelgrom\n     - ratio\n"
+    append text "   * - corner\n     - gm/I (1/V)\n     - margin (mV)\n     - Monte Carlo\n     - Pelgrom\n     - ratio\n"
     foreach name $names {
         foreach row $table {
-            lassign $row rw rl corner current sigma gmid
+            lassign $row rw rl corner current sigma gmid count headroom
             if {$rw == $w && $rl == $l && $corner eq $name} {
                 set estimate [pelgrom $w $l $gmid]
-                append text "   * - $name\n     - [format %.2f $gmid]\n"
+                append text "   * - $name\n     - [format %.2f $gmid]\n     - [format %.0f [expr {1000 * $headroom}]]\n"
                 append text "     - [format %.2f [expr {100 * $sigma}]] %\n"
                 append text "     - [format %.2f [expr {100 * $estimate}]] %\n"
                 append text "     - [format %.2f [expr {$sigma / $estimate}]]\n"

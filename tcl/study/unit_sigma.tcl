@@ -3,9 +3,9 @@
 source [file join [file dirname [file normalize [info script]]] sigma.tcl]
 
 set options [dict create \
-    -jobs 2 -samples 200 -seed 1 -out build/study -sizes build/sizes.tcl -report "" \
+    -jobs 2 -samples 600 -seed 1 -out build/study -sizes build/sizes.tcl -report "" \
     -limits signoff/stim_channel.limits.toml \
-    -candidates {{1.5 2} {1.5 3} {1.5 4} {2 2} {2 3} {2 4} {3 2} {3 3} {3 4} {4 2} {4 3} {4 4}}]
+    -candidates {{3 2} {3 3} {3 4} {4 2} {4 3} {4 4} {5 2} {5 3} {6 2} {6 3} {8 2} {8 3}}]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
         puts stderr "unit_sigma.tcl: unknown option $key"
@@ -20,26 +20,21 @@ foreach key {-jobs -samples -seed} {
         exit 2
     }
 }
+if {[catch {study::check_samples ${-samples}} message]} {
+    puts stderr "unit_sigma.tcl: -samples: $message"
+    exit 2
+}
 
 set corners [study::corners ${-limits}]
 if {![file readable [file join $study::kit .spiceinit]]} {
     puts stderr "unit_sigma.tcl: no ngspice set-up in $study::kit"
     exit 1
 }
+set started [clock milliseconds]
 
 # one thread and one folder for each ngspice run
 set env(OMP_NUM_THREADS) 1
 set env(PDK) ihp-sg13g2
-set runs {}
-foreach candidate ${-candidates} {
-    lassign $candidate w l
-    foreach corner $corners {
-        set folder [file join ${-out} [dict get $corner name]_${w}x$l]
-        file delete -force $folder
-        study::prepare $folder [study::deck $w $l $corner ${-samples} ${-seed}]
-        lappend runs [list $w $l [dict get $corner name] $folder]
-    }
-}
 
 proc finish {run channel} {
     global output done results failures
@@ -49,77 +44,112 @@ proc finish {run channel} {
     }
     fconfigure $channel -blocking 1
     set status [catch {close $channel} message]
-    lassign $run w l corner folder
+    lassign $run key folder deck reader
     set log [open [file join $folder ngspice.out] w]
     puts -nonewline $log $output($channel)
     close $log
-    if {[catch {study::read_result $output($channel) $::samples} result]} {
-        lappend failures "$corner W=$w L=$l: $result"
+    if {[catch {{*}$reader $output($channel)} result]} {
+        lappend failures "$key: $result"
     } elseif {$status} {
-        lappend failures "$corner W=$w L=$l: ngspice stopped: $message"
+        lappend failures "$key: ngspice stopped: $message"
     } else {
-        lappend results [list $w $l $corner {*}[dict values $result]]
+        dict set results $key $result
     }
     unset output($channel)
     incr done
 }
 
-set samples ${-samples}
-set results {}
-set failures {}
-set done 0
-set started 0
-set queue $runs
-while {$done < [llength $runs]} {
-    while {[llength $queue] && $started - $done < ${-jobs}} {
-        set run [lindex $queue 0]
-        set queue [lrange $queue 1 end]
-        set folder [lindex $run 3]
-        set channel [open |[list sh -c {cd "$1" && exec ngspice -b pair.sp 2>&1} sh $folder] r]
-        fconfigure $channel -blocking 0
-        set output($channel) ""
-        fileevent $channel readable [list finish $run $channel]
-        incr started
+# RUNS holds {key folder deck reader}; returns {key result} for all of them
+proc run_all {runs jobs} {
+    global done results failures
+    set results {}
+    set failures {}
+    set done 0
+    set started 0
+    set queue $runs
+    while {$done < [llength $runs]} {
+        while {[llength $queue] && $started - $done < $jobs} {
+            set run [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            lassign $run key folder deck
+            set channel [open |[list sh -c {cd "$1" && exec ngspice -b "$2" 2>&1} sh $folder $deck] r]
+            fconfigure $channel -blocking 0
+            set ::output($channel) ""
+            fileevent $channel readable [list finish $run $channel]
+            incr started
+        }
+        vwait done
     }
-    vwait done
+    if {[llength $failures]} {
+        foreach failure $failures {
+            puts stderr "unit_sigma.tcl: $failure"
+        }
+        exit 1
+    }
+    return $results
 }
 
-if {[llength $failures]} {
-    foreach failure $failures {
-        puts stderr "unit_sigma.tcl: $failure"
-    }
-    exit 1
+# VREFN of the bias at each corner
+set runs {}
+foreach corner $corners {
+    set name [dict get $corner name]
+    set folder [file join ${-out} bias_$name]
+    file delete -force $folder
+    study::prepare $folder [study::bias_deck $corner] bias.sp
+    lappend runs [list $name $folder bias.sp study::read_vrefn]
 }
+set vrefn [run_all $runs ${-jobs}]
+
+# the pairs, drains at that corner's VREFN
+set seeds {}
+set runs {}
+foreach corner $corners index [lsearch -all $corners *] {
+    set name [dict get $corner name]
+    dict set seeds $name [study::seed ${-seed} $index]
+    foreach candidate ${-candidates} {
+        lassign $candidate w l
+        set folder [file join ${-out} ${name}_${w}x$l]
+        file delete -force $folder
+        set deck [study::deck $w $l $corner ${-samples} [dict get $seeds $name] [dict get $vrefn $name]]
+        study::prepare $folder $deck
+        lappend runs [list [list $w $l $name] $folder pair.sp [list study::read_result_of ${-samples}]]
+    }
+}
+proc study::read_result_of {samples text} {
+    return [read_result $text $samples]
+}
+set pairs [run_all $runs ${-jobs}]
 
 # results in candidate and corner order, whatever order the runs ended in
 set table {}
-foreach run $runs {
-    lassign $run w l corner
-    foreach row $results {
-        if {[lrange $row 0 2] eq [list $w $l $corner]} {
-            lappend table $row
-        }
+foreach candidate ${-candidates} {
+    lassign $candidate w l
+    foreach corner $corners {
+        set name [dict get $corner name]
+        set result [dict get $pairs [list $w $l $name]]
+        lappend table [list $w $l $name {*}[dict values $result]]
     }
 }
 set channel [open [file join ${-out} results.txt] w]
-puts $channel "# w_um l_um corner current_a sigma_pair gm_over_id samples saturation"
+puts $channel "# w_um l_um corner current_a sigma_pair gm_over_id samples margin_v"
 foreach row $table {
     puts $channel $row
 }
 close $channel
 
 set chosen [study::choose [lmap row $table {
-    lassign $row w l corner current sigma gmid count saturation
-    list $w $l $corner $sigma $saturation
+    lassign $row w l corner current sigma gmid count margin
+    list $w $l $corner $sigma $margin
 }]]
 lassign $chosen w l
 set channel [open ${-sizes} w]
-puts $channel "# written by tcl/study/unit_sigma.tcl, seed ${-seed}, ${-samples} samples; do not edit"
+puts $channel "# written by tcl/study/unit_sigma.tcl, seeds [dict values $seeds], ${-samples} samples; do not edit"
 puts $channel "set unit_w $w"
 puts $channel "set unit_l $l"
 close $channel
 puts "unit_sigma: chosen W = $w um, L = $l um"
 
 if {${-report} ne ""} {
-    study::report ${-report} $table $chosen $corners ${-seed} ${-samples} ${-candidates}
+    study::report ${-report} $table $chosen $corners $vrefn $seeds ${-samples} ${-candidates}
 }
+puts "unit_sigma: [llength $runs] pair runs and [llength $corners] bias runs on ${-jobs} jobs in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"

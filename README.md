@@ -57,11 +57,14 @@ The library is described in doc/coalt.rst.
 ## Status
 
 coalt::mirror and the two layout checks (coalt::check centroid and ring) are built. The sink DAC
-unit is sized by a Monte Carlo study of a unit pair (doc/unit_sizing.rst), which `make` runs first.
-The sink DAC array and three library cells drawn with the mirror pass DRC, LVS and extraction in
-signoff, and the layout checks. The sink driver of the channel exists as a schematic
-(design/stim_channel/stim_channel.spice, doc/sink_driver.rst), and signoff runs the DAC linearity
-and cathodic compliance benches on it. Everything not built or not met yet stands in signoff/pending, one row each.
+unit is sized by a Monte Carlo study of a unit pair with a saturation rule (see Unit sizing of the sink DAC),
+which `make` runs first. The sink DAC array and three library cells drawn with the mirror pass DRC,
+LVS and extraction in signoff, and the layout checks. The sink driver of the channel, with a
+replica loop that holds each DAC's reference unit at the output units' drain voltage, exists as a
+schematic (design/stim_channel/stim_channel.spice, described in Sink driver). signoff runs the DAC
+linearity, LSB, cathodic compliance and loop-margin benches on it. `make crossings` runs the sink's
+benches by hand at the corner crossings (see Corner crossings). Everything not built or not met yet
+stands in signoff/pending, one row each.
 
 ## Folders
 
