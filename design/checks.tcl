@@ -10,6 +10,16 @@ foreach {check cell} {
     centroid lib_interdigit
     ring lib_interdigit
     ring lib_row
+    centroid lib_m00
+    ring lib_m00
+    centroid lib_m24
+    ring lib_m24
+    centroid lib_m32
+    ring lib_m32
+    centroid lib_m33
+    ring lib_m33
+    ring lib_m30
+    ring lib_m39
 } {
     if {[catch {coalt::check $check $cell}]} {
         incr failed

@@ -13,7 +13,8 @@ The package is loaded after the kit's rc file::
     % package require coalt
 
 A call that cannot be met stops with a Tcl error whose message names the command and the option,
-and writes no file.
+and writes no file. A cell drawn again under a name already in the session replaces the earlier
+one, also after a check has read that cell back from its file.
 
 coalt::mirror
 -------------
@@ -84,13 +85,19 @@ Patterns
 ~~~~~~~~
 
 ``centroid`` places the units in two dimensions. The grid has no more rows than columns and at most
-twice as many columns as rows. Of those grids, the one with the fewest spare places is taken, and the
-squarest on a tie. Places are paired by a half turn about the array centre, so a group made of such
-pairs has its centroid exactly on the centre. A group with an odd unit count leaves one single unit.
-An odd grid puts one single on its centre place, and the other singles share the nearest pairs, two
-groups to a pair, so each sits half a place pitch off the centre on both axes. The remaining pairs go
-out nearest first, each to the group with the largest fraction of its pairs still to place, the
-smaller group first on a tie.
+twice as many columns as rows. Grids are tried in order of spare places, then squareness, and each
+grid is also tried with one and two more columns. Places are paired by a half turn about the array
+centre, so a group made of such pairs has its centroid exactly on the centre. A group with an odd
+unit count leaves one single unit, and the singles of the smallest groups go nearest the centre. An
+odd grid puts one single on its centre place, and the other singles share the nearest pairs, two
+groups to a pair. The remaining pairs go out nearest first, each to the group with the largest
+fraction of its pairs still to place, the smaller group first on a tie.
+
+Each grid's placement is judged by the rules of ``coalt::check centroid`` with the unit's real pitch,
+and the first that passes is drawn. A group of n units with its single at a distance d from the centre
+has its centroid at d/n, so the singles of small groups need the places nearest the centre. When no
+grid passes, the call stops with an error that names ``-ratio`` and writes nothing. Seven groups of
+one unit (``-ratio {1 1 1 1 1 1}`` with a reference) are such a list.
 
 .. list-table:: Grids chosen for the binary arrays
    :header-rows: 1
@@ -108,10 +115,12 @@ For ``-ratio {1 2 4 8 16}`` with one reference unit, the LSB and the reference s
 the centre 2 by 2 and bit 1 on the other diagonal.
 
 ``interdigit`` uses the same rule on one row, so the row is mirrored about its centre (ABBA for two
-equal groups). ``abab`` repeats the groups in turn along one row, and ``row`` places each group whole,
+equal groups). One row can centre at most two groups of odd unit count, so a list with three or more
+is still drawn, and ``coalt::check centroid`` fails it. ``abab`` repeats the groups in turn along one row, and ``row`` places each group whole,
 one after the other.
 
-Spare places of the grid are drawn as dummies.
+Spare places of the grid are drawn as dummies. ``-dummy 0`` with ``centroid`` is drawn with a
+warning, because the outer units then have no neighbours and the centroid check fails the cell.
 
 Layout
 ~~~~~~
@@ -167,6 +176,10 @@ where:
   places, and that offset is added to the step.
 - any of the eight places around an active unit holds neither a unit nor a dummy. Rows and columns
   in the message count from the lowest and leftmost transistor of the cell.
+- a group is not point-symmetric. A unit whose mirror image through the centre belongs to another
+  group counts, and only the single of a group with an odd unit count may do so. Two adjacent units
+  of different groups with their drains swapped move the centroids by less than the tolerance, and
+  fail here.
 - a group has a different number of units drawn than the subcircuit lists.
 
 The PASS line names the group furthest beyond its best offset. For the sinkdac call as the

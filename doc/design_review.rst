@@ -250,3 +250,23 @@ says so, and the part it belongs to stands in signoff/pending.
      - The LSB rows hold at the corners with mismatch off, as locked. The spread over 40 samples is
        printed by signoff's dac_dc run and not held.
      - The lsb_threshold and lsb_offset rows as locked (no samples).
+   * - L5
+     - medium
+     - ``-pattern centroid`` failed its own check when three or more groups had odd counts:
+       ``{1 3 7}``, ``{3 5}``, ``{1 2 7}``, ``{7 6 7 5}`` and ``{4 3 7 1 2}`` (the reference counts as a
+       group), because the singles took the nearest places in list order and the grid was chosen
+       without regard to them.
+     - The singles of the smallest groups go nearest the centre, each grid (and the same grid with one
+       or two more columns) is judged by the check's own rules at the unit's real pitch, and the first
+       that passes is drawn. Where none passes, the call stops with an error that names ``-ratio``.
+     - The tests calls-review (the five calls), calls-fixed-list (40 calls drawn with a fixed seed, of
+       which three abba rows with three odd groups are listed misses), calls-no-placement, and the six
+       library cells that signoff runs through DRC, LVS and extraction.
+   * - L6
+     - medium
+     - Two adjacent D3 and D4 units with their drains swapped passed the centroid check (0.455 um
+       against 0.48 um at the unit of that time).
+     - The check holds each group to point symmetry through the array centre. Only the single of a
+       group with an odd unit count may face another group.
+     - The centroid_swap fault, caught by ``make check-layout``, and the tests centroid-symmetric,
+       centroid-swap-ab, centroid-swap-ba and centroid-odd-allowed.

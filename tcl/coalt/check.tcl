@@ -258,6 +258,34 @@ proc coalt::check::centroid_judge {devices counts step} {
         }
     }
 
+    # point symmetry through the array centre: a unit whose mirror image
+    # belongs to another group counts, and only the odd unit of an odd group
+    # may do so
+    set owner {}
+    dict for {group members} $units {
+        foreach unit $members {
+            dict set owner [lrange $unit 0 1] $group
+        }
+    }
+    set rowsum [expr {[lindex $rows 0] + [lindex $rows end]}]
+    set columnsum [expr {[lindex $columns 0] + [lindex $columns end]}]
+    foreach group [lsort [dict keys $units]] {
+        set members [dict get $units $group]
+        set crossed 0
+        foreach unit $members {
+            lassign $unit row column
+            set mirror [list [expr {$rowsum - $row}] [expr {$columnsum - $column}]]
+            if {[dict exists $owner $mirror] && [dict get $owner $mirror] ne $group} {
+                incr crossed
+            }
+        }
+        set allowed [expr {[llength $members] % 2}]
+        if {$crossed > $allowed} {
+            lappend findings "$group has $crossed units whose mirror image through the array\
+                centre belongs to another group, over the $allowed allowed"
+        }
+    }
+
     # unit counts against the subcircuit
     foreach group [lsort -unique [concat [dict keys $units] [dict keys $counts]]] {
         set drawn [expr {[dict exists $units $group] ? [llength [dict get $units $group]] : 0}]

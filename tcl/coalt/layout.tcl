@@ -94,11 +94,17 @@ proc coalt::layout::write {cell folder {properties {}}} {
         return -code error "coalt: cells are drawn inside Magic; paint is not available here"
     }
 
-    # start from an empty cell even if one of this name is loaded
+    # start from an empty cell even if one of this name is loaded. A cell read
+    # back from its file by path (as the checks do) carries the path as its
+    # name, and Magic then refuses to save the new cell under that path.
     magic::load coalt_scratch -silent
-    if {$cell in [magic::cellname list allcells]} {
-        magic::cellname delete $cell
+    set path [file join $folder $cell]
+    foreach old [lsort -unique [list $cell $path [file normalize $path]]] {
+        if {$old in [magic::cellname list allcells]} {
+            magic::cellname delete $old
+        }
     }
+    file delete -force $path.mag
     magic::cellname create $cell
     magic::load $cell -silent
     magic::box values 0 0 0 0
@@ -120,7 +126,10 @@ proc coalt::layout::write {cell folder {properties {}}} {
         magic::property $key $value
     }
     magic::select clear
-    magic::save [file join $folder $cell]
+    magic::save $path
     magic::load coalt_scratch -silent
+    if {![file exists $path.mag]} {
+        return -code error "coalt: Magic did not save $cell in $folder"
+    }
     return $cell
 }

@@ -151,14 +151,22 @@ proc coalt::mirror {name args} {
     }
     coalt::options::oneof $command -ring $ring [list [dict get $device ring] none]
 
-    lassign [coalt::place::assign $pattern $groups] rows columns places
     set drains [lmap group $groups {lindex $group 0}]
     set nets [concat S $drains]
-
     set frame [coalt::unit::frame $w $l [llength $nets]]
     set gap [coalt::kit::rule unit_gap]
     set xpitch [coalt::kit::snap [expr {[dict get $frame xmax] - [dict get $frame xmin] + $gap}]]
     set ypitch [coalt::kit::snap [expr {[dict get $frame height] + $gap}]]
+
+    if {[catch {coalt::place::assign $pattern $groups [list $xpitch $ypitch] \
+            [coalt::kit::rule pin_pitch]} placement]} {
+        return -code error "$command: -ratio {${-ratio}} with -ref $ref: $placement"
+    }
+    lassign $placement rows columns places
+    if {$pattern eq "centroid" && $dummy == 0} {
+        puts "$command $name: warning: -dummy 0 leaves the outer units without neighbours,\
+            so coalt::check centroid will fail the cell on its neighbour rule"
+    }
     set allrows [expr {$rows + 2 * $dummy}]
     set allcolumns [expr {$columns + 2 * $dummy}]
 

@@ -1,21 +1,22 @@
 namespace eval coalt::place {}
 
-# Choose rows and columns for COUNT units. A centroid array has no more rows
-# than columns and at most twice as many columns as rows; of those, the one
-# with the fewest spare places, then the squarest. The other patterns are one
-# row.
-proc coalt::place::shape {pattern count singles} {
+# Shapes for COUNT units, best first. A centroid array has no more rows than
+# columns and at most twice as many columns as rows; of those, the fewest spare
+# places first, then the squarest. Up to two columns more than the fewest that
+# fit are offered too, for lists whose odd groups need more room near the
+# centre. The other patterns are one row.
+proc coalt::place::shapes {pattern count singles} {
     if {$pattern in {row abab}} {
-        return [list 1 $count]
+        return [list [list 1 $count]]
     }
     if {$pattern ne "centroid"} {
         set columns $count
         while {![fits 1 $columns $count $singles]} {
             incr columns
         }
-        return [list 1 $columns]
+        return [list [list 1 $columns]]
     }
-    set best {}
+    set scored {}
     for {set rows 1} {$rows <= $count} {incr rows} {
         set columns [expr {($count + $rows - 1) / $rows}]
         if {$columns < $rows} {
@@ -24,16 +25,21 @@ proc coalt::place::shape {pattern count singles} {
         while {![fits $rows $columns $count $singles]} {
             incr columns
         }
-        if {$columns > 2 * $rows} {
-            continue
-        }
-        set score [list [expr {$rows * $columns - $count}] [expr {$columns - $rows}]]
-        if {$best eq "" || [lindex $score 0] < [lindex $best 0] ||
-            ([lindex $score 0] == [lindex $best 0] && [lindex $score 1] < [lindex $best 1])} {
-            set best [concat $score $rows $columns]
+        for {set extra 0} {$extra <= 2} {incr extra} {
+            set wide [expr {$columns + $extra}]
+            if {$wide > 2 * $rows} {
+                continue
+            }
+            lappend scored [list [expr {$rows * $wide - $count}] [expr {$wide - $rows}] $rows $wide]
         }
     }
-    return [lrange $best 2 3]
+    set order [lsort -integer -index 1 $scored]
+    set order [lsort -integer -index 0 $order]
+    return [lmap item $order {lrange $item 2 3}]
+}
+
+proc coalt::place::shape {pattern count singles} {
+    return [lindex [shapes $pattern $count $singles] 0]
 }
 
 proc coalt::place::fits {rows columns count singles} {
@@ -74,34 +80,58 @@ proc coalt::place::pairs {rows columns} {
     return $order
 }
 
-# Assign groups to places. GROUPS is a list of {net count}; the result is a
-# dict from {row column} to net, with spare places left out.
-proc coalt::place::assign {pattern groups} {
+# Assign groups to places. GROUPS is a list of {net count}; the result is
+# {rows columns places}, with places a dict from {row column} to net and spare
+# places left out. A centroid placement is tried on each shape in turn until
+# one meets coalt::check centroid for units at PITCH {x y} and a routing grid
+# of STEP, all in um.
+proc coalt::place::assign {pattern groups {pitch {1.0 1.0}} {step 0.0}} {
     set count 0
     set singles {}
     foreach group $groups {
         lassign $group net units
         incr count $units
         if {$units % 2} {
-            lappend singles $net
+            lappend singles $group
         }
     }
-    lassign [shape $pattern $count [llength $singles]] rows columns
+    set shapes [shapes $pattern $count [llength $singles]]
 
     switch -- $pattern {
         row {
-            return [list $rows $columns [sequence $groups]]
+            return [list {*}[lindex $shapes 0] [sequence $groups]]
         }
         abab {
-            return [list $rows $columns [roundrobin $groups]]
+            return [list {*}[lindex $shapes 0] [roundrobin $groups]]
         }
     }
 
+    # the odd units of the smallest groups go nearest the centre
+    set singles [lsort -integer -index 1 $singles]
+    foreach shape $shapes {
+        set places [centred {*}$shape $groups $singles]
+        if {![llength [lindex [judge {*}$shape $places $groups $pitch $step] 0]]} {
+            return [list {*}$shape $places]
+        }
+    }
+
+    # one row cannot centre more than two odd groups, and an interdigitated
+    # row is drawn all the same
+    if {$pattern eq "interdigit"} {
+        return [list {*}[lindex $shapes 0] [centred {*}[lindex $shapes 0] $groups $singles]]
+    }
+    return -code error "coalt::place: no centroid placement on the grid meets the centroid check"
+}
+
+# Places by half-turn pairs: odd units first, nearest the centre, then
+# whole pairs of each group
+proc coalt::place::centred {rows columns groups singles} {
     set pairs [pairs $rows $columns]
     set places {}
 
     # odd units take the centre place, if there is one, then share the
     # nearest pairs two groups to a pair
+    set singles [lmap group $singles {lindex $group 0}]
     if {[llength $pairs] && [lindex $pairs 0 0] eq [lindex $pairs 0 1]} {
         set centre [lindex $pairs 0 0]
         set pairs [lrange $pairs 1 end]
@@ -158,7 +188,34 @@ proc coalt::place::assign {pattern groups} {
             return -code error "coalt::place: no room left for $net"
         }
     }
-    return [list $rows $columns $places]
+    return $places
+}
+
+# The centroid check's findings on a placement, with a ring of dummies
+# around the grid and every spare place a dummy, as the mirror draws them
+proc coalt::place::judge {rows columns places groups pitch step} {
+    lassign $pitch xpitch ypitch
+    set devices {}
+    for {set r -1} {$r <= $rows} {incr r} {
+        for {set c -1} {$c <= $columns} {incr c} {
+            set place [list $r $c]
+            if {[dict exists $places $place]} {
+                set net [dict get $places $place]
+                set terminals [list $net S]
+                set gate G
+            } else {
+                set terminals {S S}
+                set gate S
+            }
+            lappend devices [dict create model unit x [expr {$c * $xpitch}] y [expr {$r * $ypitch}] \
+                body B gate $gate terminals $terminals]
+        }
+    }
+    set counts {}
+    foreach group $groups {
+        dict set counts {*}$group
+    }
+    return [coalt::check::centroid_judge $devices $counts $step]
 }
 
 proc coalt::place::sequence {groups} {

@@ -30,15 +30,46 @@ proc judge {devices counts} {
     list [llength $findings] $summary $findings
 }
 
-# centroid tolerance: a group of two has a best offset of 0, plus one 0.48 um step
+# findings of the distance rule alone
+proc distances {devices counts} {
+    lassign [coalt::check::centroid_judge $devices $counts 0.48] findings summary
+    list [lsearch -all -inline $findings "*centroid is*"] $summary
+}
 
-test centroid-at-tolerance {a pair 0.48 um off the centre passes} -body {
-    lrange [judge [row_array {A {1 3} B {0 2}} 4] {A 2 B 2}] 0 1
-} -result {0 { (worst group A, 0.480 um from the centre, tolerance 0.480 um)}}
+# centroid tolerance: a group of two has a best offset of 0, plus one 0.48 um step.
+# Two groups off the centre are never point-symmetric, so only the distance rule is read here.
+
+test centroid-at-tolerance {a pair 0.48 um off the centre passes the distance rule} -body {
+    distances [row_array {A {1 3} B {0 2}} 4] {A 2 B 2}
+} -result {{} { (worst group A, 0.480 um from the centre, tolerance 0.480 um)}}
 
 test centroid-past-tolerance {a pair one grid step further off fails} -body {
-    lindex [judge [row_array {A {2 3} B {0 1}} 4] {A 2 B 2}] 2
+    lindex [distances [row_array {A {2 3} B {0 1}} 4] {A 2 B 2}] 0
 } -result {{A centroid is 0.960 um from the array centre, over its tolerance of 0.480 um} {B centroid is 0.960 um from the array centre, over its tolerance of 0.480 um}}
+
+# point symmetry
+
+test centroid-symmetric {a point-symmetric row of two groups has no finding} -body {
+    judge [row_array {A {0 3 4 7} B {1 2 5 6}} 8] {A 4 B 4}
+} -result {0 { (worst group A, 0.000 um from the centre, tolerance 0.480 um)} {}}
+
+# a swapped unit and the unit at its mirror place both face the other group
+
+test centroid-swap-ab {two adjacent units swapped pass the distance rule and fail symmetry} -body {
+    judge [row_array {A {0 2 4 7} B {1 3 5 6}} 8] {A 4 B 4}
+} -result {2 { (worst group A, 0.240 um from the centre, tolerance 0.480 um)} {{A has 2 units whose mirror image through the array centre belongs to another group, over the 0 allowed} {B has 2 units whose mirror image through the array centre belongs to another group, over the 0 allowed}}}
+
+test centroid-swap-ba {the same swap with the groups the other way round, and the units in reverse order} -body {
+    judge [lreverse [row_array {B {0 2 4 7} A {1 3 5 6}} 8]] {A 4 B 4}
+} -result {2 { (worst group A, 0.240 um from the centre, tolerance 0.480 um)} {{A has 2 units whose mirror image through the array centre belongs to another group, over the 0 allowed} {B has 2 units whose mirror image through the array centre belongs to another group, over the 0 allowed}}}
+
+test centroid-odd-allowed {the odd units of two single groups may face each other} -body {
+    judge [row_array {A {0 1 6 7} B {3} C {4} D {2 5}} 8] {A 4 B 1 C 1 D 2}
+} -result {0 { (worst group A, 0.000 um from the centre, tolerance 0.480 um)} {}}
+
+test centroid-odd-two {an odd group with two units facing other groups fails} -body {
+    lindex [judge [row_array {A {0 2 4} B {1 3 5}} 6] {A 3 B 3}] 2
+} -result {{A has 3 units whose mirror image through the array centre belongs to another group, over the 1 allowed} {B has 3 units whose mirror image through the array centre belongs to another group, over the 1 allowed}}
 
 test centroid-worst-order {the worst group is the same whichever order the units come in} -body {
     set devices [row_array {A {0 3} B {1 2} C {4 6} D {5 7}} 8]

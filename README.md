@@ -56,7 +56,9 @@ The library is described in doc/coalt.rst.
 
 ## Status
 
-coalt::mirror and the two layout checks (coalt::check centroid and ring) are built. The sink DAC
+coalt::mirror and the two layout checks (coalt::check centroid and ring) are built. The centroid
+pattern searches its grid until the placement passes the centroid check, which also holds each group
+to point symmetry, and 40 calls drawn with a fixed seed are built and checked by the tests. The sink DAC
 unit is sized by a Monte Carlo study of a unit pair with a saturation rule (see Unit sizing of the sink DAC),
 which `make` runs first. The sink DAC array and three library cells drawn with the mirror pass DRC,
 LVS and extraction in signoff, and the layout checks. The sink driver of the channel, with a
