@@ -53,7 +53,7 @@ signoff: cells
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # the corner crossings, by hand outside CI; figures go into doc/crossings.rst
-CROSSINGS := ss_cold_low ff_hot_low ss_passives_bcs ff_passives_wcs
+CROSSINGS := ss_cold_low ff_hot_low ss_hot_bcs ff_cold_wcs
 crossings: cells
 	for corner in $(CROSSINGS); do \
 	    for bench in dac_dc compliance sink_op replica; do \

@@ -4,7 +4,9 @@ Corner crossings
 The specification's corners hold the supply at 3.3 V and tie the resistor and capacitor corners to
 the MOS corner. The ranges also allow the crossings below, so each block's shortest benches run
 there once, outside CI, on the schematic. The crossings and the specification's own corners are
-declared in signoff/crossings.toml, and ``make crossings`` runs them with ``signoff sim``.
+declared in signoff/crossings.toml, and ``make crossings`` runs them with ``signoff sim``. The MOS
+corner is set against the passives at the temperature that is worse for it: hot for ss with bcs
+resistors, where the units' VDSAT is high and VREFN low, and cold for ff with wcs resistors.
 
 .. list-table:: Crossings
    :header-rows: 1
@@ -24,25 +26,25 @@ declared in signoff/crossings.toml, and ``make crossings`` runs them with ``sign
      - 85
      - 3.0
      - bcs
-   * - ss_passives_bcs
+   * - ss_hot_bcs
      - ss
-     - 27
+     - 85
      - 3.3
      - bcs
-   * - ff_passives_wcs
+   * - ff_cold_wcs
      - ff
-     - 27
+     - −40
      - 3.3
      - wcs
 
 Sink driver
 -----------
 
-Run by ``make crossings`` on the commit that added the reference replicas, with the unit of
-W = 3 um, L = 3 um. The limits are the specification's (LSB within 3.92 uA to 4.08 uA, DNL
+Run by ``make crossings`` on the commit that set VREFN with two rppd segments of 100 um, with the
+unit of W = 3 um, L = 3 um. The limits are the specification's (LSB within 3.92 uA to 4.08 uA, DNL
 0.5 LSB, INL 1 LSB, compliance 1 %), the phase margins are the project's own rows (60 degrees), and
-the saturation margin is the unit sizing study's rule (50 mV), which holds at the specification's
-corners only.
+the saturation margin is the unit sizing study's rule (50 mV), which the study also holds at these
+crossings.
 
 .. list-table::
    :header-rows: 1
@@ -57,42 +59,48 @@ corners only.
      - start-up (us)
    * - ss_cold_low
      - 4.003
-     - 0.001, 0.007
-     - 0.033
-     - 0.419
-     - 171
-     - 75.8, 84.5
-     - 0.40
+     - 0.001, 0.006
+     - 0.028
+     - 0.455
+     - 207
+     - 75.6, 84.4
+     - 0.41
    * - ff_hot_low
      - 4.004
-     - 0.002, 0.010
-     - 0.044
-     - 0.351
-     - 57
-     - 74.4, 84.7
+     - 0.002, 0.009
+     - 0.038
+     - 0.382
+     - 87
+     - 74.2, 84.9
      - 0.50
-   * - ss_passives_bcs
-     - 4.013
-     - 0.004, 0.022
-     - 0.165
-     - 0.348
-     - 73
-     - 74.7, 84.7
-     - 0.48
-   * - ff_passives_wcs
-     - 4.010
-     - 0.003, 0.017
-     - 0.122
-     - 0.427
-     - 161
-     - 75.7, 84.6
-     - 0.47
+   * - ss_hot_bcs
+     - 4.011
+     - 0.003, 0.020
+     - 0.131
+     - 0.381
+     - 78
+     - 75.1, 85.0
+     - 0.50
+   * - ff_cold_wcs
+     - 4.009
+     - 0.003, 0.016
+     - 0.113
+     - 0.460
+     - 221
+     - 74.7, 84.1
+     - 0.39
 
-Every row and rule holds at the crossings. The lowest saturation margin is at ff_hot_low, where the
-units' VDSAT is highest and VREFN lowest. With the first rhigh-based VREFN that crossing put the
-units 142 mV into triode and the LSB at 3.31 uA. With rppd at the first length of two segments of
-85 um it gave 30 mV, and two segments of 92 um raised it to 57 mV. The margin costs cathodic
-headroom at ss_hot, where VX is 0.42 V, and compliance there is 0.10 %.
+Every row and rule holds at the crossings. The lowest saturation margins are at the two hot
+crossings, where the units' VDSAT is highest and VREFN lowest. With the first rhigh-based VREFN,
+ff_hot_low put the units 142 mV into triode and the LSB at 3.31 uA. With rppd the margin there was
+30 mV for two segments of 85 um, 57 mV for 92 um and 87 mV for 100 um. The review of the change
+found 48 mV at ss_hot_bcs with 92 um and a spread of about 9.5 mV (one sigma) from the bias mirrors
+and the offset between OTA1 and the replica OTA, which led to the 100 um segments. The margin costs
+cathodic headroom at ss_hot, where VX is 0.46 V. Compliance there is 0.09 % at 2.4 V, and the
+review put the 1 % point at 2.88 V.
+
+With every control low the supply draws the bench's own 10 uA of reference and bias current at each
+crossing, 10.4 uA at ss_cold_low.
 
 The DNL and INL above are the systematic figures (no mismatch). Their spread under mismatch is held
 by the specification's 40 samples at the five corners.

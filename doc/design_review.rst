@@ -270,3 +270,14 @@ says so, and the part it belongs to stands in signoff/pending.
        group with an odd unit count may face another group.
      - The centroid_swap fault, caught by ``make check-layout``, and the tests centroid-symmetric,
        centroid-swap-ab, centroid-swap-ba and centroid-odd-allowed.
+   * - S1
+     - low
+     - At ss, 85 °C with bcs resistors, a crossing that the study did not hold, the DAC units kept 48 mV
+       of VDS − VDSAT with VREFN from two 92 um rppd segments, under the study's own 50 mV. Over 150
+       mismatch samples the least margin averaged 44 mV (sigma 9.5 mV, from the bias mirrors and the
+       offset between OTA1 and the replica OTA) and 73 % of the samples were under 50 mV. No binding row
+       failed.
+     - VREFN from two 100 um segments (0.421 V at tt), and the study now holds its margin rule at the
+       four crossings as well as at the five corners. The cathodic 1 % point stays at 2.88 V or above.
+     - The unit sizing study (88 mV at ss_hot_bcs, the least over every corner and crossing), the test
+       study-choose-crossing, and the sink section of Corner crossings.

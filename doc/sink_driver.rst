@@ -38,7 +38,7 @@ Circuit
      - pair 4 um by 2 um, load 2 um by 2 um, tail 8 um by 2 um (4 uA)
    * - bias ``stim_bias``
      - IBIAS diode, NMOS and PMOS mirrors, rppd resistor for VREFN
-     - VREFN = 0.387 V at tt from 4 uA into two rppd segments of 0.5 um by 92 um
+     - VREFN = 0.421 V at tt from 4 uA into two rppd segments of 0.5 um by 100 um
    * - SC, SRH
      - transmission gate O1 to AE; PMOS RE to VDD
      - NMOS 60 um, PMOS 160 um, both L = 0.45 um
@@ -65,9 +65,9 @@ temperature coefficient. The rhigh resistor of the first schematic moves by −2
 −2300 ppm/K, which took VREFN to 0.23 V at ff, 85 °C, 3.0 V with bcs resistors.
 
 OTA1's output can rise only to about one PMOS gate-source voltage above VREFN less a saturation
-voltage, because the pair's inputs sit at VREFN. The pair's common source sits at 1.79 V to 1.92 V
+voltage, because the pair's inputs sit at VREFN. The pair's common source sits at 1.82 V to 1.95 V
 over the five corners, and the output ceiling is one saturation voltage below that, against the
-1.23 V to 1.38 V that the full MC1 needs at full scale. A cascode cut to 1/20
+1.26 V to 1.43 V that the full MC1 needs at full scale. A cascode cut to 1/20
 of its width needs more than the ceiling, so the cascode fault shows as lost current instead of being
 hidden by a wider OTA (Design review, R3).
 
@@ -88,42 +88,42 @@ At full scale into 1 kOhm, from the sink_op bench on the schematic at the specif
      - unit VDS − VDSAT (mV)
      - current into 1 kOhm (uA)
    * - tt
-     - 0.387
-     - 0.383
-     - 1.302
-     - 1.860
-     - 117
+     - 0.421
+     - 0.416
+     - 1.344
+     - 1.885
+     - 150
      - 248.3
    * - ss, 85 °C, resistors wcs
-     - 0.429
-     - 0.424
-     - 1.380
-     - 1.924
-     - 125
+     - 0.466
+     - 0.461
+     - 1.427
+     - 1.951
+     - 162
      - 248.2
    * - ff, −40 °C, resistors bcs
-     - 0.347
-     - 0.343
-     - 1.225
-     - 1.794
-     - 108
-     - 248.5
+     - 0.377
+     - 0.373
+     - 1.262
+     - 1.817
+     - 138
+     - 248.4
    * - sf
-     - 0.387
-     - 0.383
-     - 1.328
-     - 1.832
-     - 115
+     - 0.420
+     - 0.416
+     - 1.370
+     - 1.858
+     - 148
      - 248.3
    * - fs
-     - 0.387
-     - 0.383
-     - 1.274
-     - 1.888
-     - 119
+     - 0.421
+     - 0.416
+     - 1.316
+     - 1.913
+     - 152
      - 248.3
 
-Full scale is 248.3 uA to 248.5 uA, within 0.2 % of 31 times the 4 uA references. The margin is
+Full scale is 248.2 uA to 248.4 uA, within 0.2 % of 31 times the 4 uA references. The margin is
 read from the PSP model's ``vdss`` on the LSB unit, and the MSB and reference units give the same
 figure within 0.2 mV.
 
@@ -162,7 +162,7 @@ codes is printed.
 Results on the schematic
 ------------------------
 
-From a ``signoff run`` of the commit that added the reference replicas, with signoff's 40
+From a ``signoff run`` of the commit that set VREFN with two 100 um rppd segments, with signoff's 40
 fixed-seed mismatch samples of dac_dc at tt and the five corners of the specification:
 
 .. list-table::
@@ -173,22 +173,22 @@ fixed-seed mismatch samples of dac_dc at tt and the five corners of the specific
      - worst value
    * - lsb_threshold, lsb_offset
      - 3.92 uA to 4.08 uA
-     - 4.009 uA to 4.015 uA
+     - 4.008 uA to 4.013 uA
    * - dnl_threshold, dnl_offset
      - 0.5 LSB
      - 0.183, 0.243 LSB
    * - inl_threshold, inl_offset
      - 1 LSB
-     - 0.132, 0.140 LSB
+     - 0.130, 0.139 LSB
    * - dnl and inl from steps (both DACs)
      - 0.5 LSB, 1 LSB
-     - 0.004 LSB, 0.023 LSB
+     - 0.005 LSB, 0.022 LSB
    * - compliance_cathodic
      - 1 %
-     - 0.19 % at ff_cold
+     - 0.17 % at ff_cold
    * - replica_margin_threshold, replica_margin_offset (own rows)
      - at least 60 degrees
-     - 72.8 degrees at ff_cold
+     - 72.6 degrees at ff_cold
    * - ota1_margin (own row)
      - at least 60 degrees
      - 84.3 degrees at ff_cold
@@ -199,7 +199,7 @@ sets it. That spread is printed by signoff and not held.
 
 With every control low the channel draws only the 10 uA of the bench's own reference and bias
 sources, the replica cascode gates sit at VDD and each DAC gate at one VGS (0.86 V to 0.91 V).
-Start-up after EN rises takes 0.41 us to 0.50 us to 0.1 % of the final current, set by OTA1
+Start-up after EN rises takes 0.40 us to 0.49 us to 0.1 % of the final current, set by OTA1
 charging the gate of MC1.
 
 The replica bench opens each loop at a twin of a named transistor, so it needs the schematic's

@@ -13,14 +13,16 @@ Bench
 -----
 
 The study first runs the channel's own bias subcircuit (``stim_bias`` in
-design/stim_channel/stim_channel.spice) at each corner of the specification, with the corner's MOS,
-resistor and temperature settings, and reads VREFN. OTA1 holds the summing node VX at VREFN, so the
-unit pair runs with both drains at that voltage. A diode-connected unit carries the LSB current of
-4 uA and sets the gate voltage of the pair.
+design/stim_channel/stim_channel.spice) at each corner of the specification and at each corner
+crossing of signoff/crossings.toml, with the corner's MOS, resistor, supply and temperature
+settings, and reads VREFN. OTA1 holds the summing node VX at VREFN, so the unit pair runs with both
+drains at that voltage. A diode-connected unit carries the LSB current of 4 uA and sets the gate
+voltage of the pair.
 
 Each sample redraws the kit's mismatch with ``reset``. The draw is fixed by ``setseed`` at the start
 of the deck's control section, and each corner has its own seed, the base seed plus the corner's
-place in the limits file (1 to 5 for the base seed 1). In a probe of the first study deck,
+place in the list (1 to 5 for the specification's corners and 6 to 9 for the crossings, with the
+base seed 1). In a probe of the first study deck,
 ``option seed=5`` and ``set rndseed=5`` at that place still gave a different draw on each run, and
 ``setseed 5`` gave the same draw every time. Every run uses one thread (``set num_threads=1``, which
 ngspice needs besides ``OMP_NUM_THREADS``) and a folder of its own, and runs go in parallel up to
@@ -51,20 +53,23 @@ Rule
 
 The unit's own sigma is the pair's over √2. At the MSB transition of a 5-bit binary DAC, 16 units
 replace 15, so the DNL there has a sigma of √31 unit sigmas, in LSB. A candidate is accepted when
-four times that sigma is at most 0.5 LSB and its margin is at least 50 mV at every corner of the
-specification. The accepted candidate with the smallest gate area is chosen, the narrower one on a
-tie.
+four times that sigma is at most 0.5 LSB at every corner of the specification, and its margin is at
+least 50 mV at every corner of the specification and at every crossing. The accepted candidate with
+the smallest gate area is chosen, the narrower one on a tie.
+
+The margin is taken without the mismatch of the bias. The review of the channel's sink measured a
+spread of about 9.5 mV (one sigma) in the units' margin from the bias mirrors and from the offset
+between OTA1 and the replica OTA, so 50 mV covers about five sigmas of it.
 
 Both factors are compared with a second method in the test study-msb-spread: a numerical Monte
 Carlo of 20,000 binary DACs built from units with a known sigma, whose pair sigma is taken from unit
 pairs as the ngspice deck takes it. The spread of its DNL at the MSB step agrees with the closed
 form within 1 % (the test allows 4 %), so a missing or doubled √2 (41 %) fails the test.
 
-Candidates are W of 3, 4, 5, 6 and 8 um by L of 2, 3 and 4 um. A unit with a low W/L needs a large
-VDSAT at 4 uA. The unit of the first study (W = 1.5 um, L = 3 um) has a VDSAT of 0.29 V to 0.37 V
-over the corners (from single operating points, not from the study), which meets the 50 mV rule by
-only 2 mV to 7 mV at the present VREFN and leaves it about 10 mV into triode at ff, 85 °C, 3.0 V
-with bcs resistors. Units under 3 um wide are therefore not offered to the study.
+Candidates are W of 1.5 um to 8 um by L of 2 um to 4 um. A unit with a low W/L needs a large VDSAT
+at 4 uA. The unit of the first study, W = 1.5 um and L = 3 um, meets the DNL rule at half the area of
+the chosen one, but keeps only 2 mV of margin at ff_hot_low (ff, 85 °C, 3.0 V, bcs resistors), and
+W = 2 um, L = 3 um keeps 39 mV there, so both are rejected.
 
 Results
 -------
@@ -74,14 +79,15 @@ by signoff's ``rebuilt`` check.
 
 .. include:: unit_sizing_table.rst
 
-The chosen unit is W = 3 um, L = 3 um (9 um²). The Monte Carlo sigma lies within 10 % of the
-Pelgrom estimate from the kit's mismatch parameters (7 mV·um on the threshold, 0.5 %·um on the
-current factor) and the measured gm/I, at every corner. The build's test study-build-pelgrom holds
-it within 25 %. The unit typed in the requirements, W = 4 um, L = 2 um, keeps its margin but reaches
-0.54 LSB of 4 sigma DNL at ff_cold and is not accepted, although the call stays valid.
+The chosen unit is W = 3 um, L = 3 um (9 um²), with 4 sigma of DNL of 0.381 LSB at ff_cold and a
+least margin of 88 mV, at ss_hot_bcs. The Monte Carlo sigma lies within 10 % of the Pelgrom estimate
+from the kit's mismatch parameters (7 mV·um on the threshold, 0.5 %·um on the current factor) and the
+measured gm/I, at every corner. The build's test study-build-pelgrom holds it within 25 %. The unit
+typed in the requirements, W = 4 um, L = 2 um, keeps its margin but reaches 0.54 LSB of 4 sigma DNL
+at ff_cold and is not accepted, although the call stays valid.
 
-The study of ``make`` took 83 s with six parallel runs on an 8-core machine, and about three times
-that with the two runs of ``JOBS=2``. It prints its time on its last line.
+The study of ``make`` ran 135 pair runs and 9 bias runs in 145 s with six parallel runs on an 8-core
+machine, on the commit that added the crossings to it. It prints its time on its last line.
 
 To repeat the study by hand::
 

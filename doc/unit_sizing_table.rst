@@ -6,41 +6,85 @@
    * - corner
      - MOS
      - temperature (°C)
+     - VDD (V)
      - resistors
+     - rules
      - seed
      - VREFN (V)
    * - tt
      - tt
      - 27
+     - 3.3
      - typ
+     - DNL and margin
      - 1
-     - 0.387
+     - 0.421
    * - ss_hot
      - ss
      - 85
+     - 3.3
      - wcs
+     - DNL and margin
      - 2
-     - 0.429
+     - 0.466
    * - ff_cold
      - ff
      - -40
+     - 3.3
      - bcs
+     - DNL and margin
      - 3
-     - 0.347
+     - 0.377
    * - sf
      - sf
      - 27
+     - 3.3
      - typ
+     - DNL and margin
      - 4
-     - 0.387
+     - 0.420
    * - fs
      - fs
      - 27
+     - 3.3
      - typ
+     - DNL and margin
      - 5
-     - 0.387
+     - 0.421
+   * - ss_cold_low
+     - ss
+     - -40
+     - 3.0
+     - wcs
+     - margin
+     - 6
+     - 0.455
+   * - ff_hot_low
+     - ff
+     - 85
+     - 3.0
+     - bcs
+     - margin
+     - 7
+     - 0.382
+   * - ss_hot_bcs
+     - ss
+     - 85
+     - 3.3
+     - bcs
+     - margin
+     - 8
+     - 0.381
+   * - ff_cold_wcs
+     - ff
+     - -40
+     - 3.3
+     - wcs
+     - margin
+     - 9
+     - 0.460
 
-.. list-table:: 4 sigma of DNL at the MSB transition, in LSB, and the least VDS - VDSAT at VREFN
+.. list-table:: 4 sigma of DNL at the MSB transition, in LSB, and the least VDS - VDSAT at VREFN over every corner
    :header-rows: 1
 
    * - W (um)
@@ -52,6 +96,33 @@
      - sf
      - fs
      - margin (mV)
+   * - 1.5
+     - 3
+     - 4.5
+     - 0.383
+     - 0.315
+     - 0.411
+     - 0.356
+     - 0.353
+     - -2
+   * - 2
+     - 3
+     - 6
+     - 0.375
+     - 0.309
+     - 0.398
+     - 0.349
+     - 0.346
+     - 39
+   * - 2
+     - 4
+     - 8
+     - 0.286
+     - 0.236
+     - 0.305
+     - 0.266
+     - 0.264
+     - -2
    * - 3
      - 2
      - 6
@@ -59,17 +130,17 @@
      - 0.436
      - 0.559
      - 0.495
-     - 0.489
-     - 147
+     - 0.490
+     - 128
    * - 3
      - 3
      - 9
-     - 0.361
+     - 0.362
      - 0.299
      - 0.381
-     - 0.337
+     - 0.338
      - 0.334
-     - 112
+     - 88
    * - 3
      - 4
      - 12
@@ -78,16 +149,16 @@
      - 0.292
      - 0.258
      - 0.256
-     - 84
+     - 54
    * - 4
      - 2
      - 8
      - 0.512
      - 0.423
-     - 0.539
+     - 0.538
      - 0.479
      - 0.474
-     - 165
+     - 150
    * - 4
      - 3
      - 12
@@ -96,16 +167,16 @@
      - 0.369
      - 0.328
      - 0.325
-     - 135
+     - 116
    * - 4
      - 4
      - 16
      - 0.270
-     - 0.223
+     - 0.224
      - 0.283
      - 0.252
      - 0.249
-     - 111
+     - 88
    * - 5
      - 2
      - 10
@@ -114,7 +185,7 @@
      - 0.523
      - 0.466
      - 0.461
-     - 178
+     - 165
    * - 5
      - 3
      - 15
@@ -123,7 +194,7 @@
      - 0.359
      - 0.321
      - 0.317
-     - 151
+     - 135
    * - 6
      - 2
      - 12
@@ -132,7 +203,7 @@
      - 0.510
      - 0.456
      - 0.450
-     - 187
+     - 176
    * - 6
      - 3
      - 18
@@ -141,7 +212,7 @@
      - 0.351
      - 0.315
      - 0.311
-     - 163
+     - 149
    * - 8
      - 2
      - 16
@@ -149,8 +220,8 @@
      - 0.386
      - 0.491
      - 0.438
-     - 0.433
-     - 201
+     - 0.432
+     - 191
    * - 8
      - 3
      - 24
@@ -159,7 +230,7 @@
      - 0.339
      - 0.304
      - 0.300
-     - 180
+     - 169
 
 .. list-table:: The chosen unit, Monte Carlo sigma against the Pelgrom estimate
    :header-rows: 1
@@ -172,31 +243,45 @@
      - ratio
    * - tt
      - 6.42
-     - 124
+     - 157
      - 2.30 %
      - 2.13 %
      - 1.08
    * - ss_hot
-     - 5.58
-     - 134
+     - 5.59
+     - 172
      - 1.90 %
      - 1.86 %
      - 1.02
    * - ff_cold
      - 7.43
-     - 112
+     - 142
      - 2.42 %
      - 2.46 %
      - 0.98
    * - sf
-     - 6.33
-     - 120
+     - 6.34
+     - 154
      - 2.14 %
-     - 2.10 %
+     - 2.11 %
      - 1.02
    * - fs
-     - 6.50
-     - 125
+     - 6.51
+     - 159
      - 2.12 %
      - 2.16 %
      - 0.98
+
+.. list-table:: The chosen unit's VDS - VDSAT at the crossings
+   :header-rows: 1
+
+   * - crossing
+     - margin (mV)
+   * - ss_cold_low
+     - 213
+   * - ff_hot_low
+     - 96
+   * - ss_hot_bcs
+     - 88
+   * - ff_cold_wcs
+     - 225

@@ -9,8 +9,8 @@ XB4 BP BN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XB5 BP BP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
 XB6 BP EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XB7 VREFN BP VDD VDD sg13_hv_pmos w=8u l=2u ng=2
-XRN1 VREFN RN VSS rppd w=0.5u l=92u
-XRN2 RN VSS VSS rppd w=0.5u l=92u
+XRN1 VREFN RN VSS rppd w=0.5u l=100u
+XRN2 RN VSS VSS rppd w=0.5u l=100u
 .ends stim_bias
 
 .subckt stim_channel VDD VSS AE RE VSH IREF_THR IREF_OFF IBIAS

@@ -41,13 +41,16 @@ proc coalt::layout::rect {layer x1 y1 x2 y2} {
     lappend shapes [list $layer $a $b $c $d]
 }
 
-# centred square or rectangle
+# centred square or rectangle. The lower left corner is snapped and the size
+# added to it, because a centre off the grid would otherwise round both edges
+# inwards and leave a via too small for Magic to write a cut into the GDS.
 proc coalt::layout::patch {layer x y width {height ""}} {
     if {$height eq ""} {
         set height $width
     }
-    rect $layer [expr {$x - $width / 2.0}] [expr {$y - $height / 2.0}] \
-        [expr {$x + $width / 2.0}] [expr {$y + $height / 2.0}]
+    set left [expr {[nm [expr {$x - $width / 2.0}]] / 1000.0}]
+    set bottom [expr {[nm [expr {$y - $height / 2.0}]] / 1000.0}]
+    rect $layer $left $bottom [expr {$left + $width}] [expr {$bottom + $height}]
 }
 
 proc coalt::layout::pin {name layer index x1 y1 x2 y2} {

@@ -208,8 +208,8 @@ proc study::deviation {values} {
 
 # The smallest gate area whose 4 sigma DNL is within 0.5 LSB at every corner,
 # among units that keep VDS - VDSAT of at least 50 mV at VREFN at every corner.
-# RESULTS is a list of {w l corner sigma_pair margin}; ties go to the narrower
-# unit.
+# RESULTS is a list of {w l corner sigma_pair margin}, with an empty sigma for a
+# corner that holds the margin alone; ties go to the narrower unit.
 proc study::choose {results {bound 0.5} {sigmas 4.0} {headroom ""}} {
     variable margin
     if {$headroom eq ""} {
@@ -220,7 +220,10 @@ proc study::choose {results {bound 0.5} {sigmas 4.0} {headroom ""}} {
     foreach row $results {
         lassign $row w l corner sigma saturation
         set key [list $w $l]
-        if {![dict exists $worst $key] || $sigma > [dict get $worst $key]} {
+        if {![dict exists $worst $key]} {
+            dict set worst $key 0.0
+        }
+        if {$sigma ne "" && $sigma > [dict get $worst $key]} {
             dict set worst $key $sigma
         }
         if {![dict exists $lowest $key] || $saturation < [dict get $lowest $key]} {
@@ -301,20 +304,24 @@ proc study::corners {path} {
 }
 
 # reStructuredText tables of the study, for the unit sizing report
-proc study::report {path table chosen corners vrefn seeds samples candidates} {
+proc study::report {path table chosen corners crossings vrefn seeds samples candidates} {
     variable margin
     set names [lmap corner $corners {dict get $corner name}]
     set text ".. written by tcl/study/unit_sigma.tcl ($samples samples at each corner); do not edit\n\n"
     append text ".. list-table:: Corners, seeds and VREFN of the channel's bias\n"
     append text "   :header-rows: 1\n\n"
-    append text "   * - corner\n     - MOS\n     - temperature (°C)\n     - resistors\n     - seed\n     - VREFN (V)\n"
-    foreach corner $corners name $names {
+    append text "   * - corner\n     - MOS\n     - temperature (°C)\n     - VDD (V)\n     - resistors\n"
+    append text "     - rules\n     - seed\n     - VREFN (V)\n"
+    foreach corner [concat $corners $crossings] {
+        set name [dict get $corner name]
         set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
-        append text "   * - $name\n     - [dict get $corner process]\n     - [dict get $corner temp]\n"
-        append text "     - $res\n     - [dict get $seeds $name]\n     - [format %.3f [dict get $vrefn $name]]\n"
+        set vdd [expr {[dict exists $corner vdd] ? [dict get $corner vdd] : 3.3}]
+        set rules [expr {$name in $names ? "DNL and margin" : "margin"}]
+        append text "   * - $name\n     - [dict get $corner process]\n     - [dict get $corner temp]\n     - $vdd\n"
+        append text "     - $res\n     - $rules\n     - [dict get $seeds $name]\n     - [format %.3f [dict get $vrefn $name]]\n"
     }
 
-    append text "\n.. list-table:: 4 sigma of DNL at the MSB transition, in LSB, and the least VDS - VDSAT at VREFN\n"
+    append text "\n.. list-table:: 4 sigma of DNL at the MSB transition, in LSB, and the least VDS - VDSAT at VREFN over every corner\n"
     append text "   :header-rows: 1\n\n"
     append text "   * - W (um)\n     - L (um)\n     - W·L (um²)\n"
     foreach name $names {
@@ -325,15 +332,16 @@ proc study::report {path table chosen corners vrefn seeds samples candidates} {
         lassign $candidate w l
         set least ""
         set cells {}
-        foreach name $names {
-            foreach row $table {
-                lassign $row rw rl corner current sigma gmid count headroom
-                if {$rw == $w && $rl == $l && $corner eq $name} {
-                    lappend cells [format %.3f [expr {4 * [dnl_sigma $sigma]}]]
-                    if {$least eq "" || $headroom < $least} {
-                        set least $headroom
-                    }
-                }
+        foreach row $table {
+            lassign $row rw rl corner current sigma gmid count headroom
+            if {$rw != $w || $rl != $l} {
+                continue
+            }
+            if {$corner in $names} {
+                lappend cells [format %.3f [expr {4 * [dnl_sigma $sigma]}]]
+            }
+            if {$least eq "" || $headroom < $least} {
+                set least $headroom
             }
         }
         append text "   * - $w\n     - $l\n     - [format %g [expr {$w * $l}]]\n"
@@ -356,6 +364,20 @@ proc study::report {path table chosen corners vrefn seeds samples candidates} {
                 append text "     - [format %.2f [expr {100 * $sigma}]] %\n"
                 append text "     - [format %.2f [expr {100 * $estimate}]] %\n"
                 append text "     - [format %.2f [expr {$sigma / $estimate}]]\n"
+            }
+        }
+    }
+    if {[llength $crossings]} {
+        append text "\n.. list-table:: The chosen unit's VDS - VDSAT at the crossings\n"
+        append text "   :header-rows: 1\n\n"
+        append text "   * - crossing\n     - margin (mV)\n"
+        foreach corner $crossings {
+            set name [dict get $corner name]
+            foreach row $table {
+                lassign $row rw rl corner current sigma gmid count headroom
+                if {$rw == $w && $rl == $l && $corner eq $name} {
+                    append text "   * - $name\n     - [format %.0f [expr {1000 * $headroom}]]\n"
+                }
             }
         }
     }

@@ -4,8 +4,8 @@ source [file join [file dirname [file normalize [info script]]] sigma.tcl]
 
 set options [dict create \
     -jobs 2 -samples 600 -seed 1 -out build/study -sizes build/sizes.tcl -report "" \
-    -limits signoff/stim_channel.limits.toml \
-    -candidates {{3 2} {3 3} {3 4} {4 2} {4 3} {4 4} {5 2} {5 3} {6 2} {6 3} {8 2} {8 3}}]
+    -limits signoff/stim_channel.limits.toml -crossings signoff/crossings.toml \
+    -candidates {{1.5 3} {2 3} {2 4} {3 2} {3 3} {3 4} {4 2} {4 3} {4 4} {5 2} {5 3} {6 2} {6 3} {8 2} {8 3}}]
 foreach {key value} $argv {
     if {![dict exists $options $key]} {
         puts stderr "unit_sigma.tcl: unknown option $key"
@@ -25,7 +25,18 @@ if {[catch {study::check_samples ${-samples}} message]} {
     exit 2
 }
 
+# the specification's corners hold both rules; the crossings hold the margin rule alone
 set corners [study::corners ${-limits}]
+set names [lmap corner $corners {dict get $corner name}]
+set crossings {}
+if {${-crossings} ne ""} {
+    foreach corner [study::corners ${-crossings}] {
+        if {[dict get $corner name] ni $names} {
+            lappend crossings $corner
+        }
+    }
+}
+set every [concat $corners $crossings]
 if {![file readable [file join $study::kit .spiceinit]]} {
     puts stderr "unit_sigma.tcl: no ngspice set-up in $study::kit"
     exit 1
@@ -91,7 +102,7 @@ proc run_all {runs jobs} {
 
 # VREFN of the bias at each corner
 set runs {}
-foreach corner $corners {
+foreach corner $every {
     set name [dict get $corner name]
     set folder [file join ${-out} bias_$name]
     file delete -force $folder
@@ -103,7 +114,7 @@ set vrefn [run_all $runs ${-jobs}]
 # the pairs, drains at that corner's VREFN
 set seeds {}
 set runs {}
-foreach corner $corners index [lsearch -all $corners *] {
+foreach corner $every index [lsearch -all $every *] {
     set name [dict get $corner name]
     dict set seeds $name [study::seed ${-seed} $index]
     foreach candidate ${-candidates} {
@@ -124,7 +135,7 @@ set pairs [run_all $runs ${-jobs}]
 set table {}
 foreach candidate ${-candidates} {
     lassign $candidate w l
-    foreach corner $corners {
+    foreach corner $every {
         set name [dict get $corner name]
         set result [dict get $pairs [list $w $l $name]]
         lappend table [list $w $l $name {*}[dict values $result]]
@@ -139,6 +150,9 @@ close $channel
 
 set chosen [study::choose [lmap row $table {
     lassign $row w l corner current sigma gmid count margin
+    if {$corner ni $names} {
+        set sigma ""
+    }
     list $w $l $corner $sigma $margin
 }]]
 lassign $chosen w l
@@ -150,6 +164,6 @@ close $channel
 puts "unit_sigma: chosen W = $w um, L = $l um"
 
 if {${-report} ne ""} {
-    study::report ${-report} $table $chosen $corners $vrefn $seeds ${-samples} ${-candidates}
+    study::report ${-report} $table $chosen $corners $crossings $vrefn $seeds ${-samples} ${-candidates}
 }
-puts "unit_sigma: [llength $runs] pair runs and [llength $corners] bias runs on ${-jobs} jobs in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"
+puts "unit_sigma: [llength $runs] pair runs and [llength $every] bias runs on ${-jobs} jobs in [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]] s"

@@ -9,6 +9,18 @@ proc badcall {args} {
     return [list $failed [expr {$left eq ""}] $message]
 }
 
+test layout-patch-offgrid {a via centred off the 5 nm grid keeps its full size} -body {
+    coalt::layout::reset
+    coalt::layout::patch via1 56.66 8.8325 0.20
+    coalt::layout::patch via1 56.66 8.8375 0.20
+    set sizes [lmap shape [coalt::layout::shapes via1] {
+        lassign $shape layer a b c d
+        list [expr {$c - $a}] [expr {$d - $b}]
+    }]
+    coalt::layout::reset
+    set sizes
+} -result {{200 200} {200 200}}
+
 # bad calls: each names its option and writes nothing
 
 test mirror-dev-unknown {a device that is not in the library} -body {

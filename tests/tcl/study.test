@@ -48,6 +48,13 @@ test study-choose-saturation {a margin just under 50 mV at one corner is passed 
         [study::choose $over] [study::choose [lreverse $over]]
 } -result {{4 4} {4 4} {2 3} {2 3}}
 
+test study-choose-crossing {a crossing holds the margin alone: just under 50 mV rejects, its sigma is not read} -body {
+    set rows [concat [rows {{2 3 0.01}} 0.01] [rows {{4 4 0.01}} 0.01]]
+    set under [concat $rows [list {2 3 hot_low "" 0.0499} {4 4 hot_low "" 0.2}]]
+    set over [concat $rows [list {2 3 hot_low "" 0.0501} {4 4 hot_low "" 0.2}]]
+    list [study::choose $under] [study::choose [lreverse $under]] [study::choose $over]
+} -result {{4 4} {4 4} {2 3}}
+
 test study-choose-none {no candidate within the limit is an error} -body {
     study::choose [rows {{2 3 0.05} {4 4 0.04}} 0.05]
 } -returnCodes error -result {no candidate meets 4.0 sigma of DNL within 0.5 LSB and 50 mV of saturation margin at every corner}
@@ -155,13 +162,14 @@ test study-seed-repeats {a corner's seed gives the same draw on a rerun, the nex
     list [expr {$one eq $two}] [expr {[dict get $one sigma] ne [dict get $three sigma]}]
 } -result {1 1}
 
-test study-bias-run {the channel's bias gives VREFN near 0.36 V at tt} -body {
+test study-bias-run {the channel's bias gives VREFN near 4 uA times 2 x 100 um of rppd at tt} -body {
     set folder [scratch]
     study::prepare $folder [study::bias_deck {name tt process tt temp 27}] bias.sp
     set ::env(PDK) ihp-sg13g2
     catch {exec sh -c {cd "$1" && exec ngspice -b bias.sp 2>&1} sh $folder} output
+    # by hand: 4 uA x (260 ohm x 200 um / 0.506 um + 4 x 70 ohm) = 0.412 V
     set vrefn [study::read_vrefn $output]
-    expr {$vrefn > 0.30 && $vrefn < 0.42}
+    expr {$vrefn > 0.39 && $vrefn < 0.44}
 } -result 1
 
 test study-missing-model {a process the kit does not have stops the run} -body {
@@ -171,7 +179,7 @@ test study-missing-model {a process the kit does not have stops the run} -body {
 
 # the build's own study run
 
-test study-build-pelgrom {Monte Carlo against Pelgrom at the chosen size, within 25 %, in the build} -body {
+test study-build-pelgrom {Monte Carlo against Pelgrom at the chosen size, within 25 %, at the five corners and four crossings of the build} -body {
     source [file join $build sizes.tcl]
     set channel [open [file join $build study results.txt]]
     set lines [lrange [split [string trim [read $channel]] \n] 1 end]
@@ -185,7 +193,7 @@ test study-build-pelgrom {Monte Carlo against Pelgrom at the chosen size, within
         }
     }
     set ratios
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1}
 
 scratch_cleanup
 cleanupTests
