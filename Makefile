@@ -9,7 +9,7 @@ MAG := $(BUILD)/mag
 export TCLLIBPATH := $(CURDIR)/tcl
 
 LIBRARY := $(wildcard tcl/coalt/*.tcl)
-CELLS := sinkdac lib_pmirror lib_interdigit lib_row lib_m00 lib_m24 lib_m32 lib_m33 lib_m30 lib_m39
+CELLS := sinkdac cmp1_in mc1 scn ota1_in lib_pmirror lib_interdigit lib_row lib_m00 lib_m24 lib_m32 lib_m33 lib_m30 lib_m39
 SCRIPTS := design/stim_channel/cells.tcl design/library/cells.tcl
 SIZES := $(BUILD)/sizes.tcl
 STUDY := $(wildcard tcl/study/*.tcl)

@@ -20,6 +20,11 @@ foreach {check cell} {
     ring lib_m33
     ring lib_m30
     ring lib_m39
+    centroid cmp1_in
+    ring cmp1_in
+    ring mc1
+    ring scn
+    ring ota1_in
 } {
     if {[catch {coalt::check $check $cell}]} {
         incr failed

@@ -150,6 +150,183 @@ A PMOS mirror of 1 to 3 in an n-well ring, without a reference::
 
     coalt::mirror pmirror -dev sg13_hv_pmos -w 2 -l 1 -ratio {1 3} -ref 0 -ring nwell
 
+coalt::pair
+-----------
+
+::
+
+    coalt::pair NAME -dev D -w W -l L ?-nf N? ?-pattern P? ?-dummy K? ?-ring R?
+
+draws a matched pair of transistors, halves A and B, each of width W split into N units of W/N,
+interleaved by the pattern and surrounded by dummies. It uses the same units, tracks, buses, ring and
+pins as ``coalt::mirror``, with a gate net for each half.
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - option
+     - values
+     - default
+   * - ``-dev``
+     - ``sg13_hv_nmos`` or ``sg13_hv_pmos``
+     - required
+   * - ``-w``
+     - width of each half in um, on the 5 nm grid
+     - required
+   * - ``-l``
+     - unit length in um, at least 0.45 and on the 5 nm grid
+     - required
+   * - ``-nf``
+     - units of each half, a whole number of at least 1
+     - 2
+   * - ``-pattern``
+     - ``abba``, ``abab`` or ``centroid``
+     - ``abba``
+   * - ``-dummy``
+     - rows and columns of dummy units around the pair
+     - 1
+   * - ``-ring``
+     - ``psub`` (NMOS), ``nwell`` (PMOS) or ``none``
+     - ``psub`` for NMOS, ``nwell`` for PMOS
+
+Each unit must be on the 5 nm grid and at least 0.30 um wide. A W that does not divide into such
+units stops the call with an error that names ``-w`` and ``-nf``.
+
+.. list-table:: Ports of the subcircuit, in order
+   :header-rows: 1
+
+   * - port
+     - connects
+   * - ``DA``, ``DB``
+     - drains of halves A and B
+   * - ``GA``, ``GB``
+     - gates of halves A and B
+   * - ``S``
+     - common source, and every terminal of every dummy
+   * - ``B``
+     - body, through the ring or tap bar
+
+.. list-table:: Patterns, read from the lower left
+   :header-rows: 1
+
+   * - pattern
+     - ``-nf 2``
+     - ``-nf 4``
+     - odd ``-nf``
+   * - ``abba``
+     - A B B A
+     - A B B A A B B A
+     - the two units beside the centre differ (``-nf 3``: A B B A B A)
+   * - ``abab``
+     - A B A B
+     - A B A B A B A B
+     - the same
+   * - ``centroid``
+     - A B over B A
+     - A B A B over B A B A
+     - refused, naming ``-nf``
+
+``abba`` and ``centroid`` are point-symmetric and pass ``coalt::check centroid``. ``abab`` is not,
+and is meant for pairs whose halves need not share a centroid. The second gate track of each column
+sits one track pitch right of the first, and a Metal1 arm from the gate contact reaches it, so a pair
+unit is 0.42 um wider in pitch than a mirror unit of the same size.
+
+The comparator input pair of the stimulator channel, as the requirements type it, draws two units of
+4 um for each half in the order A B B A::
+
+    coalt::pair cmp1_in -dev sg13_hv_pmos -w 8 -l 1 -pattern abba -ring nwell
+
+coalt::device
+-------------
+
+::
+
+    coalt::device NAME -dev D -w W -l L ?-nf N? ?-ring R?
+
+draws one transistor of total width W and length L, split into N fingers of W/N each. The fingers
+share their diffusion, so source and drain contacts alternate between the gates (S D S D ...) and
+the outer columns are source. ``-w 60 -nf 6`` makes six fingers of 10 um.
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - option
+     - values
+     - default
+   * - ``-dev``
+     - ``sg13_hv_nmos`` or ``sg13_hv_pmos``
+     - required
+   * - ``-w``
+     - total width in um, at least 0.15 and on the 5 nm grid
+     - required
+   * - ``-l``
+     - length in um, at least 0.45 and on the 5 nm grid
+     - required
+   * - ``-nf``
+     - number of fingers, a whole number of at least 1
+     - 1
+   * - ``-ring``
+     - ``psub`` (NMOS), ``nwell`` (PMOS) or ``none``
+     - ``psub`` for NMOS, ``nwell`` for PMOS
+
+Each finger must be on the 5 nm grid and at least 0.30 um wide, because it carries a full column
+of contacts. A W that does not divide into such fingers stops the call with an error that names
+``-w`` and ``-nf``.
+
+.. list-table:: Ports of the subcircuit, in order
+   :header-rows: 1
+
+   * - port
+     - connects
+   * - ``D``
+     - drain
+   * - ``G``
+     - gate
+   * - ``S``
+     - source
+   * - ``B``
+     - body, through the ring or tap bar
+
+The subcircuit holds one instance line for the whole device, with the total width and the finger
+count as ``ng``, and the ring's ``ptap1`` or ``ntap1``::
+
+    XM D G S body sg13_hv_nmos w=60u l=0.45u ng=6
+    XTAP body B ptap1
+
+Magic extracts the layout as N transistors of W/N in parallel. LVS merges parallel devices before
+it compares sizes, so the two match.
+
+Layout
+~~~~~~
+
+The width runs along y and the length along x, so the fingers sit side by side along x at a pitch
+of L + 0.38 um. Each source and drain contact column is covered by a vertical Metal1 strap. The
+gates are joined above the diffusion by a poly bar, which carries one poly contact over each
+finger. Above the bar, three horizontal Metal2 buses join the source straps, the gate contacts and
+the drain straps, in that order from the bottom, each through one Via1 per column or finger.
+
+The ports leave the cell as Metal2 pins at the top edge, in the order D, G, S, B from left to right,
+right of the diffusion. Each pin is centred on the 0.48 um routing grid measured from the cell's
+lower left corner. D, G and S rise from the right ends of their buses, and B rises from the top
+side of the ring.
+
+``-ring`` draws the same ring as ``coalt::mirror``. ``psub`` is a 0.36 um p+ tap ring 0.6 um
+outside the device and its buses, and ``nwell`` is an n+ tap ring inside an n-well that encloses it
+by 0.62 um. ``none`` draws only the tap bar along the top, so B still ties the body. Because the
+gates are then open to the outside, ``coalt::check ring`` fails such a cell, and the ring must come
+from the level above.
+
+Examples
+~~~~~~~~
+
+The sink cascode MC1 of the stimulator channel, twenty fingers of 10 um::
+
+    coalt::device mc1 -dev sg13_hv_nmos -w 200 -l 2 -nf 20
+
+A PMOS input device of OTA1 in one finger, in its n-well ring by default::
+
+    coalt::device ota_p -dev sg13_hv_pmos -w 4 -l 2
+
 coalt::check
 ------------
 
@@ -194,7 +371,8 @@ be out of reach without crossing p+ tap, and every PMOS gate without crossing n+
 that its ring needs: ``-psub`` for NMOS and ``-nwell`` for PMOS, both B by default, which is the body
 port of a coalt cell. A block names its supplies instead, for example ``-psub VSS -nwell VDD``.
 
-``make check-layout`` runs both checks on every built array, and the ring check on every built cell.
+``make check-layout`` runs both checks on every built array and pair whose pattern is meant to be
+common-centroid, and the ring check on every built cell.
 
 coalt::outdir
 -------------

@@ -5,3 +5,11 @@ source $env(COALT_SIZES)
 
 # sink DAC array: the call of the requirements, at the study's unit size
 coalt::mirror sinkdac -dev sg13_hv_nmos -w $unit_w -l $unit_l -ratio {1 2 4 8 16} -pattern centroid -dummy 1 -ring psub
+
+# comparator input pair as typed in the requirements
+coalt::pair cmp1_in -dev sg13_hv_pmos -w 8 -l 1 -pattern abba -ring nwell
+
+# single devices at the channel's sizes: the sink cascode MC1, the cathodic switch SC's NMOS, an OTA1 input device
+coalt::device mc1 -dev sg13_hv_nmos -w 200 -l 2 -nf 20
+coalt::device scn -dev sg13_hv_nmos -w 60 -l 0.45 -nf 6
+coalt::device ota1_in -dev sg13_hv_pmos -w 4 -l 2 -nf 1

@@ -5,7 +5,7 @@ namespace eval coalt::unit {}
 # drain contacts along the top, and the gate contact sits right of the
 # diffusion. SLOTS is the number of vertical Metal2 tracks that must cross
 # the source and drain straps.
-proc coalt::unit::frame {w l slots} {
+proc coalt::unit::frame {w l slots {gates 1}} {
     set contact [coalt::kit::rule contact]
     set enclosure [coalt::kit::rule activ_contact]
     set end [expr {$enclosure + $contact + [coalt::kit::rule contact_gate]}]
@@ -26,15 +26,27 @@ proc coalt::unit::frame {w l slots} {
     for {set i 0} {$i < $slots} {incr i} {
         lappend tracks [coalt::kit::snap [expr {$left + $margin + $i * $pitch}]]
     }
+
+    # a second gate net runs one track further right, reached by a Metal1 arm
+    set gate [expr {$polycontact + $contact / 2.0}]
+    set gatetracks {}
+    for {set i 0} {$i < $gates} {incr i} {
+        lappend gatetracks [coalt::kit::snap [expr {$gate + $i * $pitch}]]
+    }
+    set xmax $polyend
+    if {$gates > 1} {
+        set xmax [expr {max($polyend, [lindex $gatetracks end] + [coalt::kit::rule via] / 2.0 + 0.05)}]
+    }
     return [dict create w $w l $l end $end height $height inset $inset \
         left $left right $right polycontact $polycontact polyend $polyend \
-        gate [expr {$polycontact + $contact / 2.0}] tracks $tracks \
-        xmin [expr {min($left, -[coalt::kit::rule poly_endcap])}] xmax $polyend]
+        gate $gate gatetracks $gatetracks tracks $tracks \
+        xmin [expr {min($left, -[coalt::kit::rule poly_endcap])}] xmax $xmax]
 }
 
 # Paint one unit at X Y. DRAIN is the index of its drain track, or "" for a
-# dummy, whose gate, source and drain all go to track 0.
-proc coalt::unit::draw {frame device x y drain} {
+# dummy, whose gate, source and drain all go to track 0. GATE is the index of
+# its gate track.
+proc coalt::unit::draw {frame device x y drain {gateindex 0}} {
     dict with frame {}
     set diffusion [dict get $device diffusion]
     set contact [dict get $device contact]
@@ -81,7 +93,13 @@ proc coalt::unit::draw {frame device x y drain} {
         return
     }
     coalt::layout::patch via1 [expr {$x + [lindex $tracks $drain]}] [expr {$top - 0.15}] $via
-    coalt::layout::patch via1 [expr {$x + $gate}] [expr {($gatebottom + $gatetop) / 2.0}] $via
+    set middle [expr {($gatebottom + $gatetop) / 2.0}]
+    set track [expr {$x + [lindex $gatetracks $gateindex]}]
+    if {$gateindex > 0} {
+        coalt::layout::rect metal1 [expr {$x + $polycontact - 0.05}] [expr {$middle - 0.13}] \
+            [expr {$track + $via / 2.0 + 0.05}] [expr {$middle + 0.13}]
+    }
+    coalt::layout::patch via1 $track $middle $via
 }
 
 # A tap ring of the device's tap type around a box, or only its top side
@@ -152,13 +170,9 @@ proc coalt::mirror {name args} {
     coalt::options::oneof $command -ring $ring [list [dict get $device ring] none]
 
     set drains [lmap group $groups {lindex $group 0}]
-    set nets [concat S $drains]
-    set frame [coalt::unit::frame $w $l [llength $nets]]
-    set gap [coalt::kit::rule unit_gap]
-    set xpitch [coalt::kit::snap [expr {[dict get $frame xmax] - [dict get $frame xmin] + $gap}]]
-    set ypitch [coalt::kit::snap [expr {[dict get $frame height] + $gap}]]
-
-    if {[catch {coalt::place::assign $pattern $groups [list $xpitch $ypitch] \
+    set gates [lmap drain $drains {list $drain G}]
+    set pitch [coalt::unit::pitch $w $l [expr {[llength $drains] + 1}] 1]
+    if {[catch {coalt::place::assign $pattern $groups $pitch \
             [coalt::kit::rule pin_pitch]} placement]} {
         return -code error "$command: -ratio {${-ratio}} with -ref $ref: $placement"
     }
@@ -167,24 +181,59 @@ proc coalt::mirror {name args} {
         puts "$command $name: warning: -dummy 0 leaves the outer units without neighbours,\
             so coalt::check centroid will fail the cell on its neighbour rule"
     }
+    coalt::unit::array $name $call ${-dev} $w $l $rows $columns $places $dummy $ring \
+        [concat $drains G S B] $gates [dict create coalt_command mirror coalt_pattern $pattern \
+        coalt_groups [join $groups]]
+    return $name
+}
+
+# x and y pitch of units with SLOTS nets over their straps and GATES gate nets
+proc coalt::unit::pitch {w l slots gates} {
+    set frame [frame $w $l $slots $gates]
+    set gap [coalt::kit::rule unit_gap]
+    return [list [coalt::kit::snap [expr {[dict get $frame xmax] - [dict get $frame xmin] + $gap}]] \
+        [coalt::kit::snap [expr {[dict get $frame height] + $gap}]]]
+}
+
+# Draw and write an array of units: PLACES maps {row column} of the ROWS by
+# COLUMNS grid to a drain net, DUMMY rows and columns of dummies go round it,
+# and GATES lists {drain gate} for every drain net. PORTS are the cell's ports
+# in order, drains first and the gate nets after them, then S and B.
+proc coalt::unit::array {name call dev w l rows columns places dummy ring ports gates properties} {
+    set device [coalt::kit::device coalt::unit $dev]
+    set drains [lmap pair $gates {lindex $pair 0}]
+    set gatenets {}
+    foreach port $ports {
+        if {$port in [lmap pair $gates {lindex $pair 1}]} {
+            lappend gatenets $port
+        }
+    }
+    set nets [concat S $drains]
+    set frame [frame $w $l [llength $nets] [llength $gatenets]]
+    lassign [pitch $w $l [llength $nets] [llength $gatenets]] xpitch ypitch
     set allrows [expr {$rows + 2 * $dummy}]
     set allcolumns [expr {$columns + 2 * $dummy}]
 
-    # the lower left of the well, ring or array sits at 0 0
-    set margin 0.0
+    # the lower left of the well, ring or array sits at 0 0; without a ring the
+    # tap bar still reaches one tap width left of the array
     if {$ring ne "none"} {
-        set margin [expr {[coalt::kit::rule ring_clearance] + [coalt::kit::rule tap_width]}]
+        set xmargin [expr {[coalt::kit::rule ring_clearance] + [coalt::kit::rule tap_width]}]
+        set ymargin $xmargin
+    } else {
+        set xmargin [coalt::kit::rule tap_width]
+        set ymargin 0.0
     }
     if {[dict get $device polarity] eq "p"} {
-        set margin [expr {$margin + [coalt::kit::rule nwell_margin]}]
+        set xmargin [expr {$xmargin + [coalt::kit::rule nwell_margin]}]
+        set ymargin [expr {$ymargin + [coalt::kit::rule nwell_margin]}]
     }
-    set x0 [coalt::kit::snap [expr {$margin - [dict get $frame xmin]}]]
-    set y0 [coalt::kit::snap $margin]
+    set x0 [coalt::kit::snap [expr {$xmargin - [dict get $frame xmin]}]]
+    set y0 [coalt::kit::snap $ymargin]
 
     coalt::layout::reset
     set lines {}
     set tracks {}
-    set model ${-dev}
+    set model $dev
     set body body
     set size "w=[coalt::spice::number $w]u l=[coalt::spice::number $l]u ng=1"
 
@@ -195,8 +244,9 @@ proc coalt::mirror {name args} {
             set place [list [expr {$r - $dummy}] [expr {$c - $dummy}]]
             if {[dict exists $places $place]} {
                 set net [dict get $places $place]
-                coalt::unit::draw $frame $device $x $y [lsearch $nets $net]
-                lappend lines "XA${r}_$c $net G S $body $model $size"
+                set gate [dict get [concat {*}$gates] $net]
+                coalt::unit::draw $frame $device $x $y [lsearch $nets $net] [lsearch $gatenets $gate]
+                lappend lines "XA${r}_$c $net $gate S $body $model $size"
             } else {
                 coalt::unit::draw $frame $device $x $y ""
                 lappend lines "XD${r}_$c S S S $body $model $size"
@@ -214,7 +264,9 @@ proc coalt::mirror {name args} {
             }
         }
         if {$active} {
-            dict lappend tracks G [expr {$x + [dict get $frame gate]}]
+            foreach gate $gatenets trackx [dict get $frame gatetracks] {
+                dict lappend tracks $gate [expr {$x + $trackx}]
+            }
         }
     }
 
@@ -244,9 +296,8 @@ proc coalt::mirror {name args} {
     }
 
     # buses over the array, one Metal3 line per net, and Metal2 pins above
-    set ports [concat $drains G S B]
     set bustop [expr {[lindex $outer 3] + [coalt::kit::rule pin_margin]}]
-    set busnets [concat S G $drains]
+    set busnets [concat S $gatenets $drains]
     set pinpitch [coalt::kit::rule pin_pitch]
     set firstpin [expr {ceil(([lindex $outer 2] + [coalt::kit::rule pin_margin]) / $pinpitch)}]
     set width [coalt::kit::rule bus_width]
@@ -289,9 +340,7 @@ proc coalt::mirror {name args} {
     }
 
     set folder [coalt::outdir]
-    coalt::layout::write $name $folder [dict create \
-        coalt_command mirror coalt_device ${-dev} coalt_pattern $pattern \
-        coalt_groups [join $groups] coalt_grid "$allrows $allcolumns $dummy"]
+    coalt::layout::write $name $folder [dict merge $properties [dict create \
+        coalt_device $dev coalt_grid "$allrows $allcolumns $dummy"]]
     coalt::spice::write $name $folder $call $ports $lines
-    return $name
 }

@@ -21,6 +21,32 @@ test layout-patch-offgrid {a via centred off the 5 nm grid keeps its full size} 
     set sizes
 } -result {{200 200} {200 200}}
 
+test mirror-ring-none-grid {without a ring the cell still starts at 0 0 and its pins sit on the 0.48 um grid} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::mirror bare -dev sg13_hv_nmos -w 2 -l 1 -ratio {1 2} -ring none
+    coalt::outdir ""
+    set xs {}
+    set ys {}
+    dict for {layer rects} [coalt::check::read_mag [file join $folder bare.mag]] {
+        foreach rect $rects {
+            lassign $rect a b c d
+            lappend xs $a $c
+            lappend ys $b $d
+        }
+    }
+    set channel [open [file join $folder bare.mag]]
+    set steps {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^rlabel \S+ (-?\d+) \S+ (-?\d+) } $line -> left right]} {
+            set centre [expr {($left + $right) / 200.0}]
+            lappend steps [expr {abs($centre / 0.48 - round($centre / 0.48)) < 1e-6}]
+        }
+    }
+    close $channel
+    list [format %.3f [tcl::mathfunc::min {*}$xs]] [format %.3f [tcl::mathfunc::min {*}$ys]] [lsort -unique $steps] [llength $steps]
+} -result {0.000 0.000 1 6}
+
 # bad calls: each names its option and writes nothing
 
 test mirror-dev-unknown {a device that is not in the library} -body {
