@@ -14,9 +14,9 @@ SCRIPTS := design/stim_channel/cells.tcl design/library/cells.tcl
 SIZES := $(BUILD)/sizes.tcl
 STUDY := $(wildcard tcl/study/*.tcl)
 
-.PHONY: all cells test test-tcl test-python check-layout signoff crossings clean
+.PHONY: all cells cosim test test-tcl test-python test-rtl check-layout signoff crossings clean
 
-all: cells
+all: cells cosim
 
 cells: $(MAG)/.built
 
@@ -35,7 +35,28 @@ $(MAG)/.built: $(SCRIPTS) $(LIBRARY) $(SIZES)
 	for cell in $(CELLS); do test -s $(MAG)/$$cell.mag && test -s $(MAG)/$$cell.spice || { echo "missing $$cell"; exit 1; }; done
 	touch $@
 
-test: test-tcl test-python check-layout signoff
+# the sequencer and alarm latch as Verilator models for ngspice's d_cosim, short and full timing
+RTL := rtl/stim_ctrl.v rtl/stim_seq.v rtl/alarm_latch.v
+COSIM := $(BUILD)/cosim/short/stim_ctrl.so $(BUILD)/cosim/full/stim_ctrl.so
+
+cosim: $(COSIM)
+
+$(BUILD)/cosim/%/stim_ctrl.so: $(RTL)
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice -b -- vlnggen -top stim_ctrl -GSHORT=$(if $(filter short,$*),1,0) \
+	    $(addprefix $(CURDIR)/,$(RTL)) > vlnggen.out 2>&1 || { cat vlnggen.out; exit 1; }
+	test -s $@
+
+test: test-rtl test-tcl test-python check-layout signoff
+
+# the sequencer alone under Icarus, in both timings
+test-rtl:
+	mkdir -p $(BUILD)/rtl
+	for short in 0 1; do \
+	    iverilog -g2012 -P stim_ctrl_tb.SHORT=$$short -o $(BUILD)/rtl/stim_ctrl_tb_$$short \
+	        tests/rtl/stim_ctrl_tb.v $(RTL) || exit 1; \
+	    vvp -n $(BUILD)/rtl/stim_ctrl_tb_$$short || exit 1; \
+	done
 
 check-layout: cells
 	cd $(MAG) && COALT_SCRIPT=$(CURDIR)/design/checks.tcl $(MAGIC) $(CURDIR)/tcl/batch.tcl < /dev/null 2>&1 | grep -E '^(centroid|ring) |^error' ; exit $${PIPESTATUS[0]}
@@ -44,7 +65,7 @@ test-tcl: cells
 	mkdir -p $(BUILD)/tests
 	cd $(BUILD)/tests && COALT_SCRIPT=$(CURDIR)/tests/tcl/all.tcl $(MAGIC) $(CURDIR)/tcl/batch.tcl < /dev/null
 
-test-python: cells
+test-python: cells cosim
 	python3 -m pytest -q tests/python
 
 # signoff's verdict decides; the pending list is printed either way

@@ -30,8 +30,8 @@ says so, and the part it belongs to stands in signoff/pending.
        -0.37 %. SS opening 0.2 ns before S5 gave -2.1 %, and DN closing 0.5 ns before S5 opened gave
        -6.2 %. SS has about 150 times the gate area of S5, so the skew follows from driver sizes.
      - S5 gets its own control SG, which falls one clock (1 us) before SMP. SS opens before DN closes.
-     - Not built yet: an Icarus test that SG falls 1 us before SMP, a charge bench with ±0.5 ns skew on
-       SS and DN, and the charge rows.
+     - The Icarus bench of the sequencer (SG falls one clock before SMP) and the seq_sg_late fault.
+       Not built yet: a charge bench with ±0.5 ns skew on SS and DN, and the charge rows.
    * - R2
      - high
      - A centroid check with a tolerance of one grid step fails on a correct sinkdac, because the LSB
@@ -126,8 +126,9 @@ says so, and the part it belongs to stands in signoff/pending.
        constant, so every row would pass.
      - The sequencer registers THR and OFF at the start of SMP and drives the channel from those
        registers to the end of the period.
-     - Not built yet: a sequencer test that changes the input codes on the SMP start edge, late in SMP,
-       in the gap and during CAT (C4). The rule stands in the sequencer's row of signoff/pending.
+     - The Icarus bench of the sequencer changes the codes just after the SMP start edge, late in SMP,
+       in the gap and during CAT, and the seq_code_open fault opens the register during sampling. The
+       charge of such a period is not measured yet, because the charge bench is not built.
    * - N2
      - high
      - Once S5 meets its leakage budget (1.6 pA at ff and 85 °C, a cut of about eight times), ss_hot
@@ -192,7 +193,8 @@ says so, and the part it belongs to stands in signoff/pending.
        unequal.
      - The sequencer test also changes the codes on the SMP start edge and late in SMP, and checks the
        charge of that period and of the next.
-     - Not built yet: the rule stands in the sequencer row of signoff/pending.
+     - The Icarus bench and the seq_code_open fault, as for N1. The charge of that period and of the
+       next is not measured yet, because the charge bench is not built.
    * - C5
      - low
      - ``-dummy half`` halves the switch width. A default S5 width of 0.45 um gives 0.225 um dummies,

@@ -10,7 +10,7 @@ included, so the layout and the schematic come from the same call.
 | command | what it does |
 |---|---|
 | `make` | builds every layout and netlist from source into build/ (nothing built is committed) |
-| `make test` | runs the library's tests inside Magic, the post scripts' tests with pytest, the layout checks on every built cell (`make check-layout`), then `signoff run signoff/stim_channel.toml` on what was just built, and prints signoff/pending; it fails when any of them fails |
+| `make test` | runs the sequencer's bench under Icarus (`make test-rtl`), the library's tests inside Magic, the post scripts' tests with pytest, the layout checks on every built cell (`make check-layout`), then `signoff run signoff/stim_channel.toml` on what was just built, and prints signoff/pending; it fails when any of them fails |
 
 `.ci/run` installs the Debian packages these need and calls `make test`.
 
@@ -20,6 +20,7 @@ included, so the layout and the schematic come from the same call.
 |---|---|
 | Magic 8.3 with the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk) | drawing, extraction in the tests |
 | GNU make, patch, Tcl 8.6 (tclsh, tcltest) | build, the unit sizing study and tests |
+| Icarus Verilog, Verilator | the sequencer's bench, and its model for ngspice's d_cosim |
 | ngspice with the kit's models | the unit sizing study and the benches |
 | Python 3 with numpy and pytest | the benches' post scripts and their tests |
 | `signoff` | the project's sign-off, installed on the machine |
@@ -70,6 +71,10 @@ linearity, LSB, cathodic compliance and loop-margin benches on it. `make crossin
 benches by hand at the corner crossings (see Corner crossings). Everything not built or not met yet
 stands in signoff/pending, one row each.
 
+The phase sequencer and alarm latch are written in Verilog (see Phase sequencer and alarm latch).
+Icarus runs them alone in `make test`, and `make` builds their Verilator models for ngspice's
+d_cosim, which a test runs alone in ngspice. The channel's own benches do not drive it yet.
+
 ## Folders
 
 | folder | contents |
@@ -81,6 +86,8 @@ stands in signoff/pending, one row each.
 | design/checks.tcl | the layout checks that `make check-layout` runs |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | benches/ | ngspice testbenches and their post scripts |
+| rtl/ | the phase sequencer and alarm latch |
+| tests/rtl/ | the sequencer's Icarus bench |
 | tests/tcl/ | the library's tests, run in Magic |
 | tests/python/ | tests of the post scripts, with pytest |
 | tests/faults/ | planted faults, applied to a copy by signoff |
