@@ -69,8 +69,10 @@ says so, and the part it belongs to stands in signoff/pending.
        28.6 from a pulse source), benches set no small time step, extraction is C only, and the budget
        is measured again on the first extracted channel.
      - Not built yet: a timing table in doc/ from a measured CI run of the full channel. The
-       clean-clone .ci/run of the commit that added the sink driver took 3 min 28 s on this machine,
-       with 14 min 41 s of processor time, the faults taking 15 s of it. Run alone
+       clean-clone .ci/run of the commit that added the sequencer took 11 min 25 s on an 8-core
+       machine that was running other simulations at the same time. The unit sizing study on two
+       parallel runs took 369 s of it, signoff's spec group 234 s and DRC, LVS and extraction 45 s. The transistor-level charge benches are not in it
+       yet. Run alone
        (``--only faults``), the cascode_cut fault first reran the whole spec on one core as its
        baseline, which took 607 s.
    * - R6
