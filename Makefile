@@ -9,12 +9,12 @@ MAG := $(BUILD)/mag
 export TCLLIBPATH := $(CURDIR)/tcl
 
 LIBRARY := $(wildcard tcl/coalt/*.tcl)
-CELLS := sinkdac cmp1_in mc1 scn ota1_in lib_pmirror lib_interdigit lib_row lib_m00 lib_m24 lib_m32 lib_m33 lib_m30 lib_m39
+CELLS := sinkdac cmp1_in mc1 scn ota1_in s5 s5_bare c1 lib_pmirror lib_interdigit lib_row lib_m00 lib_m24 lib_m32 lib_m33 lib_m30 lib_m39
 SCRIPTS := design/stim_channel/cells.tcl design/library/cells.tcl
 SIZES := $(BUILD)/sizes.tcl
 STUDY := $(wildcard tcl/study/*.tcl)
 
-.PHONY: all cells cosim test test-tcl test-python test-rtl check-layout signoff crossings clean
+.PHONY: all cells cosim test test-tcl test-python test-rtl check-layout signoff crossings s5-sizing clean
 
 all: cells cosim
 
@@ -84,6 +84,10 @@ crossings: cells
 	for corner in tt ss_hot ff_cold sf fs; do \
 	    signoff sim signoff/crossings.toml sink_op --schematic --corner $$corner --samples 0 || exit 1; \
 	done
+
+# sizes of the S5 hold switch, by hand outside CI; the table goes into doc/s5.rst
+s5-sizing:
+	python3 benches/s5_sizing.py --jobs $(JOBS) --out $(BUILD)/s5 --report $(BUILD)/s5/s5_sizing_table.rst
 
 clean:
 	rm -rf $(BUILD)

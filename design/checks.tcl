@@ -1,6 +1,7 @@
 package require coalt
 
-# every check runs; the batch fails if any of them failed
+# every check runs; the batch fails if any of them failed. A cell may carry
+# the check's options after its name.
 set failed 0
 foreach {check cell} {
     centroid sinkdac
@@ -25,8 +26,10 @@ foreach {check cell} {
     ring mc1
     ring scn
     ring ota1_in
+    ring {s5 -psub VSS -nwell VDD}
+    ring {s5_bare -psub VSS -nwell VDD}
 } {
-    if {[catch {coalt::check $check $cell}]} {
+    if {[catch {coalt::check $check {*}$cell}]} {
         incr failed
     }
 }

@@ -327,6 +327,207 @@ A PMOS input device of OTA1 in one finger, in its n-well ring by default::
 
     coalt::device ota_p -dev sg13_hv_pmos -w 4 -l 2
 
+coalt::tgate
+------------
+
+::
+
+    coalt::tgate NAME ?-wn WN? ?-wp WP? ?-l L? ?-dummy D?
+
+draws a transmission gate of an sg13_hv_nmos pass device with its gate on EN and an sg13_hv_pmos
+pass device with its gate on ENB, both between A and Z. Z is the hold port. ``-dummy half`` adds
+an NMOS and a PMOS dummy of half the pass device's width, with source and drain on Z and the gate
+on the other enable (the NMOS dummy on ENB, the PMOS dummy on EN), so that each dummy takes back the
+channel charge that its pass device leaves on Z when the gate opens. The defaults are the sizes of
+the channel's S5, chosen in the S5 hold switch document, so ``coalt::tgate s5 -dummy half`` draws S5.
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - option
+     - values
+     - default
+   * - ``-wn``
+     - NMOS width in um, at least 0.30 and on the 5 nm grid
+     - 0.6
+   * - ``-wp``
+     - PMOS width in um, at least 0.30 and on the 5 nm grid
+     - 0.6
+   * - ``-l``
+     - length of all four devices in um, at least 0.45 and on the 5 nm grid
+     - 1.2
+   * - ``-dummy``
+     - ``half`` or ``none``
+     - ``half``
+
+With ``-dummy half`` each width must be a multiple of 0.02 um, so that its half is on the 10 nm
+grid, and at least 0.60 um, so that the dummy meets the 0.30 um unit minimum. Any other width stops
+the call with an error that names ``-wn`` or ``-wp``.
+
+.. list-table:: Ports of the subcircuit, in order
+   :header-rows: 1
+
+   * - port
+     - connects
+   * - ``A``
+     - the pass devices' side away from the hold node
+   * - ``Z``
+     - the pass devices' other side, and source and drain of every dummy
+   * - ``EN``
+     - gate of the NMOS pass device and of the PMOS dummy
+   * - ``ENB``
+     - gate of the PMOS pass device and of the NMOS dummy
+   * - ``VDD``
+     - the n-well, through its n+ tap ring
+   * - ``VSS``
+     - the substrate, through the NMOS side's p+ tap ring
+
+The subcircuit lists the ring taps as the kit's ``ntap1`` and ``ptap1`` between the devices' body
+nodes and VDD or VSS::
+
+    XP A ENB Z nbody sg13_hv_pmos w=0.6u l=1.2u ng=1
+    XDP Z EN Z nbody sg13_hv_pmos w=0.3u l=1.2u ng=1
+    XN A EN Z pbody sg13_hv_nmos w=0.6u l=1.2u ng=1
+    XDN Z ENB Z pbody sg13_hv_nmos w=0.3u l=1.2u ng=1
+    XNTAP nbody VDD ntap1
+    XPTAP pbody VSS ptap1
+
+The body of every transistor is on a supply, so the cell is checked with
+``coalt::check ring NAME -psub VSS -nwell VDD``.
+
+Layout
+~~~~~~
+
+The PMOS side is on the left and the NMOS side 0.62 um right of the n-well. Each side holds its pass
+device and its dummy in one row, as units of ``coalt::mirror`` with the width along x, inside a tap
+ring 0.6 um away. The PMOS ring is an n+ ring in an n-well that encloses it by 0.62 um, and the NMOS
+ring a p+ ring. Z runs along the bottom of every diffusion, so the gate edges that face Z lie on one
+line, and the dummy's two edges of half the width face Z with the same diffusion and contact row as
+the pass device's one edge. Every unit carries two track places over its straps, so a 0.30 um dummy
+has straps as long as its pass device's.
+
+Vertical Metal2 tracks rise from the units to four Metal3 buses above both rings, Z lowest, then A,
+EN and ENB. Over each pass device the A track runs between the Z track and the gate track. The
+signal pins stand right of the NMOS ring in the order ENB, EN, A, Z, so that no riser crosses a bus,
+and the VDD and VSS pins rise from the top side of their rings, left of the units' tracks. All pins
+are Metal2 at the top edge, centred on the 0.48 um routing grid measured from the cell's lower left
+corner.
+
+Z couples to EN and ENB through the wiring about equally, and the two enables swing in opposite
+directions, so the wiring adds little charge to Z. For S5 the extracted cell couples Z to EN by
+0.905 fF and to ENB by 0.880 fF.
+
+Examples
+~~~~~~~~
+
+S5 of the stimulator channel, as the requirements type it::
+
+    coalt::tgate s5 -dummy half
+
+A transmission gate without dummies, of a 4 um NMOS and an 8 um PMOS at the kit's minimum length::
+
+    coalt::tgate tg -wn 4 -wp 8 -l 0.45 -dummy none
+
+coalt::capbank
+--------------
+
+::
+
+    coalt::capbank NAME -dev D -total C -unit WxL ?-dummy K?
+
+draws a bank of equal MIM capacitors in parallel between TOP and BOT, surrounded by dummy units. The
+unit count is the whole number of units nearest to C. The capacitance of a unit is read from the kit's
+ngspice model at each call, from the area and perimeter capacitance of the model's capacitor
+(``cmim_core``, with ``cap_carea`` taken from the typical section ``cap_typ`` of the corner file). An
+8 by 8 um unit is 97.28 fF, so ``-total 4p -unit 8x8`` draws 41 units, 3.99 pF in all. A total exactly
+halfway between two counts takes the larger one.
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - option
+     - values
+     - default
+   * - ``-dev``
+     - ``cap_cmim``
+     - required
+   * - ``-total``
+     - total capacitance in farads, a SPICE number above zero such as ``4p``, ``4e-12`` or ``4000f``
+     - required
+   * - ``-unit``
+     - width by length of a unit in um, written ``WxL``, on the 5 nm grid
+     - required
+   * - ``-dummy``
+     - rings of dummy units around the bank
+     - 1
+
+Each side of a unit must be at least 1.14 um (MIM.a), and its area must lie between 1.3 and
+5625 um² (MIM.f and MIM.g), so ``1.14x1.14`` is refused for its area. A total that rounds to no unit
+or to a single unit stops the call with an error that names ``-total``. One unit is not a bank, and TOP
+leaves the array between two units. A bank whose MIM area is over the kit's recommended 174800 um² per
+chip (MIM.gR) is refused in the same way.
+
+.. list-table:: Ports of the subcircuit, in order
+   :header-rows: 1
+
+   * - port
+     - connects
+   * - ``TOP``
+     - top plate (MIM) of every unit
+   * - ``BOT``
+     - bottom plate (Metal5) of every unit, and both plates of every dummy
+
+The subcircuit holds one line for each place of the grid, the dummies included, named by row and
+column from the lower left of the whole grid::
+
+    XC1_1 TOP BOT cap_cmim w=8u l=8u
+    XD0_0 BOT BOT cap_cmim w=8u l=8u
+
+LVS drops the dummies, whose plates are shorted, and merges the units before it compares their area.
+
+The units sit in the grid with the fewest spare places and then the squarest, with no more rows than
+columns and at most twice as many columns as rows. They fill the rows from the lower left, and the spare
+places at the right end of the top row are drawn as dummies. The 41 units of the example take 6 rows of
+7 with one spare, and 8 by 9 places with the ring.
+
+Layout
+~~~~~~
+
+Each place is a MIM of W by L covered by Vmim, whose cuts Magic writes 0.36 um inside the MIM (MIM.d).
+Its Metal5 bottom plate is 0.6 um larger on every side (MIM.c), and TopMetal1 covers the MIM with a
+0.1 um frame. On a MIM narrower than 1.44 um the frame grows to keep TopMetal1 1.64 um wide (TM1.a).
+The places are 2.3 um apart, which leaves room for TOP's Metal5 island between two bottom plates and
+keeps the TopMetal1 of TOP and BOT more than 1.64 um apart (TM1.b).
+
+Neighbouring bottom plates are joined by Metal5 links 1 um wide. Neighbouring units are joined by
+TopMetal1 bridges 1.64 um wide, and so are neighbouring dummies. Each dummy bridge carries a TopVia1
+down to the Metal5 link below, which ties the dummies' top plates to BOT. A dummy with no dummy beside
+it, which only ``-dummy 0`` leaves, has its TopVia1 on a tab at its right side.
+
+TOP goes down between two units of the highest row that has two, next to the middle column. A TopVia1
+lands on a Metal5 island of 0.62 um, 0.24 um from the plates beside it (M5.e). Via4, Via3 and Via2,
+stacked under it, reach Metal2, which rises in the gap to the pin. The two plates beside the island are
+joined by 0.3 um bars at their ends. BOT leaves from a Metal5 tab above the top row through the same
+stack. Both ports leave the cell as Metal2 pins at the top edge, TOP left of BOT, each centred on the
+0.48 um routing grid measured from the cell's lower left corner.
+
+The cell passes the kit's KLayout deck. Magic's own DRC deck reports every TopVia1 within 1.17 um of a
+Vmim, which here means each dummy bridge and TOP's island. That spacing is the generator's rule for a
+top-plate contact on a separate piece of Metal5 (MIM.c + MIM.d + M5.b), and the deck that signoff runs
+has no such rule.
+
+Extraction adds wiring capacitance between TOP and BOT, mostly from the TopMetal1 frames and bridges
+over the bottom plates' margins and from the TopMetal1 sidewall between the outer units and the ring.
+For the example it is 64.2 fF, 1.6 % of the units' 3988.5 fF. The share grows as units get smaller,
+because the frame grows with the perimeter and the unit with the area.
+
+Example
+~~~~~~~
+
+The hold capacitor C1 of the source, as the requirements type it::
+
+    coalt::capbank c1 -dev cap_cmim -total 4p -unit 8x8
+
 coalt::check
 ------------
 

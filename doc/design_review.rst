@@ -82,14 +82,17 @@ says so, and the part it belongs to stands in signoff/pending.
        crossing run cannot see it.
      - S5 may leak at most 1.6 pA at ff and 85 °C over the full hold, by a longer S5 channel or by
        holding O2 near the hold voltage. charge_full runs at that crossing.
-     - Not built yet: the crossings run of charge_full at ff and 85 °C, kept as a row or listed.
+     - S5's own leakage by the S5 study, 1.57 pA at ff and 85 °C with O2 at VDD (1.52 pA extracted),
+       in the S5 hold switch document. Not built yet: the crossings run of charge_full at ff and
+       85 °C, kept as a row or listed.
    * - R7
      - medium
      - At a hold voltage of 2.4 V the NMOS half of S5 is off, so the PMOS alone injects 1.7 fC to
        2.2 fC, 0.26 % to 0.36 % of the current before compensation, against 0.13 % in the plan.
      - The budget counts the PMOS charge alone, and the hold-side PMOS dummy is sized for it.
-     - Not built yet: a schematic probe of S5 with and without its dummies, the charge rows and the
-       0.1 % stretch row.
+     - The injection bench on s5 and s5_bare at the five corners, in the S5 hold switch document
+       (1.58 fC to 1.83 fC without dummies and 0.13 fC to 0.17 fC with them on the schematic). Not
+       built yet: the charge rows and the 0.1 % stretch row.
    * - R8
      - medium
      - A unit of W = 4 um and L = 2 um gives 0.54 LSB at 4 sigma of DNL at ff_cold (gm/I of 9.8 /V,
@@ -112,7 +115,8 @@ says so, and the part it belongs to stands in signoff/pending.
      - ``-total 4p -unit 8x8`` gave 39 units, 3.79 pF by the model, because Magic's generator uses a
        different perimeter capacitance from the model.
      - Units are counted from the model's 97.3 fF each: 41 units, 3.99 pF.
-     - Not built yet: a capbank test that compares the extracted capacitance with the total.
+     - The capbank-extracted test, which compares Magic's extraction between TOP and BOT with the sum
+       of the units and with the total.
    * - R11
      - medium
      - One microsecond of full current is 248 pC, 1 % of the short-form cathodic charge, and the plan
@@ -151,7 +155,9 @@ says so, and the part it belongs to stands in signoff/pending.
        S5 would have no compensation.
      - Z is the hold port of coalt::tgate and carries all dummies. S5 connects Z to MOP's gate and A to
        O2, and a check of the built channel netlist holds that connection.
-     - Not built yet: the rule stands in the tgate row of signoff/pending.
+     - The tests tgate-as-typed-subckt and tgate-as-typed-drawn (every dummy on Z, in the subcircuit
+       and in Magic's extraction). Not built yet: the check of the channel netlist, which stands in
+       the tgate row of signoff/pending.
    * - N4
      - medium
      - ``coalt::block stim_channel -netlist stim_channel.spice`` has no placement without ``-place``, and
@@ -161,7 +167,8 @@ says so, and the part it belongs to stands in signoff/pending.
      - coalt::tgate has default sizes. coalt::block places by a default rule when ``-place`` is absent
        and never writes over its input netlist (C2 gives the rule). Both calls are tested exactly as
        typed, from the netlist's folder.
-     - Not built yet: the rules stand in the tgate and block rows of signoff/pending.
+     - The test tgate-as-typed and the s5 items of signoff's drc, lvs and pex for the tgate. Not built
+       yet: the block's rules stand in the block row of signoff/pending.
    * - C1
      - high
      - The ring tap is written as ptap1 between a body node of the cell and B. With Magic's LVS
@@ -203,7 +210,9 @@ says so, and the part it belongs to stands in signoff/pending.
        under the 0.30 um unit minimum, and 0.65 um gives 0.325 um, off the 5 nm grid.
      - coalt::tgate's default widths are at least 0.60 um and multiples of 10 nm, and ``-dummy half``
        refuses any other width with an error that names ``-w``.
-     - Not built yet: the rule stands in the tgate row of signoff/pending.
+     - The tests tgate-wn-no-half, tgate-wp-no-half, tgate-default-no-half and tgate-half-under. The
+       error names ``-wn`` or ``-wp``, the options of the two widths, and widths are multiples of
+       20 nm, so that each half is on the 10 nm grid.
    * - L1
      - high
      - The diode-connected reference unit runs at VDS = VGS, about 1.0 V, and the output units at
@@ -285,3 +294,19 @@ says so, and the part it belongs to stands in signoff/pending.
        four crossings as well as at the five corners. The cathodic 1 % point stays at 2.88 V or above.
      - The unit sizing study (88 mV at ss_hot_bcs, the least over every corner and crossing), the test
        study-choose-crossing, and the sink section of Corner crossings.
+   * - P1
+     - high
+     - The typed ``coalt::tgate s5 -dummy half`` at 0.60 um and the kit's minimum length leaked 10.7 pA
+       at ff, 85 °C against the 1.6 pA budget, about 1.6 % in charge_full there.
+     - The call as typed draws the channel's S5, whose defaults (0.6 um by 1.2 um) the S5 study chose
+       from leakage and injection alone: 1.57 pA at ff, 85 °C with O2 at VDD.
+     - The S5 study and the injection bench, in the S5 hold switch document. Not built yet:
+       charge_full at ff and 85 °C, which needs the source driver.
+   * - P2
+     - high
+     - c1_cut breaks charge_full at ff, 85 °C only while the clean S5 leaks between about 0.45 pA and
+       1.6 pA there, so a longer S5 or a held O2 leaves the fault uncaught.
+     - S5 is sized from injection and leakage alone, never toward that band. The S5 study's rule chose
+       a switch that leaks 1.57 pA there, inside the band. Below the band the fault would run on every
+       charge row and stay as a listed miss with its figures.
+     - Not built yet: the c1_cut fault, which needs the source driver. It stands in signoff/pending.

@@ -13,3 +13,10 @@ coalt::pair cmp1_in -dev sg13_hv_pmos -w 8 -l 1 -pattern abba -ring nwell
 coalt::device mc1 -dev sg13_hv_nmos -w 200 -l 2 -nf 20
 coalt::device scn -dev sg13_hv_nmos -w 60 -l 0.45 -nf 6
 coalt::device ota1_in -dev sg13_hv_pmos -w 4 -l 2 -nf 1
+
+# hold switch S5 as typed in the requirements, and the same switch without dummies for the injection bench
+coalt::tgate s5 -dummy half
+coalt::tgate s5_bare -dummy none
+
+# hold capacitor C1 of the source, as typed in the requirements
+coalt::capbank c1 -dev cap_cmim -total 4p -unit 8x8

@@ -11,7 +11,8 @@ namespace eval coalt::layout {
         hvnfet hvpfet
         poly
         hvndc hvpdc hvpsc hvnsc pc
-        metal1 via1 metal2 via2 metal3
+        metal1 via1 metal2 via2 metal3 via3 metal4 via4 metal5 via5
+        mimcap mimcc metal6
     }
 }
 

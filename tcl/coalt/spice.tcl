@@ -19,3 +19,26 @@ proc coalt::spice::write {cell folder call ports lines} {
     file rename -force $path.part $path
     return $path
 }
+
+# a SPICE number with an optional scale suffix (4p, 4e-12, 4000f, 2.5meg);
+# letters after the suffix are units and are ignored
+proc coalt::spice::value {text} {
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)([a-z]*)$} \
+            [string trim $text] -> number suffix]} {
+        return -code error "\"$text\" is not a SPICE number"
+    }
+    set suffix [string tolower $suffix]
+    set scales {t 1e12 g 1e9 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {[string match meg* $suffix]} {
+        set scale 1e6
+    } elseif {[string match mil* $suffix]} {
+        set scale 25.4e-6
+    } elseif {$suffix eq ""} {
+        set scale 1.0
+    } elseif {[dict exists $scales [string index $suffix 0]]} {
+        set scale [dict get $scales [string index $suffix 0]]
+    } else {
+        return -code error "\"$text\" has no SPICE scale suffix that coalt knows"
+    }
+    return [expr {double($number) * $scale}]
+}

@@ -1,0 +1,260 @@
+S5 hold switch
+==============
+
+S5 connects the gate of the source device MOP to the source driver's node O2 while the channel
+samples, so that the gate voltage at which MOP carries the sink's current is stored on C1. The hold
+node is C1 (4 pF) and MOP's own gate (0.15 pF at full scale), 4.15 pF together. S5 is drawn by the
+call of the requirements::
+
+    coalt::tgate s5 -dummy half
+
+which places an NMOS and a PMOS pass device of 0.6 um by 1.2 um between A and Z, and a dummy of half
+their width on Z for each, with its gate on the other enable. Z is the hold port and A goes to O2.
+At full scale the hold voltage lies between 2.37 V and 2.44 V over the five corners (MOP at
+248 uA with its drain at VREFP, from the injection bench below). With the gate of the NMOS at VDD
+its VGS is then 0.9 V, under its threshold of 1.09 V at a source-bulk voltage of 2.4 V, so the NMOS
+is off and the PMOS alone conducts. When S5 opens, the PMOS leaves about half of its channel charge
+on Z, and the PMOS dummy, whose gate falls as the pass device's gate rises, takes it back. The NMOS
+and its dummy cancel each other's gate overlap, which carries the full swing of EN and ENB.
+
+While C1 holds, O2 can sit at VDD or, after DP has dumped the source, at VSS, and the switch must
+leak no more than 1.6 pA into the hold node at ff and 85 °C.
+
+Sizing
+------
+
+Every candidate is simulated with the same subcircuit that coalt::tgate writes, dummies included,
+in three ngspice runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - conditions
+   * - leakage
+     - ff, 85 °C, Z held at 2.4 V, EN at VSS and ENB at VDD, A at VDD and then at VSS. The current
+       into Z counts every device on Z, the dummies' junctions included.
+   * - injected charge
+     - tt, 27 °C, A at 2.4 V, Z on an ideal 4 pF capacitor, EN falling and ENB rising in 2 ns. The
+       charge is the step of Z times 4 pF, with the dummies and without them.
+   * - time constant
+     - ss, 85 °C, on-resistance of the closed switch at a hold voltage of 1.9 V and of 2.5 V, the
+       larger one times 4.15 pF
+
+A candidate is accepted when the larger of its two leakages is at most 1.6 pA and its time
+constant is at most 1 us, far inside the 50 us of sampling. Among the accepted candidates the one
+with the least injected charge with dummies, in magnitude, is chosen, the smaller gate area first on
+a tie. Widths are 0.6 um, 1 um and 2 um for each device, and lengths 0.45 um to 2 um. A width under
+0.6 um would give dummies under the 0.3 um unit minimum.
+
+The leakage grows with the width of the device that sees the voltage across it, the PMOS with A at
+VDD and the NMOS with A at VSS, and falls with the length. With 0.6 um devices and A at VDD the
+switch leaks 10.7 pA at L = 0.45 um and 1.57 pA at L = 1.2 um. The injected charge with dummies does not depend on the width
+and grows with the length, because it comes from the model's width offset. The kit's PMOS model
+gives a 0.3 um device 1.910 fF of gate capacitance (``lp_cox`` at 1.2 um), 4.8 % more than half of
+the 3.647 fF of a 0.6 um device, and a threshold 11 mV lower, so the half-width dummy takes back
+slightly more than the pass device leaves. The narrowest devices and the shortest length within the
+leakage budget are therefore chosen, WN = WP = 0.6 um and L = 1.2 um. They leak 1.57 pA with A at
+VDD, 2 % under the budget, and the time constant is 183 ns.
+
+The table below was written by ``make s5-sizing`` (``benches/s5_sizing.py``, 216 ngspice runs in
+9 s on three jobs). Leakage with A at VSS is given as the current out of Z.
+
+.. include:: s5_sizing_table.rst
+
+The drawn s5, extracted by ``signoff extract signoff/stim_channel.toml s5``, leaks 1.52 pA with A
+at VDD and 1.03 pA with A at VSS at ff and 85 °C, as printed by
+``python3 benches/s5_sizing.py --cell build/extracted/s5.spice``. An operating point of MOP at ff
+and 85 °C, run by hand with the injection bench's sweep, puts the hold voltage there at 2.51 V, so
+the PMOS sees less than the study's 0.9 V, and the extracted s5 leaked 1.50 pA with A at VDD in the
+same run.
+
+Injection bench
+---------------
+
+``benches/injection.sp`` opens s5 and s5_bare, the same call with ``-dummy none``, each onto an
+ideal 4 pF capacitor, with A at 2.4 V and, in a second pair, at MOP's hold voltage of the corner.
+MOP (sg13_hv_pmos, W = 100 um, L = 0.5 um) is swept with its drain at VREFP = VDD − 0.35 V to find
+the gate voltage of 248 uA, and gm/I is read from the slope of that sweep. The fraction of the
+full-scale current that the charge moves is ΔI/I = −gm/I × Q / 4.15 pF, because a charge that
+raises MOP's gate lowers its current.
+
+.. list-table:: Printed figures
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``step_mv``, ``charge_fc``
+     - step of Z and injected charge of s5 at A = 2.4 V
+   * - ``step_bare_mv``, ``charge_bare_fc``
+     - the same for s5_bare
+   * - ``hold_v``
+     - MOP's gate voltage at 248 uA
+   * - ``charge_hold_fc``, ``charge_bare_hold_fc``
+     - charge of s5 and s5_bare with A at ``hold_v``
+   * - ``gm_over_i``
+     - gm/I of MOP at 248 uA, in 1/V
+   * - ``current_pct``, ``current_bare_pct``
+     - ΔI/I of MOP from ``charge_fc`` and ``charge_bare_fc``
+   * - ``current_hold_pct``, ``current_bare_hold_pct``
+     - ΔI/I from the charges at ``hold_v``
+
+The figures below were printed by
+``signoff sim signoff/stim_channel.toml injection --corner CORNER --schematic`` on the built
+subcircuits, and by the same command without ``--schematic`` on the extracted netlists, at the five
+corners of the specification (all at 3.3 V).
+
+.. list-table:: MOP at full scale
+   :header-rows: 1
+
+   * - corner
+     - hold voltage (V)
+     - gm/I (1/V)
+   * - tt, 27 °C
+     - 2.405
+     - 6.35
+   * - ss, 85 °C, wcs
+     - 2.380
+     - 5.59
+   * - ff, −40 °C, bcs
+     - 2.434
+     - 7.30
+   * - sf, 27 °C
+     - 2.438
+     - 6.44
+   * - fs, 27 °C
+     - 2.372
+     - 6.26
+
+.. list-table:: Injected charge at A = 2.4 V, and the share of the full-scale current it moves
+   :header-rows: 1
+
+   * - corner
+     - netlist
+     - with dummies (fC)
+     - without (fC)
+     - ΔI/I with dummies
+     - ΔI/I without
+   * - tt
+     - schematic
+     - −0.150
+     - 1.696
+     - +0.023 %
+     - −0.259 %
+   * - ss_hot
+     - schematic
+     - −0.134
+     - 1.582
+     - +0.018 %
+     - −0.213 %
+   * - ff_cold
+     - schematic
+     - −0.168
+     - 1.831
+     - +0.029 %
+     - −0.322 %
+   * - sf
+     - schematic
+     - −0.157
+     - 1.801
+     - +0.024 %
+     - −0.279 %
+   * - fs
+     - schematic
+     - −0.143
+     - 1.593
+     - +0.022 %
+     - −0.240 %
+   * - tt
+     - extracted
+     - −0.217
+     - 1.672
+     - +0.033 %
+     - −0.256 %
+   * - ss_hot
+     - extracted
+     - −0.203
+     - 1.575
+     - +0.027 %
+     - −0.212 %
+   * - ff_cold
+     - extracted
+     - −0.232
+     - 1.787
+     - +0.041 %
+     - −0.315 %
+   * - sf
+     - extracted
+     - −0.223
+     - 1.763
+     - +0.035 %
+     - −0.273 %
+   * - fs
+     - extracted
+     - −0.210
+     - 1.583
+     - +0.032 %
+     - −0.239 %
+
+At each corner's own hold voltage the schematic charges are −0.132 fC to −0.172 fC with dummies and
+1.53 fC to 1.91 fC without. On the schematic the dummies remove about 91 % of the charge at every
+corner, and on the extracted netlist about 87 %. The
+extracted netlist adds about −0.07 fC, because the wiring couples Z to EN by 0.905 fF and to ENB by
+0.880 fF, and EN and ENB swing 3.3 V in opposite directions. The layout keeps that difference small
+by running the Z bus lowest, under the A bus, with the A track between the Z track and the gate
+track over each pass device. A first layout with the Z bus between the A and EN buses coupled
+3.2 fF to EN and 1.8 fF to ENB, and put −4.9 fC on Z.
+
+The study's tt row for the chosen size and the bench on the built s5 and s5_bare agree within 1 %,
+as the test test_study_matches_the_drawn_call holds.
+
+Hand estimate
+-------------
+
+Without dummies at tt the charge on Z is half the PMOS channel charge, the feedthrough of the PMOS
+gate overlap on the Z side for the part of the ENB swing after the PMOS has turned off, and the
+feedthrough of the NMOS overlap and fringe on the Z side for the whole EN swing, with the NMOS off
+throughout. The capacitances and thresholds are the PSP model's at the operating point (S and D at
+2.4 V, bulk at its rail, gate on), read with ngspice's ``@n.xp.nsg13_hv_pmos[lp_cox]``,
+``[lp_cgov]``, ``[lp_cfr]`` and ``[vth]``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - term
+     - value
+     - charge on Z
+   * - PMOS W·L·Cox, W = 0.6 um, L = 1.2 um
+     - 3.647 fF
+     -
+   * - PMOS VSG − \|VT\|
+     - 2.4 V − 1.055 V = 1.345 V
+     -
+   * - half the PMOS channel charge
+     - ½ × 3.647 fF × 1.345 V
+     - +2.453 fC
+   * - PMOS overlap on Z, over the ENB swing from 1.345 V to 3.3 V
+     - 0.109 fF × 1.955 V
+     - +0.213 fC
+   * - NMOS overlap and fringe on Z, over the EN swing of 3.3 V (VT 1.091 V, VGS 0.9 V)
+     - (0.169 fF + 0.076 fF) × 3.3 V
+     - −0.808 fC
+   * - sum
+     -
+     - +1.858 fC
+
+The bench gives 1.696 fC, 9 % under the estimate. The estimate splits the channel charge equally
+between A and Z, which a 2 ns edge does not quite do. A charge off by a factor of 2 would be under
+0.93 fC or over 3.4 fC.
+
+The model's values agree with the PSP parameters of the kit's sg13g2_moshv_parm.lib. For the PMOS
+``toxo`` = ``toxovo`` = 6.945 nm with ``epsroxo`` = 3.9 give 4.97 fF/um², so 3.58 fF over the drawn
+0.72 um² (the model's 3.647 fF uses the effective width), and ``lov`` = 34.71 nm gives
+0.173 fF/um, 0.104 fF at 0.6 um. For the NMOS ``toxovo`` = 7.4256 nm and ``lov`` = 63.87 nm give
+0.297 fF/um, 0.178 fF at 0.6 um, against the model's 0.169 fF, and the NMOS adds an outer fringe
+capacitance (``cfrw``) of 0.076 fF at 0.6 um, which the PMOS does not have.
+
+With dummies, the same terms give −0.165 fC against the bench's −0.150 fC. The PMOS dummy takes
+back 1.910 fF × (2.4 V − 1.043 V) = 2.592 fC, 0.139 fC more than the pass device left, its two
+overlaps of 0.057 fF see the EN swing down to 1.357 V (−0.221 fC against +0.213 fC), and the NMOS
+dummy's two overlaps and fringes of 0.120 fF see the full ENB swing (+0.791 fC against −0.808 fC).

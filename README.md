@@ -57,14 +57,15 @@ The library is described in doc/coalt.rst.
 
 ## Status
 
-coalt::mirror, coalt::pair, coalt::device and the two layout checks (coalt::check centroid and
-ring) are built. The centroid
-pattern searches its grid until the placement passes the centroid check, which also holds each group
+coalt::mirror, coalt::pair, coalt::device, coalt::tgate, coalt::capbank and the two layout checks
+(coalt::check centroid and ring) are built. The centroid pattern searches its grid until the placement passes the centroid check, which also holds each group
 to point symmetry, and 40 calls drawn with a fixed seed are built and checked by the tests. The sink DAC
 unit is sized by a Monte Carlo study of a unit pair with a saturation rule (see Unit sizing of the sink DAC),
 which `make` runs first. The sink DAC array, the comparator input pair cmp1_in, three single devices at the
-channel's sizes and nine library cells drawn with the mirror pass DRC, LVS and extraction in
-signoff, and the layout checks. The sink driver of the channel, with a
+channel's sizes, the hold switch s5 with s5_bare (the same switch without dummies, for its
+injection bench), the hold capacitor c1 and nine library cells drawn with the mirror pass DRC, LVS
+and extraction in signoff, and the transistor cells pass the layout checks. S5's sizes come from a study of its leakage against its charge
+injection, run by hand with `make s5-sizing` (see S5 hold switch). The sink driver of the channel, with a
 replica loop that holds each DAC's reference unit at the output units' drain voltage, exists as a
 schematic (design/stim_channel/stim_channel.spice, described in Sink driver). signoff runs the DAC
 linearity, LSB, cathodic compliance and loop-margin benches on it. `make crossings` runs the sink's
