@@ -53,13 +53,13 @@ def models(process, temp):
             f".options temp={temp} tnom=27\n")
 
 
-def leakage_deck(cell):
-    return f"""s5 leakage, ff at 85 C, hold node at {HOLD} V, switch off
-{models("ff", 85)}{cell}
+def leakage_deck(cell, process="ff", temp=85, name="s5"):
+    return f"""s5 leakage, {process} at {temp} C, hold node at {HOLD} V, switch off
+{models(process, temp)}{cell}
 vdd vdd 0 {VDD}
 va a 0 {VDD}
 vz z 0 {HOLD}
-x1 a z 0 vdd vdd 0 s5
+x1 a z 0 vdd vdd 0 {name}
 .control
 op
 let leak_vdd = i(vz)
@@ -213,6 +213,8 @@ def main(argv):
     parser.add_argument("--out", default="build/s5")
     parser.add_argument("--report", default="build/s5/s5_sizing_table.rst")
     parser.add_argument("--cell", help="leakage of this s5 subcircuit alone, such as the extracted one")
+    parser.add_argument("--name", default="s5", help="subcircuit name in --cell")
+    parser.add_argument("--corner", default="ff:85", help="process and temperature for --cell, as ff:85")
     arguments = parser.parse_args(argv[1:])
     if arguments.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -220,9 +222,14 @@ def main(argv):
         print(f"s5_sizing.py: no ngspice set-up in {KIT}", file=sys.stderr)
         return 1
     if arguments.cell:
-        deck = leakage_deck(f".include {os.path.abspath(arguments.cell)}")
+        match = re.match(r"^(tt|ss|ff|sf|fs):(-?\d+)$", arguments.corner)
+        if not match:
+            parser.error("--corner must be a process and a temperature, as ff:85")
+        process, temp = match.group(1), int(match.group(2))
+        deck = leakage_deck(f".include {os.path.abspath(arguments.cell)}", process, temp, arguments.name)
+        folder = os.path.join(arguments.out, f"cell_leak_{arguments.name}_{process}_{temp}")
         try:
-            leak = run(os.path.join(arguments.out, "cell_leak"), deck, ("leak_vdd", "leak_vss"))
+            leak = run(folder, deck, ("leak_vdd", "leak_vss"))
         except StudyError as error:
             print(f"s5_sizing.py: {error}", file=sys.stderr)
             return 1

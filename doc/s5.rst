@@ -258,3 +258,50 @@ With dummies, the same terms give −0.165 fC against the bench's −0.150 fC. T
 back 1.910 fF × (2.4 V − 1.043 V) = 2.592 fC, 0.139 fC more than the pass device left, its two
 overlaps of 0.057 fF see the EN swing down to 1.357 V (−0.221 fC against +0.213 fC), and the NMOS
 dummy's two overlaps and fringes of 0.120 fF see the full ENB swing (+0.791 fC against −0.808 fC).
+
+Leakage at the corners
+----------------------
+
+The built s5 and s5_bare, each alone with Z held at 2.4 V and the switch off, leak as below (pA, the
+current into Z with A at VDD, and out of Z with A at VSS). Each figure is one run of
+``python3 benches/s5_sizing.py --cell build/mag/s5.spice --name s5 --corner tt:27`` and the like,
+after the commit that added the tgate, on the subcircuits that coalt::tgate wrote.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - s5, A at VDD
+     - s5, A at VSS
+     - s5_bare, A at VDD
+     - s5_bare, A at VSS
+   * - tt, 27 °C
+     - 0.008
+     - 0.012
+     - 0.009
+     - 0.011
+   * - ss, 85 °C
+     - 0.323
+     - 0.069
+     - 0.277
+     - 0.114
+   * - ff, −40 °C
+     - 0.002
+     - 0.005
+     - 0.002
+     - 0.005
+   * - sf, 27 °C
+     - 0.014
+     - 0.010
+     - 0.015
+     - 0.009
+   * - fs, 27 °C
+     - 0.005
+     - 0.017
+     - 0.006
+     - 0.016
+   * - ff, 85 °C (budget 1.6 pA)
+     - 1.570
+     - 0.986
+     - 1.511
+     - 1.045

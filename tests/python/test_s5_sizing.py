@@ -114,3 +114,15 @@ def test_study_matches_the_drawn_call(tmp_path):
     figures = bench(str(folder))
     assert figures["charge_fc"] == pytest.approx(study["charge"] * 1e15, rel=0.01)
     assert figures["charge_bare_fc"] == pytest.approx(study["charge_bare"] * 1e15, rel=0.01)
+
+
+def test_leakage_deck_corner():
+    deck = s5_sizing.leakage_deck(".include x.spice", "ss", 85, "s5_bare")
+    assert ".lib cornerMOShv.lib mos_ss" in deck
+    assert "temp=85" in deck
+    assert "x1 a z 0 vdd vdd 0 s5_bare" in deck
+
+
+def test_corner_garbled():
+    with pytest.raises(SystemExit):
+        s5_sizing.main(["s5_sizing.py", "--cell", "x.spice", "--corner", "ff85"])
