@@ -14,17 +14,7 @@ proc coalt::device {name args} {
     set l [coalt::options::length $command -l ${-l} [dict get $device lmin] \
         "kit's minimum length"]
     set fingers [coalt::options::count $command -nf ${-nf} 1]
-    set finger [expr {$w / $fingers}]
-    set split "-w [coalt::spice::number $w] over -nf $fingers gives fingers of\
-        [format %.4g $finger] um"
-    if {![coalt::kit::ongrid $finger]} {
-        return -code error "$command: $split, off the kit's 0.005 um grid"
-    }
-    set finger [coalt::kit::snap $finger]
-    if {$finger < $coalt::kit::unit_wmin - 1e-9} {
-        return -code error "$command: $split, under the smallest finger width\
-            (one contact and its enclosure) of [coalt::spice::number $coalt::kit::unit_wmin] um"
-    }
+    set finger [coalt::options::pieces $command $w $fingers finger]
     set ring ${-ring}
     if {$ring eq ""} {
         set ring [dict get $device ring]

@@ -65,3 +65,19 @@ proc coalt::options::oneof {command option value choices} {
     }
     return $value
 }
+
+# W split into COUNT equal pieces (fingers or units, as NOUN), each on the kit
+# grid and wide enough for one contact; returns the width of one piece
+proc coalt::options::pieces {command w count noun} {
+    set piece [expr {$w / $count}]
+    set text "-w [coalt::spice::number $w] over -nf $count gives ${noun}s of [format %.4g $piece] um"
+    if {![coalt::kit::ongrid $piece]} {
+        return -code error "$command: $text, off the kit's 0.005 um grid"
+    }
+    set piece [coalt::kit::snap $piece]
+    if {$piece < $coalt::kit::unit_wmin - 1e-9} {
+        return -code error "$command: $text, under the smallest $noun width\
+            (one contact and its enclosure) of [coalt::spice::number $coalt::kit::unit_wmin] um"
+    }
+    return $piece
+}

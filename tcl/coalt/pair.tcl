@@ -16,16 +16,7 @@ proc coalt::pair {name args} {
     set l [coalt::options::length $command -l ${-l} [dict get $device lmin] \
         "kit's minimum length"]
     set units [coalt::options::count $command -nf ${-nf} 1]
-    set unit [expr {$w / $units}]
-    set split "-w [coalt::spice::number $w] over -nf $units gives units of [format %.4g $unit] um"
-    if {![coalt::kit::ongrid $unit]} {
-        return -code error "$command: $split, off the kit's 0.005 um grid"
-    }
-    set unit [coalt::kit::snap $unit]
-    if {$unit < $coalt::kit::unit_wmin - 1e-9} {
-        return -code error "$command: $split, under the smallest unit width\
-            (one contact and its enclosure) of [coalt::spice::number $coalt::kit::unit_wmin] um"
-    }
+    set unit [coalt::options::pieces $command $w $units unit]
     set pattern [coalt::options::oneof $command -pattern ${-pattern} {abba abab centroid}]
     if {$pattern eq "centroid" && $units % 2} {
         return -code error "$command: -nf $units is odd, and -pattern centroid draws quads of\
