@@ -518,7 +518,9 @@ has no such rule.
 
 Extraction adds wiring capacitance between TOP and BOT, mostly from the TopMetal1 frames and bridges
 over the bottom plates' margins and from the TopMetal1 sidewall between the outer units and the ring.
-For the example it is 64.2 fF, 1.6 % of the units' 3988.5 fF. The share grows as units get smaller,
+For the example it is 64.2 fF, 1.6 % of the units' 3988.5 fF, summed from the extracted netlist of
+c1 that ``signoff run signoff/stim_channel.toml --only drc,lvs,pex`` wrote on the commit that added
+the capbank. The share grows as units get smaller,
 because the frame grows with the perimeter and the unit with the area.
 
 Example
