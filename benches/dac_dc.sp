@@ -3,6 +3,8 @@ dac_dc: DAC code sweep at operating points, cathodic phase held, 1 kOhm
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../build/mag/sinkdac.spice
+.include ../build/mag/s5.spice
+.include ../build/mag/c1.spice
 .include ../design/stim_channel/stim_channel.spice
 .param vdd=3.3
 
@@ -24,7 +26,9 @@ vo3 o3 0 0
 vo4 o4 0 0
 vmeas re load 0
 rload load ae 1k
-xdut vdd 0 ae re 0 ithr ioff ibias t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 en 0 0 cat 0 0 0 0 cmpc cmpa stim_channel
+* SG is held high so that S5 gives the hold node a DC path; with S5 open the hold node
+* floats and every operating point falls back to a transient op, which is slower and less exact
+xdut vdd 0 ae re 0 ithr ioff ibias t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 en vdd 0 cat 0 0 0 0 cmpc cmpa stim_channel
 rcmpc cmpc 0 1g
 rcmpa cmpa 0 1g
 

@@ -3,6 +3,8 @@ dac_step: DAC codes stepped every 10 us in one transient, cathodic phase held, 1
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../build/mag/sinkdac.spice
+.include ../build/mag/s5.spice
+.include ../build/mag/c1.spice
 .include ../design/stim_channel/stim_channel.spice
 .param vdd=3.3
 
@@ -27,7 +29,9 @@ vo4 o4 0 pulse(0 {vdd} 480u 20n 20n 159.98u 320u 1)
 
 vmeas re load 0
 rload load ae 1k
-xdut vdd 0 ae re 0 ithr ioff ibias t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 en 0 0 cat 0 0 0 0 cmpc cmpa stim_channel
+* SG is held high so that S5 gives the hold node a DC path; with S5 open the hold node
+* floats and every operating point falls back to a transient op, which is slower and less exact
+xdut vdd 0 ae re 0 ithr ioff ibias t0 t1 t2 t3 t4 o0 o1 o2 o3 o4 en vdd 0 cat 0 0 0 0 cmpc cmpa stim_channel
 rcmpc cmpc 0 1g
 rcmpa cmpa 0 1g
 

@@ -3,6 +3,8 @@ replica: loop margins of the replica OTAs and OTA1, start-up after EN, and every
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../build/mag/sinkdac.spice
+.include ../build/mag/s5.spice
+.include ../build/mag/c1.spice
 .include ../design/stim_channel/stim_channel.spice
 .param vdd=3.3
 
@@ -16,8 +18,10 @@ vcode code 0 {vdd}
 
 vmeas re load 0
 rload load ae 1k
+* SG is held high so that S5 gives the hold node a DC path; with S5 open the hold node
+* floats and every operating point falls back to a transient op, which is slower and less exact
 xdut vdd 0 ae re 0 ithr ioff ibias code code code code code code code code code code
-+ en 0 0 cat 0 0 0 0 cmpc cmpa stim_channel
++ en vdd 0 cat 0 0 0 0 cmpc cmpa stim_channel
 rcmpc cmpc 0 1g
 rcmpa cmpa 0 1g
 * with CAT low nothing else holds the electrode, and the all-low operating point would float
@@ -47,7 +51,7 @@ ibias_thr start thr_ibias 2u
 vthr_meas thr_re thr_load 0
 rthr_load thr_load thr_ae 1k
 xthr start 0 thr_ae thr_re 0 thr_ithr thr_ioff thr_ibias start start start start start 0 0 0 0 0
-+ start_en 0 0 start 0 0 0 0 thr_cmpc thr_cmpa stim_channel
++ start_en start 0 start 0 0 0 0 thr_cmpc thr_cmpa stim_channel
 rthr_cmpc thr_cmpc 0 1g
 rthr_cmpa thr_cmpa 0 1g
 ithr_off start off_ithr 4u
@@ -56,7 +60,7 @@ ibias_off start off_ibias 2u
 voff_meas off_re off_load 0
 roff_load off_load off_ae 1k
 xoff start 0 off_ae off_re 0 off_ithr off_ioff off_ibias 0 0 0 0 0 start start start start start
-+ start_en 0 0 start 0 0 0 0 off_cmpc off_cmpa stim_channel
++ start_en start 0 start 0 0 0 0 off_cmpc off_cmpa stim_channel
 roff_cmpc off_cmpc 0 1g
 roff_cmpa off_cmpa 0 1g
 

@@ -3,6 +3,8 @@ sink_op: operating point of the sink at full scale into 1 kOhm, with the DAC uni
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../build/mag/sinkdac.spice
+.include ../build/mag/s5.spice
+.include ../build/mag/c1.spice
 .include ../design/stim_channel/stim_channel.spice
 .param vdd=3.3
 
@@ -16,8 +18,10 @@ vcode code 0 {vdd}
 
 vmeas re load 0
 rload load ae 1k
+* SG is held high so that S5 gives the hold node a DC path; with S5 open the hold node
+* floats and every operating point falls back to a transient op, which is slower and less exact
 xdut vdd 0 ae re 0 ithr ioff ibias code code code code code code code code code code
-+ en 0 0 cat 0 0 0 0 cmpc cmpa stim_channel
++ en vdd 0 cat 0 0 0 0 cmpc cmpa stim_channel
 rcmpc cmpc 0 1g
 rcmpa cmpa 0 1g
 

@@ -1,7 +1,8 @@
-* stim_channel: biphasic stimulator channel, sink driver and cathodic switches
+* stim_channel: biphasic stimulator channel, sink and source drivers with their switches
 
-* bias: NMOS and PMOS rails from IBIAS, and VREFN from 4 uA into rppd, cut off when EN is low
-.subckt stim_bias VDD VSS IBIAS EN ENB BN BP VREFN
+* bias: NMOS and PMOS rails from IBIAS, VREFN from 4 uA into rppd and VREFP from 4 uA out of
+* rppd to VDD, cut off when EN is low
+.subckt stim_bias VDD VSS IBIAS EN ENB BN BP VREFN VREFP
 XB1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XB2 IBIAS EN BN VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XB3 BN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
@@ -11,6 +12,9 @@ XB6 BP EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XB7 VREFN BP VDD VDD sg13_hv_pmos w=8u l=2u ng=2
 XRN1 VREFN RN VSS rppd w=0.5u l=100u
 XRN2 RN VSS VSS rppd w=0.5u l=100u
+XB8 VREFP BN VSS VSS sg13_hv_nmos w=4u l=4u ng=2
+XRP1 VDD RP VSS rppd w=0.5u l=100u
+XRP2 RP VREFP VSS rppd w=0.5u l=100u
 .ends stim_bias
 
 .subckt stim_channel VDD VSS AE RE VSH IREF_THR IREF_OFF IBIAS
@@ -74,16 +78,63 @@ XA3 NA NA VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 XA4 NG NA VSS VSS sg13_hv_nmos w=2u l=2u ng=1
 XA5 TAIL BP VDD VDD sg13_hv_pmos w=8u l=2u ng=2
 
-XBIAS VDD VSS IBIAS EN ENB BN BP VREFN stim_bias
+XBIAS VDD VSS IBIAS EN ENB BN BP VREFN VREFP stim_bias
 
 * cathodic switches: O1 to AE, RE to VDD
 XSCN O1 CAT AE VSS sg13_hv_nmos w=60u l=0.45u ng=6
 XSCP O1 CATB AE VDD sg13_hv_pmos w=160u l=0.45u ng=16
 XSRH RE CATB VDD VDD sg13_hv_pmos w=160u l=0.45u ng=16
 
+* source: MOP copies the sampled current, its gate held on C1 through S5
+XMOP VY HOLD VDD VDD sg13_hv_pmos w=100u l=0.5u ng=10
+XC1 HOLD VDD c1
+XS5 O2 HOLD SG SGB VDD VSS s5
+
+* source cascode
+XMC2 O2 PG VY VDD sg13_hv_pmos w=200u l=0.5u ng=20
+
+* OTA2: NMOS pair, VREFP on the diode side
+XP1 NP VREFP TAIL2 VSS sg13_hv_nmos w=4u l=2u ng=1
+XP2 PG VY TAIL2 VSS sg13_hv_nmos w=4u l=2u ng=1
+XP3 NP NP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XP4 PG NP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XP5 TAIL2 BN VSS VSS sg13_hv_nmos w=4u l=4u ng=2
+
+* MC2 is shut off while the bias is off
+XPG PG EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+
+* sampling: O1 to O2
+XSSN O1 SMP O2 VSS sg13_hv_nmos w=10u l=0.45u ng=1
+XSSP O1 SMPB O2 VDD sg13_hv_pmos w=40u l=0.45u ng=4
+
+* anodic switches: O2 to AE, RE to VSS
+XSAN O2 ANO AE VSS sg13_hv_nmos w=100u l=0.45u ng=10
+XSAP O2 ANOB AE VDD sg13_hv_pmos w=300u l=0.45u ng=30
+XSRL RE ANO VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6
+
+* shorting: AE and RE to VSH
+XSHAN AE SHT VSH VSS sg13_hv_nmos w=10u l=0.45u ng=1
+XSHAP AE SHTB VSH VDD sg13_hv_pmos w=20u l=0.45u ng=2
+XSHRN RE SHT VSH VSS sg13_hv_nmos w=10u l=0.45u ng=1
+XSHRP RE SHTB VSH VDD sg13_hv_pmos w=20u l=0.45u ng=2
+
+* dumps between phases: O1 to VDD, O2 to VSS
+XDN O1 DNB VDD VDD sg13_hv_pmos w=20u l=0.45u ng=2
+XDP O2 DP VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
+
 * control inverters
 XIC1 CATB CAT VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2
 XIC2 CATB CAT VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XIE1 ENB EN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XIE2 ENB EN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XIA1 ANOB ANO VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2
+XIA2 ANOB ANO VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
+XIS1 SMPB SMP VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
+XIS2 SMPB SMP VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XIG1 SGB SG VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XIG2 SGB SG VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XIH1 SHTB SHT VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XIH2 SHTB SHT VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XID1 DNB DN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XID2 DNB DN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 .ends stim_channel

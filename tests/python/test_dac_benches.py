@@ -35,6 +35,7 @@ def run(folder, bench, sinkdac):
     with open(os.path.join(ROOT, "benches", bench + ".sp")) as handle:
         deck = handle.read()
     deck = deck.replace("../build/mag/sinkdac.spice", sinkdac)
+    deck = deck.replace("../build/", os.path.join(ROOT, "build") + "/")
     deck = deck.replace("../design/", os.path.join(ROOT, "design") + "/")
     with open(os.path.join(folder, bench + ".sp"), "w") as handle:
         handle.write(deck)

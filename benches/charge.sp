@@ -1,0 +1,67 @@
+charge: charge balance at full scale into 3 kOhm, short timing
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/mag/sinkdac.spice
+.include ../build/mag/s5.spice
+.include ../build/mag/c1.spice
+.include ../design/stim_channel/stim_channel.spice
+.param vdd=3.3
+
+vdd vdd 0 {vdd}
+ithr vdd ithr 4u
+ioff vdd ioff 4u
+ibias vdd ibias 2u
+* each reference input carries 1 pF, as the wiring from the reference DACs will; with ideal
+* current sources into bare gates, charge_full stopped with a time step too small at node ithr
+* at ss_hot and sf on the edges of CAT and ANO
+cthr ithr 0 1p
+coff ioff 0 1p
+cbias ibias 0 1p
+vcode code 0 {vdd}
+.include phases_short.inc
+
+vmeas re load 0
+rload load ae 3k
+xdut vdd 0 ae re 0 ithr ioff ibias code code code code code code code code code code
++ en sg smp cat ano sht dn dp cmpc cmpa stim_channel
+rcmpc cmpc 0 1g
+rcmpa cmpa 0 1g
+
+* the default gmin of 1 pS drains about 100 pA from the hold node through the 41 units of c1,
+* sixty times the leakage that S5 is allowed, so it is lowered. With the lower gmin, trapezoidal
+* steps failed at EN rising in 3 of 40 mismatch samples, and gear holds them
+.options gmin=1e-15 method=gear
+
+* each unit of c1 has 55 mOhm in series, and with steps of 20 us the hold node crept up by
+* 0.7 mV per ms at ff_cold, a time-step artefact that a single 51 um unit or 0.2 us steps remove
+.control
+save vmeas#branch v(cat) v(ano)
+tran 2u 374u 0 0.2u
+
+meas tran cat_start when v(cat)=1.65 rise=1
+meas tran cat_end when v(cat)=1.65 fall=1
+meas tran ano_start when v(ano)=1.65 rise=1
+meas tran ano_end when v(ano)=1.65 fall=1
+
+* each window reaches half-way into the 10 us gaps on either side of its phase, so the
+* switch edges and the tail after a switch opens are counted
+let cat_from = cat_start - 5u
+let cat_to = cat_end + 5u
+let ano_from = ano_start - 5u
+let ano_to = ano_end + 5u
+meas tran qcat integ vmeas#branch from=$&cat_from to=$&cat_to
+meas tran qan integ vmeas#branch from=$&ano_from to=$&ano_to
+
+let mismatch_pct = 100 * abs(qcat + qan) / qcat
+let qcat_nc = qcat * 1e9
+let qan_nc = -qan * 1e9
+print mismatch_pct qcat_nc qan_nc
+
+* the edge charges come from the raw file in the post script, because integ does not
+* interpolate inside a step
+
+set filetype=ascii
+write charge.raw vmeas#branch v(cat) v(ano)
+.endc
+.end
