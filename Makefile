@@ -69,20 +69,20 @@ test-python: cells cosim
 	python3 -m pytest -q tests/python
 
 # signoff's verdict decides; the pending list is printed either way
-signoff: cells
+signoff: cells cosim
 	status=0; signoff run signoff/stim_channel.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # the corner crossings, by hand outside CI; figures go into doc/crossings.rst
 CROSSINGS := ss_cold_low ff_hot_low ss_hot_bcs ff_cold_wcs
-crossings: cells
+crossings: cells cosim
 	for corner in $(CROSSINGS); do \
-	    for bench in dac_dc compliance sink_op replica; do \
+	    for bench in dac_dc compliance sink_op replica source_op charge; do \
 	        signoff sim signoff/crossings.toml $$bench --schematic --corner $$corner --samples 0 || exit 1; \
 	    done; \
 	done
 	for corner in tt ss_hot ff_cold sf fs; do \
-	    signoff sim signoff/crossings.toml sink_op --schematic --corner $$corner --samples 0 || exit 1; \
+	    signoff sim signoff/crossings.toml sink_op source_op --schematic --corner $$corner --samples 0 || exit 1; \
 	done
 
 # sizes of the S5 hold switch, by hand outside CI; the table goes into doc/s5.rst

@@ -18,12 +18,11 @@ ibias vdd ibias 2u
 cthr ithr 0 1p
 coff ioff 0 1p
 cbias ibias 0 1p
-vcode code 0 {vdd}
-.include phases_short.inc
+.include sequencer_short.inc
 
 vmeas re load 0
 rload load ae 3k
-xdut vdd 0 ae re 0 ithr ioff ibias code code code code code code code code code code
+xdut vdd 0 ae re 0 ithr ioff ibias thr0 thr1 thr2 thr3 thr4 off0 off1 off2 off3 off4
 + en sg smp cat ano sht dn dp cmpc cmpa stim_channel
 rcmpc cmpc 0 1g
 rcmpa cmpa 0 1g

@@ -18,10 +18,11 @@ vcode code 0 {vdd}
 
 vmeas re load 0
 rload load ae 1k
-* SG is held high so that S5 gives the hold node a DC path; with S5 open the hold node
-* floats and every operating point falls back to a transient op, which is slower and less exact
+* S5 is open, as in CAT, so the hold node has no DC path; rshunt gives every node 1 TOhm to
+* ground. Without it the operating points failed at ff_cold, with SG high as well as low
+.options rshunt=1e12
 xdut vdd 0 ae re 0 ithr ioff ibias code code code code code code code code code code
-+ en vdd 0 cat 0 0 0 0 cmpc cmpa stim_channel
++ en 0 0 cat 0 0 0 0 cmpc cmpa stim_channel
 rcmpc cmpc 0 1g
 rcmpa cmpa 0 1g
 * with CAT low nothing else holds the electrode, and the all-low operating point would float
@@ -51,7 +52,7 @@ ibias_thr start thr_ibias 2u
 vthr_meas thr_re thr_load 0
 rthr_load thr_load thr_ae 1k
 xthr start 0 thr_ae thr_re 0 thr_ithr thr_ioff thr_ibias start start start start start 0 0 0 0 0
-+ start_en start 0 start 0 0 0 0 thr_cmpc thr_cmpa stim_channel
++ start_en 0 0 start 0 0 0 0 thr_cmpc thr_cmpa stim_channel
 rthr_cmpc thr_cmpc 0 1g
 rthr_cmpa thr_cmpa 0 1g
 ithr_off start off_ithr 4u
@@ -60,7 +61,7 @@ ibias_off start off_ibias 2u
 voff_meas off_re off_load 0
 roff_load off_load off_ae 1k
 xoff start 0 off_ae off_re 0 off_ithr off_ioff off_ibias 0 0 0 0 0 start start start start start
-+ start_en start 0 start 0 0 0 0 off_cmpc off_cmpa stim_channel
++ start_en 0 0 start 0 0 0 0 off_cmpc off_cmpa stim_channel
 roff_cmpc off_cmpc 0 1g
 roff_cmpa off_cmpa 0 1g
 

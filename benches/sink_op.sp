@@ -18,10 +18,11 @@ vcode code 0 {vdd}
 
 vmeas re load 0
 rload load ae 1k
-* SG is held high so that S5 gives the hold node a DC path; with S5 open the hold node
-* floats and every operating point falls back to a transient op, which is slower and less exact
+* S5 is open, as in CAT, so the hold node has no DC path; rshunt gives every node 1 TOhm to
+* ground. Without it the operating points failed at ff_cold, with SG high as well as low
+.options rshunt=1e12
 xdut vdd 0 ae re 0 ithr ioff ibias code code code code code code code code code code
-+ en vdd 0 cat 0 0 0 0 cmpc cmpa stim_channel
++ en 0 0 cat 0 0 0 0 cmpc cmpa stim_channel
 rcmpc cmpc 0 1g
 rcmpa cmpa 0 1g
 

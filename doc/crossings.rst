@@ -104,3 +104,44 @@ crossing, 10.4 uA at ss_cold_low.
 
 The DNL and INL above are the systematic figures (no mismatch). Their spread under mismatch is held
 by the specification's 40 samples at the five corners.
+
+Source driver
+-------------
+
+Run on the commit that added the source driver, with ``signoff sim signoff/crossings.toml source_op
+charge --schematic --samples 0 --corner C``, the loop of ``make crossings``. The margins are VDS −
+VDSAT of MOP and MC2 in sampling at full scale, and the mismatch is the short-timing charge figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - VREFP (V)
+     - HOLD (V)
+     - MOP, MC2 margin (mV)
+     - charge mismatch (%)
+   * - ss_cold_low
+     - 2.544
+     - 2.005
+     - 230, 402
+     - 0.0187
+   * - ff_hot_low
+     - 2.619
+     - 2.216
+     - 131, 210
+     - 0.0129
+   * - ss_hot_bcs
+     - 2.918
+     - 2.383
+     - 126, 338
+     - 0.0236
+   * - ff_cold_wcs
+     - 2.839
+     - 2.439
+     - 257, 250
+     - 0.0082
+
+charge_full at ff_hot_low, where S5 leaks most and the supply is lowest, gave 0.180 %
+(``signoff sim signoff/crossings.toml charge_full --schematic --samples 0 --corner ff_hot_low``), the
+same as at 3.3 V, where the row charge_mismatch_full_hot of the specification's configuration holds
+it. The settle bench has not run at the crossings.

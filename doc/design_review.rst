@@ -9,7 +9,8 @@ given only the requirements and the change, who ran short Magic, netgen and ngsp
 findings are C1 to C5. The review of the first landing gave L1 to L6, and the review of the plan's
 changes that followed gave P1 to P5. The sink DAC's reference replica, the new VREFN and the
 resized unit were reviewed in the same way, given only the requirements and that change, with
-ngspice probes at the corners and crossings. Those findings are S1 onwards.
+ngspice probes at the corners and crossings. Those findings are S1 onwards. Findings of the source
+driver's own runs are D1 onwards.
 No limit of the specification was eased for any finding.
 
 Each row names the test or run that covers it. Where that test or run does not exist yet, the row
@@ -29,9 +30,12 @@ says so, and the part it belongs to stands in signoff/pending.
      - S5, SS and DN all switch on the edge that ends sampling. With no skew the anodic error was
        -0.37 %. SS opening 0.2 ns before S5 gave -2.1 %, and DN closing 0.5 ns before S5 opened gave
        -6.2 %. SS has about 150 times the gate area of S5, so the skew follows from driver sizes.
-     - S5 gets its own control SG, which falls one clock (1 us) before SMP. SS opens before DN closes.
+     - S5 gets its own control SG, which falls one clock (1 us) before SMP. SS opened before DN
+       closed at first, and D3 reversed that order.
      - The Icarus bench of the sequencer (SG falls one clock before SMP) and the seq_sg_late fault.
-       Not built yet: a charge bench with ±0.5 ns skew on SS and DN, and the charge rows.
+       The charge bench at tt with SMP or DN moved by ±0.5 ns: 0.0363 % to 0.0370 % with SG leading
+       by 1 us, and up to 1.28 % with SG falling with SMP (Source driver, Skew of SS and DN). The
+       charge rows on the schematic.
    * - R2
      - high
      - A centroid check with a tolerance of one grid step fails on a correct sinkdac, because the LSB
@@ -60,7 +64,9 @@ says so, and the part it belongs to stands in signoff/pending.
        gate capacitance (0.15 pF to 0.19 pF) stays on the hold node and the hold lasts only 110 us.
      - The fault is aimed at the full-timing row charge_mismatch_full. N2 moves it further, to ff at
        85 °C.
-     - Not built yet: a schematic run of the fault, then the c1_cut fault.
+     - The c1_cut fault on the schematic: charge_full 0.030 % at tt and 0.593 % at ss_hot, so it
+       stays a listed miss on charge_mismatch_full; the c1_cut_hot entry is caught by
+       charge_mismatch_full_hot with 3.27 % (Source driver, Planted fault).
    * - R5
      - high
      - Two cores do not hold the CI budget: about 44 ms of transistor-level transient per run plus the
@@ -83,16 +89,18 @@ says so, and the part it belongs to stands in signoff/pending.
      - S5 may leak at most 1.6 pA at ff and 85 °C over the full hold, by a longer S5 channel or by
        holding O2 near the hold voltage. charge_full runs at that crossing.
      - S5's own leakage by the S5 study, 1.57 pA at ff and 85 °C with O2 at VDD (1.52 pA extracted),
-       in the S5 hold switch document. Not built yet: the crossings run of charge_full at ff and
-       85 °C, kept as a row or listed.
+       in the S5 hold switch document. In the channel at ff and 85 °C the hold node rose by 356 uV
+       over CAT, 1.50 pA, and the row charge_mismatch_full_hot of the project's configuration holds
+       charge_full there (0.180 %) (Source driver, Leakage over the hold).
    * - R7
      - medium
      - At a hold voltage of 2.4 V the NMOS half of S5 is off, so the PMOS alone injects 1.7 fC to
        2.2 fC, 0.26 % to 0.36 % of the current before compensation, against 0.13 % in the plan.
      - The budget counts the PMOS charge alone, and the hold-side PMOS dummy is sized for it.
      - The injection bench on s5 and s5_bare at the five corners, in the S5 hold switch document
-       (1.58 fC to 1.83 fC without dummies and 0.13 fC to 0.17 fC with them on the schematic). Not
-       built yet: the charge rows and the 0.1 % stretch row.
+       (1.58 fC to 1.83 fC without dummies and 0.13 fC to 0.17 fC with them on the schematic). The
+       charge bench with s5_bare in place of s5 gave 0.20 % to 0.38 %, and with s5 0.014 % to
+       0.049 %, so the 0.1 % stretch row is met on the schematic (Source driver, Dummies of S5).
    * - R8
      - medium
      - A unit of W = 4 um and L = 2 um gives 0.54 LSB at 4 sigma of DNL at ff_cold (gm/I of 9.8 /V,
@@ -123,7 +131,8 @@ says so, and the part it belongs to stands in signoff/pending.
        had no budget for the phase edges.
      - The edge charges of CAT and ANO must agree within 25 pC, and the charge bench prints the charge
        in the first and last microsecond of each phase.
-     - Not built yet: the charge bench's edge figures.
+     - The charge bench's edge figures, cat_first_pc to ano_last_pc. CAT's and ANO's edge charges
+       differ by 0.25 pC to 0.71 pC at the five corners (Source driver, Results on the schematic).
    * - N1
      - high
      - THR and OFF drive the sink's drain switches directly. With both codes at 31, sampling stores
@@ -145,8 +154,9 @@ says so, and the part it belongs to stands in signoff/pending.
        c1_cut fault would then be missed.
      - charge_full is run at ff and 85 °C as a gated row of the project's own configuration, and c1_cut
        is aimed at it: 1.6 pA into about 0.27 pF gives over 3 %. The S5 leakage limit is unchanged.
-     - Not built yet: the row and the fault come with the source driver. The rule stands in the c1_cut
-       row of signoff/pending.
+     - The row charge_mismatch_full_hot (ff, 85 °C, bcs) and the c1_cut_hot fault, caught there with
+       3.27 % against 0.180 % clean. c1_cut on charge_mismatch_full is missed (0.593 % worst) and
+       listed in signoff/pending.
    * - N3
      - medium
      - The plan puts the transmission gate's dummies on "the hold side" and ties them to A or Z, and no
@@ -156,8 +166,8 @@ says so, and the part it belongs to stands in signoff/pending.
      - Z is the hold port of coalt::tgate and carries all dummies. S5 connects Z to MOP's gate and A to
        O2, and a check of the built channel netlist holds that connection.
      - The tests tgate-as-typed-subckt and tgate-as-typed-drawn (every dummy on Z, in the subcircuit
-       and in Magic's extraction). Not built yet: the check of the channel netlist, which stands in
-       the tgate row of signoff/pending.
+       and in Magic's extraction), and tests/python/test_channel_netlist.py, which holds Z on MOP's
+       gate and C1 and A on O2 in the channel netlist and fails on a copy with S5 turned round.
    * - N4
      - medium
      - ``coalt::block stim_channel -netlist stim_channel.spice`` has no placement without ``-place``, and
@@ -300,8 +310,8 @@ says so, and the part it belongs to stands in signoff/pending.
        at ff, 85 °C against the 1.6 pA budget, about 1.6 % in charge_full there.
      - The call as typed draws the channel's S5, whose defaults (0.6 um by 1.2 um) the S5 study chose
        from leakage and injection alone: 1.57 pA at ff, 85 °C with O2 at VDD.
-     - The S5 study and the injection bench, in the S5 hold switch document. Not built yet:
-       charge_full at ff and 85 °C, which needs the source driver.
+     - The S5 study and the injection bench, in the S5 hold switch document, and the row
+       charge_mismatch_full_hot: 0.180 % at ff, 85 °C on the schematic.
    * - P2
      - high
      - c1_cut breaks charge_full at ff, 85 °C only while the clean S5 leaks between about 0.45 pA and
@@ -309,4 +319,35 @@ says so, and the part it belongs to stands in signoff/pending.
      - S5 is sized from injection and leakage alone, never toward that band. The S5 study's rule chose
        a switch that leaks 1.57 pA there, inside the band. Below the band the fault would run on every
        charge row and stay as a listed miss with its figures.
-     - Not built yet: the c1_cut fault, which needs the source driver. It stands in signoff/pending.
+     - The clean s5 leaks 1.50 pA in the channel at ff and 85 °C, and c1_cut_hot is caught there
+       (3.27 %). c1_cut on the five corners is missed and listed.
+   * - D1
+     - medium
+     - Each cap_cmim unit of c1 has 55 mOhm in series, and with the time step capped only by the print
+       step the hold node crept up by 0.7 mV per ms, so charge_full gave 0.716 % at ff_cold where
+       0.2 us steps give 0.022 %. At ss_hot the creep remains at 0.2 us (0.391 %, 0.207 % at 0.1 us,
+       0.0148 % with 41 ideal capacitors). It follows the step, not the circuit, and lowers the anodic
+       charge.
+     - The charge benches cap the step at 0.2 us, and the residual is stated with the figures. A
+       finer step was not taken, because of the CI time of design review R5.
+     - The runs in the Source driver document, section Time step.
+   * - D2
+     - low
+     - With ideal current sources into the reference inputs, charge_full stopped with a time step too
+       small at node ithr at ss_hot and sf, and one of 40 mismatch samples of charge did the same.
+       Driven from the sequencer's bridges, the charge bench stopped in the same way on the edges of
+       the controls.
+     - Each reference input of the transient benches carries 1 pF to ground, as its wiring will, and
+       each sequencer output reaches its pin through 2 kOhm into 1 pF, as from a logic output through
+       its wiring.
+     - charge_full at the five corners and charge over 40 samples, all of which ran.
+   * - D3
+     - medium
+     - With SS opening one gate delay before DN closed, as the plan had it, O1 floated with the sink's
+       248 uA at the end of sampling, and the charge bench driven from the sequencer stopped with a
+       time step too small at that edge at tt, sf and fs.
+     - SS's NMOS half follows SMP through two inverters, so DN closes before SS opens. Once SG leads
+       by 1 us the order does not reach the hold node: ±0.5 ns on either edge moved the mismatch by
+       under 0.001 percentage points.
+     - The skew runs in the Source driver document, and charge and charge_full at the five corners
+       and over 40 samples, driven from the sequencer.

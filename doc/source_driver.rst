@@ -68,7 +68,7 @@ Switches
    * - SS
      - O1 to O2
      - NMOS 10 um, PMOS 40 um
-     - SMP, SMPB
+     - SMPD (SMP through two inverters), SMPB
    * - SC
      - O1 to AE
      - NMOS 60 um, PMOS 160 um
@@ -113,7 +113,12 @@ SRL 6 mV.
 Hold node
 ---------
 
-S5 opens on SG, 1 us before SS opens and DN closes. When SS opens, O2 rises to VDD and VY follows,
+S5 opens on SG, 1 us before DN closes and SS opens. SS's NMOS half is driven from SMP through two
+inverters and its PMOS half and DN through one, so DN closes before SS opens and O1 never floats.
+With SS opening first, as first drawn, O1 fell with the sink's 248 uA for one gate delay, and the
+charge bench driven from the sequencer stopped with a time step too small at that edge at tt, sf
+and fs. The skew runs below show that the order costs nothing in charge once SG leads. When SS
+opens, O2 rises to VDD and VY follows,
 and MOP's gate-drain capacitance lifts HOLD by 4.5 mV. When DP pulls O2 down before the anodic
 phase, VY returns to VREFP and HOLD returns within 0.1 mV of its sampled value, so the step costs
 almost nothing in charge.
@@ -208,124 +213,244 @@ Benches
      - what it does
      - figures
    * - ``benches/charge.sp``
-     - one short-timing period from ``benches/phases_short.inc``, codes 31 and 31, 3 kOhm between AE
-       and RE; ``benches/charge.py`` reads charge.raw
-     - mismatch_pct, qcat_nc, qan_nc; from the post script mismatch_raw_pct, cat_first_pc,
-       cat_last_pc, ano_first_pc, ano_last_pc
+     - one short-timing period driven by the sequencer through d_cosim
+       (``benches/sequencer_short.inc``), codes 31 and 31, 3 kOhm between AE and RE;
+       ``benches/charge.py`` reads charge.raw
+     - mismatch_pct, qcat_nc, qan_nc; from the post script mismatch_raw_pct, mismatch_gap_pp,
+       cat_first_pc, cat_last_pc, ano_first_pc, ano_last_pc
    * - ``benches/charge_full.sp``
-     - the same with the full timing of ``benches/phases_full.inc``
+     - the same with the full timing (``benches/sequencer_full.inc``)
      - the same
    * - ``benches/settle.sp``
-     - sampling at full scale up to 0.1 us before S5 opens, on a supply of the channel's own
+     - sampling at full scale up to 0.1 us before S5 opens, on a supply of the channel's own, from
+       ``benches/phases_short.inc``
      - settle_us, copied_ua, bias_ua
    * - ``benches/source_op.sp``
-     - one operating point in sampling; by hand at the corners, not in CI
+     - one operating point in sampling, run at the corners and crossings by ``make crossings``, not in CI
      - vrefp_v, vy_v, hold_v, pg_v, tail2_v, o1_v, mop_margin_mv, mc2_margin_mv
 
-The phase includes give one period with 5 ns edges: SMP from 2 us for 50 us, SG falling 1 us before
-SMP, DN in the gap after SMP, CAT, DP in the gap after CAT, ANO, and SHT after the third gap. EN is high
-from the start of SMP to the end of ANO.
+The charge benches run the Verilator model of the sequencer and alarm latch (build/cosim/, built
+by ``make``) on a 1 MHz d_osc clock, with START held high and both code inputs at 31. Its outputs
+leave the bridges with 5 ns edges and reach the channel's pins through 2 kOhm into 1 pF each, as
+from a logic output through its wiring. Straight from the bridges, the charge bench stopped with a
+time step too small at 0.5 us with 1 ns edges, at ANO rising with 5 ns edges and in 1 of 40
+mismatch samples with 20 ns edges, and through 2 kOhm alone at sf and fs at SMP falling. The pulse includes
+``benches/phases_short.inc`` and ``benches/phases_full.inc`` give the same period with 5 ns edges
+for the settle bench, the skew runs and the tests: SMP from 2 us for 50 us, SG falling 1 us before
+SMP, DN in the gap after SMP, CAT, DP in the gap after CAT, ANO, and SHT after the third gap. EN is
+high from the start of SMP to the end of ANO. tests/python/test_cosim.py holds every edge of the
+sequencer's short timing to within 5 ns of the short pulse include, relative to SMP rising.
 
 Each charge window starts 5 us before its phase's rising edge and ends 5 us after its falling edge,
 half-way into the gaps, so the switch edges and the tail after a switch opens are counted. The deck
 finds the edges with ``meas ... when`` and integrates with ``meas ... integ``. The post script finds
 the same edges in the raw file by linear interpolation and integrates the trapezoids itself,
 including the interpolated ends. The edge charges (first and last microsecond of each phase) come
-from the post script only. With time steps of up to 2 us, ``integ`` over one microsecond gave 235 pC
-for the last microsecond of ANO at ff_cold, where the trapezoids of the same raw file give 247.9 pC. The deck sets no maximum step, and its print step of 2 us (20 us in the
-full timing) caps the step.
+from the post script only, because ``integ`` does not interpolate inside a time step. The post
+script also reads the deck's mismatch_pct from run.log and prints mismatch_gap_pp, the difference
+of the two in percentage points, which the project's rows charge_agreement and
+charge_full_agreement hold under 0.01. Both charge decks cap the time step at 0.2 us (see Time step
+below).
 
 The settle bench gives the channel its own supply and takes the copied current as that supply's
 current less the same current with both codes at 0 (22.5 uA to 22.7 uA of bias). settle_us is the
 first time point after the last one outside 0.1 % of the final value, counted from SMP's rising edge.
-Its print step of 0.5 us sets its resolution. A hand run of the same deck with 10 ns steps at tt gave
+Its print step of 0.5 us sets its resolution. A run of the same deck with 10 ns steps at tt gave
 0.485 us, against 0.454 us with the 0.5 us step.
 
 tests/python/test_charge.py checks the post script against hand charges and runs the deck's
 measurement block on tests/cases/charge_resistive.cir, where 250 uA in the cathodic window and
-247.5 uA in the anodic one give a mismatch of exactly 1 %.
+247.5 uA in the anodic one give a mismatch of exactly 1 %. tests/python/test_channel_netlist.py
+holds that S5's Z, which carries every dummy, is on MOP's gate and C1's top plate and that A is on
+the cascode's drain O2.
+
+Each reference input of the benches (IREF_THR, IREF_OFF and IBIAS) carries 1 pF to ground, as the
+wiring from the reference DACs will. With ideal current sources into bare gates, charge_full
+stopped with a time step too small at node ithr at ss_hot and sf on the edges of CAT and ANO, and
+one of the 40 mismatch samples of charge stopped the same way at ANO rising.
+
+Time step
+---------
+
+Each unit of c1 is the kit's cap_cmim, which puts 55 mOhm in series with its capacitor, so the hold
+node is joined to 41 internal nodes with a time constant of about 5 fs. With the time step capped
+only by the print step (20 us in the full timing), the hold node crept up by 0.7 mV per ms at
+ff_cold throughout both phases and charge_full gave 0.716 %. The creep follows the step and not
+the circuit. The same deck at ff_cold gave 0.45 % with a 1 us cap and 0.022 % with 0.2 us, and one
+51 um by 51 um cap_cmim in place of c1 gave 0.027 % without a cap. Tighter tolerances (abstol of
+1e-15 and vntol of 1e-9, or reltol of 1e-5) left it as it was.
+
+At ss_hot the creep remains at 0.2 us. charge_full gave 0.391 % there at 0.2 us, 0.207 % at 0.1 us
+and 0.353 % at 0.2 us with abstol of 1e-15. With c1 replaced by 41 ideal 97.28 fF capacitors it gave
+0.0148 %, with 41 ideal capacitors each behind 55 mOhm 0.060 %, and with one 51 um unit 0.0117 %.
+The full-timing figures at ss_hot therefore carry up to about 0.38 percentage points of simulator
+error, in the direction of a lower anodic charge. The cut C1 of the c1_cut fault, 40 times smaller,
+moved the same figure only to 0.593 %, which a leakage into the hold node would have multiplied
+many times. The benches keep the 0.2 us cap, which holds the CI time, and the short timing, with
+110 us of hold, is far less exposed (0.049 % worst). These runs used copies of the decks that
+signoff wrote, run with ngspice alone.
 
 Results on the schematic
 ------------------------
 
-These runs use stand-ins for ``s5`` and ``c1`` (benches/standin_s5_c1.spice, copied to
-build/mag/s5.spice and build/mag/c1.spice): a transmission gate of 0.6 um by 0.45 um devices with
-half-size dummies on Z, and 41 cap_cmim units of 8 um by 8 um. The drawn cells will replace them.
-
-The short form, from ``signoff sim signoff/stim_channel.toml charge --schematic --corner C --samples
-0``, and the full timing, from the same command with ``charge_full``:
+The five corners, from ``signoff sim signoff/stim_channel.toml charge_full charge --schematic
+--samples 0`` on the commit that added this document (mismatch in percent, the deck's figure; the
+raw file's figure agreed within 0.00004 percentage points in every run):
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - charge mismatch_pct (%)
-     - charge mismatch_raw_pct (%)
-     - charge_full mismatch_pct (%)
-     - charge_full mismatch_raw_pct (%)
+     - charge
+     - charge_full
+     - charge edges CAT, ANO (pC)
    * - tt
-     - 0.0515
-     - 0.0515
-     - 0.0825
-     - 0.0825
+     - 0.0366
+     - 0.0506
+     - 495.94, 495.52
    * - ss, 85 °C, wcs
-     - 0.0216
-     - 0.0216
-     - 0.546
-     - 0.546
+     - 0.0140
+     - 0.391
+     - 495.98, 495.27
    * - ff, −40 °C, bcs
-     - 0.0407
-     - 0.0408
-     - 0.737
-     - 0.737
+     - 0.0222
+     - 0.0217
+     - 495.90, 495.48
    * - sf
-     - 0.0650
-     - 0.0650
-     - 0.102
-     - 0.102
+     - 0.0219
+     - 0.0626
+     - 496.05, 495.45
    * - fs
-     - 0.0260
-     - 0.0260
-     - 0.0905
-     - 0.0905
+     - 0.0490
+     - 0.120
+     - 495.86, 495.61
+   * - ff, 85 °C, bcs (row charge_mismatch_full_hot)
+     -
+     - 0.180
+     -
 
-The specification's limit is 1 % and its stretch row 0.1 %. Every short-form run meets both. In the
-full timing every corner meets 1 %, and ss_hot and ff_cold miss 0.1 %. At ff_cold the anodic current
-starts 0.7 % low and falls by another 0.35 % during ANO (ano_first_pc 246.3, ano_last_pc 245.4),
-which a leakage at −40 °C does not explain. The cause has not been found.
+The edge charges are the sums of the first and last microsecond of each phase from the short
+timing. Those of CAT and ANO differ by 0.25 pC to 0.71 pC, against the 25 pC of the edge budget. The
+cathodic charge is 24.80 nC in the short timing and 248.0 nC in the full timing at every corner.
 
-In the short form the cathodic charge is 24.80 nC at every corner and the anodic charge is lower by
-5 pC to 16 pC. The edge charges of the two phases (sum of the first and last microsecond) differ by
-0.6 pC to 1.1 pC at the five corners, well inside 25 pC.
+``signoff sim signoff/stim_channel.toml charge --schematic --corner tt --samples 40`` ran all 40
+fixed-seed mismatch samples, from 0.0007 % to 0.0351 % (sample 31), and the agreement of the two
+computations was 3.5e-5 percentage points at worst. Every figure meets the 1 % limit and the 0.1 %
+stretch row of the short timing.
 
-``signoff sim signoff/stim_channel.toml charge --schematic --corner tt --samples 40 --out
-build/signoff/mc_charge`` ran 39 of the 40 fixed-seed mismatch samples, from 0.0080 % to 0.0398 %
-(sample 25). Sample 18 stopped at ANO rising with a time step too small at node ithr. The same deck
-with trapezoidal integration ran sample 18 (0.0321 %) but stopped samples 25, 29 and 34 at EN
-rising, so neither method runs all 40, and the mismatch rows count as not measured.
+``signoff sim signoff/stim_channel.toml settle --schematic --samples 0`` gave settle_us of 0.722
+(tt), 0.778 (ss_hot), 0.683 (ff_cold), 0.706 (sf) and 0.737 (fs), against the 10 us of the stretch
+row, with 248.0 uA copied at every corner and 22.5 uA to 22.7 uA of bias.
 
-``signoff sim signoff/stim_channel.toml settle --schematic --corner C --samples 0`` gave settle_us of
-0.571 (tt), 0.497 (ss_hot), 0.548 (ff_cold), 0.576 (sf) and 0.495 (fs), against the 10 us of the
-stretch row, with a copied current of 248.0 uA at every corner.
+Skew of SS and DN
+-----------------
 
-The mismatch computed by the deck and by the post script agree within 0.0001 percentage points in
-every run.
+S5 opens on SG one clock before SMP falls, so SS and DN switch 1 us after the hold node is
+isolated. The charge bench's phase include takes the skew of SMP's falling edge (ss_skew), of DN's
+rising edge (dn_skew) and the lead of SG (sg_lead) as parameters. At tt, from ``signoff sim
+signoff/stim_channel.toml charge --schematic --corner tt --samples 0 --at ss_skew=-0.5n,0.5n`` and
+the like (mismatch in percent):
 
-Hold leakage at ff and 85 °C
-----------------------------
+.. list-table::
+   :header-rows: 1
 
-With the stand-in S5 (0.6 um by 0.45 um), charge_full gave 2.18 % at ff, 85 °C, 3.3 V
-(``signoff sim signoff/crossings.toml charge_full --schematic --corner ff_hot --samples 0 --out
-build/signoff/crossings.ff_hot``) and 2.12 % at the ff_hot_low crossing at 3.0 V. The anodic
-current starts 2.2 % low and keeps falling during ANO, because S5's PMOS leaks from O2, which sits
-at VDD through the cathodic phase, into the hold node. A hand run of the same deck at ff, 85 °C,
-3.3 V with the stand-in's devices lengthened to 1.8 um gave 0.655 % (mismatch_raw_pct 0.655 %). The
-S5 study is to size the drawn cell for its 1.6 pA budget, so this corner is held by the cell and
-not by the channel.
+   * - SG lead
+     - no skew
+     - SS −0.5 ns
+     - SS +0.5 ns
+     - DN −0.5 ns
+     - DN +0.5 ns
+   * - 1 us (the design)
+     - 0.0366
+     - 0.0363
+     - 0.0370
+     - 0.0364
+     - 0.0364
+   * - none, SG with SMP
+     - 0.0154
+     - 0.263
+     - 0.0249
+     - 1.279
+     - 0.0635
+
+With the lead, a skew of 0.5 ns either way moves the mismatch by less than 0.001 percentage points.
+Without it, DN closing 0.5 ns before S5 opens pulls the hold node toward VDD through SS and breaks
+the 1 % limit.
+
+Dummies of S5
+-------------
+
+The same benches with s5_bare (``-dummy none``) in place of s5, on a copy of the tree in which XS5 and
+the benches' include name s5_bare:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - charge, s5
+     - charge, s5_bare
+     - charge_full, s5
+     - charge_full, s5_bare
+   * - tt
+     - 0.0366
+     - 0.253
+     - 0.0506
+     - 0.157
+   * - ss, 85 °C, wcs
+     - 0.0140
+     - 0.228
+     - 0.391
+     - 0.596
+   * - ff, −40 °C, bcs
+     - 0.0222
+     - 0.377
+     - 0.0217
+     - 0.340
+   * - sf
+     - 0.0219
+     - 0.293
+     - 0.0626
+     - 0.196
+   * - fs
+     - 0.0490
+     - 0.202
+     - 0.120
+     - 0.109
+   * - ff, 85 °C, bcs
+     -
+     -
+     - 0.180
+     - 0.546
+
+Without its dummies S5 takes 0.20 % to 0.38 % off the anodic charge of the short timing, in line
+with the 0.26 % to 0.36 % of design review R7, and with them the short-timing mismatch stays under
+0.05 % (mismatch in percent, from ``signoff sim signoff/stim_channel.toml charge charge_full
+--schematic --samples 0`` on that copy).
+
+Leakage over the hold
+---------------------
+
+At ff, 85 °C, bcs, in charge_full with every node of the hold saved, HOLD rose by 356 uV over the
+1 ms of CAT, while O2 sat at VDD, and fell by 11 uV over ANO, while O2 sat at 0.75 V. With 4.05 pF of
+c1 and about 0.15 pF of MOP's gate, the rise is 1.50 pA into the hold node, which is the 1.50 pA to
+1.57 pA that the S5 hold switch document gives for s5 with A at VDD, and under the 1.6 pA budget. The
+same run at ff, −40 °C, moved HOLD by 6 uV over CAT. The anodic current is 0.18 % low at ff and
+85 °C, the figure of the row charge_mismatch_full_hot.
+
+Planted fault
+-------------
+
+The c1_cut fault (tests/faults/c1_cut.patch) netlists C1 as one 8 um by 8 um unit, 97 fF. On the
+schematic it gave charge_full of 0.030 % at tt, 0.593 % at ss_hot, 0.113 % at ff_cold, 0.056 % at sf
+and 0.075 % at fs, so it does not break charge_mismatch_full and is a listed miss. At ff and 85 °C it
+gave 3.27 %, and the c1_cut_hot entry, aimed at charge_mismatch_full_hot, is caught there. The clean
+S5 leaks 1.50 pA at that point, inside the band of design review P2 in which the fault breaks that
+row.
 
 Sink driver unchanged
 ---------------------
 
-``signoff sim signoff/stim_channel.toml dac_dc --schematic --corner tt --samples 0`` gave
-thr_dnl_lsb = 0.0029539, thr_inl_lsb = 0.017482 and thr_lsb_ua = 4.0101 before and after the source
-driver was added, and ``compliance`` at tt gave cath_err_pct = 0.12251 before and after.
+``signoff sim signoff/stim_channel.toml dac_dc --schematic
+--corner tt --samples 0`` gave thr_dnl_lsb = 0.0029539, thr_inl_lsb = 0.017482 and thr_lsb_ua =
+4.0101 before and after the source driver was added, and ``compliance`` at tt gave cath_err_pct =
+0.12251 before and after.

@@ -103,8 +103,9 @@ XP5 TAIL2 BN VSS VSS sg13_hv_nmos w=4u l=4u ng=2
 * MC2 is shut off while the bias is off
 XPG PG EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 
-* sampling: O1 to O2
-XSSN O1 SMP O2 VSS sg13_hv_nmos w=10u l=0.45u ng=1
+* sampling: O1 to O2. The NMOS half follows SMP through two inverters, so DN closes before SS
+* opens and O1 never floats at the end of sampling
+XSSN O1 SMPD O2 VSS sg13_hv_nmos w=10u l=0.45u ng=1
 XSSP O1 SMPB O2 VDD sg13_hv_pmos w=40u l=0.45u ng=4
 
 * anodic switches: O2 to AE, RE to VSS
@@ -131,6 +132,8 @@ XIA1 ANOB ANO VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2
 XIA2 ANOB ANO VSS VSS sg13_hv_nmos w=4u l=0.45u ng=1
 XIS1 SMPB SMP VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
 XIS2 SMPB SMP VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XIS3 SMPD SMPB VDD VDD sg13_hv_pmos w=4u l=0.45u ng=1
+XIS4 SMPD SMPB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 XIG1 SGB SG VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XIG2 SGB SG VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XIH1 SHTB SHT VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1

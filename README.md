@@ -65,16 +65,17 @@ which `make` runs first. The sink DAC array, the comparator input pair cmp1_in, 
 channel's sizes, the hold switch s5 with s5_bare (the same switch without dummies, for its
 injection bench), the hold capacitor c1 and nine library cells drawn with the mirror pass DRC, LVS
 and extraction in signoff, and the transistor cells pass the layout checks. S5's sizes come from a study of its leakage against its charge
-injection, run by hand with `make s5-sizing` (see S5 hold switch). The sink driver of the channel, with a
-replica loop that holds each DAC's reference unit at the output units' drain voltage, exists as a
-schematic (design/stim_channel/stim_channel.spice, described in Sink driver). signoff runs the DAC
-linearity, LSB, cathodic compliance and loop-margin benches on it. `make crossings` runs the sink's
-benches by hand at the corner crossings (see Corner crossings). Everything not built or not met yet
-stands in signoff/pending, one row each.
+injection, run by `make s5-sizing` outside CI (see S5 hold switch). The sink driver of the channel, with a
+replica loop that holds each DAC's reference unit at the output units' drain voltage, and the
+source driver, which copies the sink's current onto MOP's gate held on c1 through s5, exist as a
+schematic (design/stim_channel/stim_channel.spice, described in Sink driver and Source driver).
+signoff runs the DAC linearity, LSB, cathodic compliance, loop-margin, charge-balance and settling
+benches on it. `make crossings` runs the drivers' benches outside CI at the corner crossings (see
+Corner crossings). Everything not built or not met yet stands in signoff/pending, one row each.
 
 The phase sequencer and alarm latch are written in Verilog (see Phase sequencer and alarm latch).
 Icarus runs them alone in `make test`, and `make` builds their Verilator models for ngspice's
-d_cosim, which a test runs alone in ngspice. The channel's own benches do not drive it yet.
+d_cosim. The charge benches drive the channel from the sequencer through d_cosim.
 
 ## Folders
 
