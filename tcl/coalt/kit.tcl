@@ -38,6 +38,8 @@ namespace eval coalt::kit {
         nwell_margin 0.62
         pin_margin 0.50
         pin_pitch 0.48
+        cell_gap 2.00
+        channel_margin 1.00
     }
 
     # a unit carries one row of contacts along W

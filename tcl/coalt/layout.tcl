@@ -2,6 +2,7 @@ namespace eval coalt::layout {
     # shapes are kept in nm until the cell is painted
     variable shapes {}
     variable labels {}
+    variable uses {}
 
     # Magic composes some layers when they overlap, so wells and diffusion
     # go down before gates, and contacts before the metal above them.
@@ -19,6 +20,7 @@ namespace eval coalt::layout {
 proc coalt::layout::reset {} {
     variable shapes {}
     variable labels {}
+    variable uses {}
 }
 
 proc coalt::layout::nm {value} {
@@ -59,6 +61,16 @@ proc coalt::layout::pin {name layer index x1 y1 x2 y2} {
     lappend labels [list $name $layer $index \
         [nm [expr {min($x1, $x2)}]] [nm [expr {min($y1, $y2)}]] \
         [nm [expr {max($x1, $x2)}]] [nm [expr {max($y1, $y2)}]]]
+}
+
+# a subcell placed by Magic's transform: x' = a x + b y + c, y' = d x + e y + f,
+# with c and f in nm on the 10 nm grid; its .mag must be in the folder of the cell
+proc coalt::layout::use {cell instance a b c d e f} {
+    variable uses
+    if {$c % 10 || $f % 10} {
+        return -code error "coalt::layout: $instance is placed off the 10 nm grid"
+    }
+    lappend uses [list $cell $instance $a $b $c $d $e $f]
 }
 
 proc coalt::layout::bbox {} {
@@ -135,5 +147,76 @@ proc coalt::layout::write {cell folder {properties {}}} {
     if {![file exists $path.mag]} {
         return -code error "coalt: Magic did not save $cell in $folder"
     }
+    variable uses
+    if {[llength $uses]} {
+        insert_uses $path.mag $folder $uses
+
+        # the copy in memory has no subcells, so the next load reads the file
+        magic::cellname delete $cell
+    }
     return $cell
+}
+
+# the header fields of a saved cell: nm per unit, timestamp and bounding box
+# in its own units, a subcell counted by its box under its transform
+proc coalt::layout::header {path} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set unit 10.0
+    set stamp 0
+    set box {}
+    set layer ""
+    set transform ""
+    foreach line $lines {
+        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
+            set unit [expr {10.0 * $numerator / $denominator}]
+        } elseif {$stamp == 0 && [regexp {^timestamp (\d+)$} $line -> stamp]} {
+        } elseif {[regexp {^<< (\S+) >>$} $line -> layer]} {
+        } elseif {[regexp {^transform (.*)$} $line -> transform]} {
+        } elseif {[regexp {^box (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d]} {
+            lassign $transform ta tb tc td te tf
+            set xs [list [expr {$ta * $a + $tb * $b + $tc}] [expr {$ta * $c + $tb * $d + $tc}]]
+            set ys [list [expr {$td * $a + $te * $b + $tf}] [expr {$td * $c + $te * $d + $tf}]]
+            set box [grow $box [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+                [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]]
+        } elseif {$layer ni {checkpaint labels properties} &&
+                [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $line -> a b c d]} {
+            set box [grow $box [list $a $b $c $d]]
+        }
+    }
+    return [list $unit $stamp $box]
+}
+
+proc coalt::layout::grow {box rect} {
+    if {![llength $box]} {
+        return $rect
+    }
+    lassign $box a b c d
+    lassign $rect e f g h
+    return [list [expr {min($a, $e)}] [expr {min($b, $f)}] [expr {max($c, $g)}] [expr {max($d, $h)}]]
+}
+
+# Magic's own getcell would place each subcell by its corners, so the use
+# lines are written into the saved file with their transforms.
+proc coalt::layout::insert_uses {path folder uses} {
+    lassign [header $path] unit
+    set text ""
+    foreach use $uses {
+        lassign $use child instance a b c d e f
+        lassign [header [file join $folder $child.mag]] childunit stamp box
+        set box [lmap value $box {expr {round($value * $childunit / $unit)}}]
+        append text "use $child $instance\ntimestamp $stamp\n"
+        append text "transform $a $b [expr {round($c / $unit)}] $d $e [expr {round($f / $unit)}]\n"
+        append text "box [join $box]\n"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set at [lsearch -regexp $lines {^<< (labels|properties|end) >>$}]
+    set lines [linsert $lines $at {*}[split [string trimright $text \n] \n]]
+    set channel [open $path.part w]
+    puts -nonewline $channel [join $lines \n]
+    close $channel
+    file rename -force $path.part $path
 }

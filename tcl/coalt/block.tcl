@@ -1,0 +1,802 @@
+namespace eval coalt::block {
+    # Magic's a b d e of each orientation
+    variable orientations {N {1 0 0 1} FN {-1 0 0 1} FS {1 0 0 -1} S {-1 0 0 -1}}
+
+    # kit resistors drawn by the kit's generators, and the ports of their cells
+    variable resistors {rppd {PLUS MINUS B}}
+
+    # options a kit device line may carry
+    variable parameters {transistor {w l ng} resistor {w l}}
+}
+
+proc coalt::block {name args} {
+    set command coalt::block
+    set call [concat [list $command $name] $args]
+    coalt::options::cellname $command $name
+    set options [coalt::options::parse $command {-netlist "" -place ""} {-netlist} $args]
+    set netlist [dict get $options -netlist]
+    set placefile [dict get $options -place]
+
+    # every input is read and checked before anything is drawn
+    set circuit [coalt::block::subcircuit $command $netlist $name]
+    set instances [dict get $circuit instances]
+    set parts [coalt::block::resolve $command $netlist $name $instances]
+    if {$placefile ne ""} {
+        set rows [coalt::block::placement $command $placefile [dict keys $instances]]
+    }
+
+    # cells of the block are drawn into a folder of their own, and moved only
+    # when the block is complete, so a failed call leaves the output as it was
+    set saved $coalt::outdir
+    set folder [coalt::outdir]
+    set stage [file join $folder .coalt_block_$name]
+    file delete -force $stage
+    file mkdir $stage
+    set drawn {}
+    set status [catch {
+        coalt::outdir $stage
+        set geometry [coalt::block::draw $command $netlist $parts $folder drawn]
+        if {$placefile eq ""} {
+            set rows [coalt::block::default_rows [dict keys $instances] $parts $geometry]
+        }
+        coalt::block::build $command $name $circuit $parts $geometry $rows $stage
+    } message options]
+    set coalt::outdir $saved
+    if {$status} {
+        coalt::block::forget [concat [list $name] $drawn]
+        file delete -force $stage
+        return -options $options $message
+    }
+
+    # the subcircuit is the input's own, and is left alone when it is the input file
+    set spice [file join $folder $name.spice]
+    if {![file exists $spice] || [file normalize $spice] ne [file normalize $netlist]} {
+        coalt::block::copy $circuit $netlist $call [file join $stage $name.spice]
+    }
+    coalt::block::forget [concat [list $name] $drawn]
+    foreach path [glob -nocomplain -directory $stage *] {
+        set target [file join $folder [file tail $path]]
+        if {[file extension $path] eq ".mag"} {
+            # a read-only cell names its GDS file by path
+            set channel [open $path]
+            set text [read $channel]
+            close $channel
+            set channel [open $target w]
+            puts -nonewline $channel [string map [list [file normalize $stage]/ [file normalize $folder]/] $text]
+            close $channel
+            file delete $path
+        } else {
+            file rename -force $path $target
+        }
+    }
+    file delete -force $stage
+    return $name
+}
+
+# cards of a SPICE file, each with the line it starts on
+proc coalt::block::cards {path} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set cards {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim [regsub {;.*} $line ""]]
+        if {$text eq "" || [string index $text 0] eq "*"} {
+            continue
+        }
+        if {[string index $text 0] eq "+" && [llength $cards]} {
+            lset cards end 1 "[lindex $cards end 1] [string range $text 1 end]"
+            continue
+        }
+        lappend cards [list $number $text]
+    }
+    return [list $cards $lines]
+}
+
+# the subcircuit NAME of a netlist: its ports, its instances in order, and
+# the first and last line of its text
+proc coalt::block::subcircuit {command path name} {
+    if {![file isfile $path] || ![file readable $path]} {
+        return -code error "$command: -netlist $path: no such file"
+    }
+    lassign [cards $path] cards
+    set start [lsearch -nocase -regexp -index 1 $cards "^\\.subckt\\s+${name}(\\s|$)"]
+    if {$start < 0} {
+        set held [lmap card [lsearch -all -inline -nocase -regexp -index 1 $cards {^\.subckt\s}] {
+            lindex [lindex $card 1] 1
+        }]
+        set list [expr {[llength $held] ? "it holds [join $held {, }]" : "it holds none"}]
+        return -code error "$command: $path holds no subcircuit $name ($list)"
+    }
+    lassign [lindex $cards $start] first header
+    set ports [lrange $header 2 end]
+    foreach port $ports {
+        if {[string first = $port] >= 0} {
+            return -code error "$command: $path line $first: coalt::block reads no parameters\
+                on .subckt, found $port"
+        }
+    }
+    set instances {}
+    set last ""
+    foreach card [lrange $cards $start+1 end] {
+        lassign $card number text
+        if {[regexp -nocase {^\.ends(\s|$)} $text]} {
+            set last $number
+            break
+        }
+        if {![regexp -nocase {^x} $text]} {
+            return -code error "$command: $path line $number: cannot read \"$text\";\
+                a block holds only X instances"
+        }
+        if {[catch {llength $text}]} {
+            return -code error "$command: $path line $number: cannot read \"$text\""
+        }
+        set instance [lindex $text 0]
+        set nets {}
+        set values {}
+        foreach word [lrange $text 1 end] {
+            if {[regexp {^([A-Za-z_]\w*)=(\S+)$} $word -> key value]} {
+                dict set values [string tolower $key] $value
+            } elseif {[string first = $word] >= 0 || [dict size $values]} {
+                return -code error "$command: $path line $number: cannot read \"$word\" in\
+                    instance $instance"
+            } else {
+                lappend nets $word
+            }
+        }
+        if {[llength $nets] < 2} {
+            return -code error "$command: $path line $number: instance $instance needs nets and a\
+                cell or device"
+        }
+        if {[dict exists $instances $instance]} {
+            return -code error "$command: $path line $number: instance $instance appears twice\
+                (first on line [dict get $instances $instance line])"
+        }
+        dict set instances $instance [dict create line $number nets [lrange $nets 0 end-1] \
+            model [lindex $nets end] values $values]
+    }
+    if {$last eq ""} {
+        return -code error "$command: $path line $first: subcircuit $name has no .ends"
+    }
+    if {![dict size $instances]} {
+        return -code error "$command: $path line $first: subcircuit $name holds no instances"
+    }
+    return [dict create ports $ports instances $instances first $first last $last]
+}
+
+# what each instance is drawn as: a kit transistor by coalt::device, a kit
+# resistor by the kit's generator, or a cell already in the output folder.
+# Equal devices share one cell, named after the first instance.
+proc coalt::block::resolve {command path name instances} {
+    variable resistors
+    variable parameters
+    set parts {}
+    set shared {}
+    dict for {instance entry} $instances {
+        dict with entry {}
+        set where "$command: $path line $line: instance $instance"
+        if {[dict exists $coalt::kit::devices $model]} {
+            set kind transistor
+            set ports {D G S B}
+        } elseif {[dict exists $resistors $model]} {
+            set kind resistor
+            set ports [dict get $resistors $model]
+        } else {
+            set kind cell
+            set ports [cellports $where $model]
+        }
+        if {[llength $nets] != [llength $ports]} {
+            return -code error "$where has [llength $nets] nets, and $model has [llength $ports]\
+                ports ([join $ports])"
+        }
+        set part [dict create kind $kind model $model nets $nets ports $ports line $line]
+        if {$kind eq "cell"} {
+            if {[llength $values]} {
+                return -code error "$where: cell $model takes no parameters, found [dict keys $values]"
+            }
+            dict set part cell $model
+            dict set parts $instance $part
+            continue
+        }
+
+        # sizes in um, rounded on the kit grid
+        set sizes {}
+        foreach key [dict keys $values] {
+            if {$key ni [dict get $parameters $kind]} {
+                return -code error "$where: $model takes [join [dict get $parameters $kind] {, }],\
+                    not $key"
+            }
+        }
+        foreach key {w l} {
+            if {![dict exists $values $key]} {
+                return -code error "$where: $model needs $key"
+            }
+            if {[catch {coalt::spice::value [dict get $values $key]} value]} {
+                return -code error "$where: $key=[dict get $values $key] is not a SPICE number"
+            }
+            dict set sizes $key [coalt::spice::number [expr {$value * 1e6}]]
+        }
+        if {$kind eq "transistor"} {
+            set fingers [expr {[dict exists $values ng] ? [dict get $values ng] : 1}]
+            dict set sizes ng $fingers
+        }
+        set key [list $model {*}$sizes]
+        if {![dict exists $shared $key]} {
+            dict set shared $key ${name}_[string tolower $instance]
+        }
+        dict set part cell [dict get $shared $key]
+        dict set part sizes $sizes
+        dict set parts $instance $part
+    }
+    return $parts
+}
+
+# ports of a cell in the output folder, from its subcircuit
+proc coalt::block::cellports {where cell} {
+    set folder [coalt::outdir]
+    foreach extension {spice mag} {
+        if {![file readable [file join $folder $cell.$extension]]} {
+            return -code error "$where is of $cell, which is neither a kit device that coalt draws\
+                nor a cell in $folder (no $cell.$extension)"
+        }
+    }
+    set path [file join $folder $cell.spice]
+    lassign [cards $path] cards
+    set card [lsearch -inline -nocase -regexp -index 1 $cards "^\\.subckt\\s+${cell}(\\s|$)"]
+    if {$card eq ""} {
+        return -code error "$where is of $cell, and $path holds no subcircuit $cell"
+    }
+    return [lrange [lindex $card 1] 2 end]
+}
+
+# rows of a placement file, bottom row first, each a list of instance and orientation
+proc coalt::block::placement {command path names} {
+    variable orientations
+    if {![file isfile $path] || ![file readable $path]} {
+        return -code error "$command: -place $path: no such file"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set rows {}
+    set seen {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set words [regsub {#.*} $line ""]
+        if {[catch {llength $words}] || [llength $words] % 2} {
+            return -code error "$command: $path line $number: expected pairs of instance and\
+                orientation, found \"[string trim $line]\""
+        }
+        if {![llength $words]} {
+            continue
+        }
+        set row {}
+        foreach {instance orientation} $words {
+            if {$instance ni $names} {
+                return -code error "$command: $path line $number: the netlist has no instance $instance"
+            }
+            if {![dict exists $orientations $orientation]} {
+                return -code error "$command: $path line $number: orientation $orientation of\
+                    $instance is not one of [join [dict keys $orientations] {, }]"
+            }
+            if {[dict exists $seen $instance]} {
+                return -code error "$command: $path line $number: $instance is placed twice\
+                    (first on line [dict get $seen $instance])"
+            }
+            dict set seen $instance $number
+            lappend row $instance $orientation
+        }
+        lappend rows $row
+    }
+    set missing [lmap instance $names {expr {[dict exists $seen $instance] ? [continue] : $instance}}]
+    if {[llength $missing]} {
+        return -code error "$command: $path places no row for [join $missing {, }]"
+    }
+    return $rows
+}
+
+# Draw the devices into the stage folder and read every cell's outline and
+# pins; returns a dict by cell. DRAWNVAR collects the cells drawn.
+proc coalt::block::draw {command path parts folder drawnvar} {
+    upvar 1 $drawnvar drawn
+    set geometry {}
+    dict for {instance part} $parts {
+        dict with part {}
+        if {[dict exists $geometry $cell]} {
+            continue
+        }
+        switch -- $kind {
+            transistor {
+                set options [list -dev $model -w [dict get $sizes w] -l [dict get $sizes l] \
+                    -nf [dict get $sizes ng]]
+                if {[catch {coalt::device $cell {*}$options} message]} {
+                    return -code error "$command: $path line $line: instance $instance: $message"
+                }
+                lappend drawn $cell
+                set source [file join [coalt::outdir] $cell.mag]
+            }
+            resistor {
+                if {[catch {resistor $cell $model [dict get $sizes w] [dict get $sizes l]} message]} {
+                    return -code error "$command: $path line $line: instance $instance: $message"
+                }
+                lappend drawn $cell ${cell}_device
+                set source [file join [coalt::outdir] $cell.mag]
+            }
+            cell {
+                set source [file join $folder $cell.mag]
+            }
+        }
+        dict set geometry $cell [outline "$command: $path line $line: instance $instance" \
+            $source $ports]
+    }
+    return $geometry
+}
+
+# outline and port pins of a saved cell, in nm
+proc coalt::block::outline {where path ports} {
+    lassign [coalt::layout::header $path] unit stamp box
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set pins {}
+    foreach {-> a b c d label} [regexp -all -inline -line \
+            {^rlabel metal2 (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        dict set pins $label [list $a $b $c $d]
+    }
+    if {![llength $box]} {
+        return -code error "$where: [file tail $path] holds no layout"
+    }
+    set box [lmap value $box {expr {round($value * $unit)}}]
+    lassign $box left bottom right top
+    set result {}
+    foreach port $ports {
+        if {![dict exists $pins $port]} {
+            return -code error "$where: [file tail $path] has no Metal2 pin $port"
+        }
+        set pin [lmap value [dict get $pins $port] {expr {round($value * $unit)}}]
+        lassign $pin a b c d
+        if {$d == $top} {
+            set side top
+        } elseif {$b == $bottom} {
+            set side bottom
+        } else {
+            return -code error "$where: pin $port of [file tail $path] is on neither its top nor its\
+                bottom edge"
+        }
+        dict set result $port [list [expr {($a + $c) / 2}] $b $d $side]
+    }
+    return [dict create box $box pins $result]
+}
+
+# A kit resistor drawn by the kit's generator as a cell of its own, inside a
+# cell that brings its terminals and its guard ring to Metal2 pins on the top edge
+proc coalt::block::resistor {cell model w l} {
+    variable resistors
+    set folder [coalt::outdir]
+    set device ${cell}_device
+    foreach value [list $w $l] option {w l} {
+        if {$value < 0.5 - 1e-9 || ![coalt::kit::ongrid $value]} {
+            return -code error "$option=${value}u must be at least 0.5 um and on the kit's 0.005 um grid"
+        }
+    }
+
+    # the kit's generator; bar 0 keeps the end contacts square (CntB.h1)
+    magic::load coalt_scratch -silent
+    if {$device in [magic::cellname list allcells]} {
+        magic::cellname delete $device
+    }
+    magic::cellname create $device
+    magic::load $device -silent
+    magic::box values 0 0 0 0
+    set values [magic::gencell_defaults $model sg13g2 [list w $w l $l bar 0]]
+    set values [sg13g2::${model}_check $values]
+    sg13g2::${model}_draw $values
+    magic::property library sg13g2
+    magic::property gencell $model
+    magic::property parameters $values
+    savehere $device $folder
+
+    # terminals at the two ends on the device's axis, the guard ring tied at
+    # the ring's top bar, which mirrors the bottom bar that carries the B label
+    set channel [open [file join $folder $device.mag]]
+    set text [read $channel]
+    close $channel
+    lassign [coalt::layout::header [file join $folder $device.mag]] unit
+    set labels {}
+    foreach {-> x y name} [regexp -all -inline -line {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \d+ (\S+)$} $text] {
+        dict set labels $name [list [expr {round($x * $unit)}] [expr {round($y * $unit)}]]
+    }
+    foreach name {R1 R2 B} {
+        if {![dict exists $labels $name]} {
+            return -code error "the kit's $model has no terminal $name"
+        }
+    }
+    set ring {}
+    foreach {-> a b c d} [regexp -all -inline -line {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} \
+            [lindex [regexp -inline {<< psubdiff >>\n(?:rect[^\n]*\n)+} $text] 0]] {
+        set ring [coalt::layout::grow $ring [lmap value [list $a $b $c $d] {expr {round($value * $unit)}}]]
+    }
+    lassign [lindex [coalt::layout::header [file join $folder $device.mag]] 2] left bottom
+    set shift [expr {10 * int(ceil(-$bottom * $unit / 10.0))}]
+    lassign [dict get $labels R1] x1 y1
+    lassign [dict get $labels R2] x2 y2
+    lassign [dict get $labels B] xb yb
+    if {$x1 != 0 || $x2 != 0} {
+        return -code error "the kit's $model is not centred on its axis"
+    }
+    set y1 [expr {($y1 + $shift) / 1000.0}]
+    set y2 [expr {($y2 + $shift) / 1000.0}]
+    set bar [expr {(-$yb + $shift) / 1000.0}]
+    set outer [expr {[lindex $ring 2] / 1000.0}]
+    set ringtop [expr {([lindex $ring 3] + $shift) / 1000.0}]
+
+    # Magic writes no EXTBlock over the resistor (the kit's DRC and LVS need
+    # it), so the drawn device goes out as GDS with its EXTBlock added, and comes
+    # back read-only so that Magic writes those GDS shapes unchanged
+    set poly {}
+    foreach {-> a b c d} [regexp -all -inline -line {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} \
+            [lindex [regexp -inline {<< poly >>\n(?:rect[^\n]*\n)+} $text] 0]] {
+        set poly [coalt::layout::grow $poly [lmap value [list $a $b $c $d] {expr {round($value * $unit)}}]]
+    }
+    lassign $poly a b c d
+    set grow 180
+    set gds [file join $folder $device.gds]
+    magic::load $device -silent
+    magic::select top cell
+    magic::gds write $gds
+    magic::load coalt_scratch -silent
+    magic::cellname delete $device
+    gds_boundary $gds 111 0 [list [expr {$a - $grow}] [expr {$b - $grow}] [expr {$c + $grow}] [expr {$d + $grow}]]
+    magic::gds readonly true
+    set status [catch {magic::gds read $gds} message]
+    magic::gds readonly false
+    if {$status} {
+        return -code error "cannot read back the GDS of the kit's $model: $message"
+    }
+    savehere $device $folder
+
+    coalt::layout::reset
+    coalt::layout::use $device XR 1 0 0 0 1 $shift
+    set pitch [coalt::kit::rule pin_pitch]
+    set half [expr {[coalt::kit::rule metal2_width] / 2.0}]
+    set via [coalt::kit::rule via]
+    set top [expr {$ringtop + [coalt::kit::rule pin_margin]}]
+    set pins [dict create PLUS 0.0 B $pitch MINUS [expr {3 * $pitch}]]
+
+    coalt::layout::rect metal2 -$half [expr {$y1 - 0.15}] $half $top
+
+    # the pad reaches the ring's outer edge, so it leaves no notch beside the corner
+    set pad [dict get $pins B]
+    coalt::layout::rect metal1 [expr {$pad - 0.16}] [expr {$bar - 0.13}] [expr {$outer - 0.07}] [expr {$bar + 0.13}]
+    coalt::layout::patch via1 $pad $bar $via
+    coalt::layout::rect metal2 [expr {$pad - $half}] [expr {$bar - 0.15}] [expr {$pad + $half}] $top
+
+    set pin [dict get $pins MINUS]
+    coalt::layout::rect metal2 -$half [expr {$y2 - $half}] [expr {$pin + $half}] [expr {$y2 + $half}]
+    coalt::layout::rect metal2 [expr {$pin - $half}] [expr {$y2 - $half}] [expr {$pin + $half}] $top
+
+    set ports [dict get $resistors $model]
+    set index 1
+    foreach port $ports {
+        set x [dict get $pins $port]
+        coalt::layout::pin $port metal2 $index [expr {$x - $half}] [expr {$top - 0.2}] [expr {$x + $half}] $top
+        incr index
+    }
+    coalt::layout::write $cell $folder [dict create coalt_command block coalt_device $model]
+    coalt::spice::write $cell $folder "coalt::block resistor $model w=${w}u l=${l}u" $ports \
+        [list "XR [join $ports] $model w=[coalt::spice::number $w]u l=[coalt::spice::number $l]u"]
+    return $cell
+}
+
+# Save a cell under its own name in FOLDER. Saved by path, Magic would rename
+# the cell to the path and refuse when a cell of that name is loaded.
+proc coalt::block::savehere {cell folder} {
+    set here [pwd]
+    cd $folder
+    set status [catch {
+        magic::load $cell -silent
+        magic::save $cell
+    } message]
+    cd $here
+    magic::load coalt_scratch -silent
+    if {$status || ![file exists [file join $folder $cell.mag]]} {
+        return -code error "Magic did not save $cell in $folder: $message"
+    }
+}
+
+# Add a rectangle, in nm, to the one structure of a GDS file that Magic wrote
+proc coalt::block::gds_boundary {path layer datatype rect} {
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set units [binary format H* 3e4189374bc6a7f03944b82fa09b5a54]
+    set offset 0
+    set end ""
+    set scaled 0
+    while {$offset + 4 <= [string length $data]} {
+        binary scan $data @${offset}Su1H4 length type
+        if {$length < 4} {
+            break
+        }
+        if {$type eq "0305" && [string range $data $offset+4 $offset+19] eq $units} {
+            set scaled 1
+        }
+        if {$type eq "0700"} {
+            set end $offset
+        }
+        incr offset $length
+    }
+    if {!$scaled || $end eq ""} {
+        return -code error "[file tail $path] is not a GDS file of 1 nm units with a structure"
+    }
+    lassign $rect x1 y1 x2 y2
+    set element [binary format SSSSSSSS 4 0x0800 6 0x0D02 $layer 6 0x0E02 $datatype]
+    append element [binary format SSI10 44 0x1003 [list $x1 $y1 $x2 $y1 $x2 $y2 $x1 $y2 $x1 $y1]]
+    append element [binary format SS 4 0x1100]
+    set data [string range $data 0 $end-1]$element[string range $data $end end]
+    set channel [open $path.part wb]
+    puts -nonewline $channel $data
+    close $channel
+    file rename -force $path.part $path
+}
+
+# Rows in netlist order, each filled up to the side of a square of the
+# cells' total area with their gaps
+proc coalt::block::default_rows {names parts geometry} {
+    set gap [expr {round([coalt::kit::rule cell_gap] * 1000)}]
+    set area 0.0
+    set widths {}
+    foreach instance $names {
+        lassign [dict get $geometry [dict get $parts $instance cell] box] left bottom right top
+        dict set widths $instance [expr {$right - $left}]
+        set area [expr {$area + double($right - $left + $gap) * ($top - $bottom + $gap)}]
+    }
+    set side [expr {sqrt($area)}]
+    set rows {}
+    set row {}
+    set width 0
+    foreach instance $names {
+        set next [expr {$width + ($width > 0 ? $gap : 0) + [dict get $widths $instance]}]
+        if {[llength $row] && $next > $side} {
+            lappend rows $row
+            set row {}
+            set next [dict get $widths $instance]
+        }
+        lappend row $instance N
+        set width $next
+    }
+    lappend rows $row
+    return $rows
+}
+
+# Place the rows, route every net and write the block into FOLDER
+proc coalt::block::build {command name circuit parts geometry rows folder} {
+    variable orientations
+    set grid [expr {round([coalt::kit::rule pin_pitch] * 1000)}]
+    set gap [expr {round([coalt::kit::rule cell_gap] * 1000)}]
+    set margin [expr {round([coalt::kit::rule channel_margin] * 1000)}]
+    set pitch [expr {round([coalt::kit::rule bus_pitch] * 1000)}]
+    set width [expr {round([coalt::kit::rule bus_width] * 1000)}]
+    set ports [dict get $circuit ports]
+
+    # x of every cell, snapped so that its pins stay on the routing grid, and
+    # the channel each pin faces: channel r lies below row r
+    set placed {}
+    set stubs {}
+    set heights {}
+    set right 0
+    foreach row $rows index [lsearch -all $rows *] {
+        set x 0
+        set height 0
+        foreach {instance orientation} $row {
+            set part [dict get $parts $instance]
+            set cell [dict get $geometry [dict get $part cell]]
+            lassign [dict get $cell box] left bottom right0 top
+            lassign [dict get $orientations $orientation] a b d e
+            if {$a > 0} {
+                set c [expr {$grid * int(ceil(double($x - $left) / $grid))}]
+                set x1 [expr {$left + $c}]
+            } else {
+                set c [expr {$grid * int(ceil(double($x + $right0) / $grid))}]
+                set x1 [expr {$c - $right0}]
+            }
+            set x [expr {$x1 + $right0 - $left + $gap}]
+            set right [expr {max($right, $x1 + $right0 - $left)}]
+            set height [expr {max($height, $top - $bottom)}]
+            dict set placed $instance [list $index $orientation $a $d $e $c $x1]
+        }
+        lappend heights $height
+    }
+
+    # stubs by channel: net, x, side and the instance's row
+    foreach instance [dict keys $placed] {
+        lassign [dict get $placed $instance] index orientation a d e c
+        set part [dict get $parts $instance]
+        set cell [dict get $geometry [dict get $part cell]]
+        foreach port [dict get $part ports] net [dict get $part nets] {
+            lassign [dict get $cell pins $port] px py1 py2 side
+            set x [expr {$a * $px + $c}]
+            if {($side eq "top") == ($e > 0)} {
+                set channelindex [expr {$index + 1}]
+                set direction up
+            } else {
+                set channelindex $index
+                set direction down
+            }
+            dict lappend stubs $channelindex [list $net $x $direction $instance $port]
+        }
+    }
+
+    # tracks: nets that leave only upwards lowest, nets that only come down highest
+    set tracks {}
+    set crossing {}
+    set count [llength $rows]
+    for {set k 0} {$k <= $count} {incr k} {
+        set weights {}
+        if {[dict exists $stubs $k]} {
+            foreach stub [dict get $stubs $k] {
+                lassign $stub net x direction
+                dict incr weights $net [expr {$direction eq "up" ? -1 : 1}]
+                dict set crossing $net $k 1
+            }
+        }
+        set order [lsort -stride 2 -index 1 -integer [lsort -stride 2 -index 0 $weights]]
+        dict set tracks $k [dict keys $order]
+    }
+
+    # rows bottom up, each above the channel below it
+    set y 0
+    set bottoms {}
+    set channels {}
+    for {set k 0} {$k <= $count} {incr k} {
+        set used [llength [dict get $tracks $k]]
+        set size [expr {$used ? 2 * $margin + $used * $pitch : ($k == 0 || $k == $count ? 0 : 2 * $margin)}]
+        dict set channels $k $y
+        set y [expr {10 * int(ceil(($y + $size) / 10.0))}]
+        if {$k < $count} {
+            lappend bottoms $y
+            set y [expr {$y + [lindex $heights $k]}]
+        }
+    }
+    set blocktop $y
+
+    # spines right of the rows, for the ports and for nets in more than one channel
+    set spines {}
+    set nets [lsort -unique [concat $ports [dict keys $crossing]]]
+    set spinex [expr {$grid * int(ceil(double($right + 2 * $margin) / $grid))}]
+    foreach net [concat $ports [lsort [lmap net $nets {expr {$net in $ports ? [continue] : $net}}]]] {
+        if {![dict exists $crossing $net]} {
+            return -code error "$command: net $net cannot be routed: it is a port of $name and no\
+                instance connects to it"
+        }
+        if {$net in $ports || [dict size [dict get $crossing $net]] > 1} {
+            dict set spines $net $spinex
+            set spinex [expr {$spinex + $pitch}]
+        }
+    }
+
+    coalt::layout::reset
+    set half [expr {round([coalt::kit::rule metal2_width] * 500)}]
+    set via [coalt::kit::rule via]
+    foreach instance [dict keys $placed] {
+        lassign [dict get $placed $instance] index orientation a d e c
+        set part [dict get $parts $instance]
+        lassign [dict get $geometry [dict get $part cell] box] left bottom right0 top
+        set f [expr {$e > 0 ? [lindex $bottoms $index] - $bottom : [lindex $bottoms $index] + $top}]
+        set f [expr {10 * round($f / 10.0)}]
+        dict set placed $instance [concat [dict get $placed $instance] $f]
+        coalt::layout::use [dict get $part cell] $instance $a 0 $c 0 $e $f
+    }
+
+    # Metal2 stubs from the pins to the Metal3 tracks, whose ends reach the spine
+    set spans {}
+    set trackys {}
+    set vertical {}
+    for {set k 0} {$k <= $count} {incr k} {
+        if {![dict exists $stubs $k]} {
+            continue
+        }
+        set base [expr {[dict get $channels $k] + $margin + $width / 2}]
+        foreach net [dict get $tracks $k] position [lsearch -all [dict get $tracks $k] *] {
+            dict set trackys $net $k [expr {$base + $position * $pitch}]
+        }
+        foreach stub [dict get $stubs $k] {
+            lassign $stub net x direction instance port
+            lassign [dict get $placed $instance] index orientation a d e c x1 f
+            set part [dict get $parts $instance]
+            lassign [dict get $geometry [dict get $part cell] pins $port] px py1 py2
+            set ty [dict get $trackys $net $k]
+            if {$direction eq "up"} {
+                set from [expr {min($e * $py1 + $f, $e * $py2 + $f)}]
+                set to [expr {$ty + 150}]
+            } else {
+                set from [expr {$ty - 150}]
+                set to [expr {max($e * $py1 + $f, $e * $py2 + $f)}]
+            }
+            foreach other $vertical {
+                lassign $other otherk othernet otherx otherfrom otherto
+                if {$otherk == $k && $otherx == $x && $othernet ne $net &&
+                        $from < $otherto + 300 && $otherfrom < $to + 300} {
+                    return -code error "$command: net $net cannot be routed: its stub at x =\
+                        [coalt::layout::um $x] in the channel below row $k crosses the stub of net $othernet"
+                }
+            }
+            lappend vertical [list $k $net $x $from $to]
+            dict lappend spans $net [list $k $x]
+        }
+    }
+    foreach item $vertical {
+        lassign $item k net x from to
+        if {[llength [dict get $spans $net]] < 2 && ![dict exists $spines $net]} {
+            continue
+        }
+        coalt::layout::rect metal2 [expr {($x - $half) / 1000.0}] [expr {$from / 1000.0}] \
+            [expr {($x + $half) / 1000.0}] [expr {$to / 1000.0}]
+        coalt::layout::patch via2 [expr {$x / 1000.0}] [expr {[dict get $trackys $net $k] / 1000.0}] $via
+    }
+    dict for {net places} $spans {
+        set channelsof [lsort -integer -unique [lmap place $places {lindex $place 0}]]
+        foreach k $channelsof {
+            set xs [lmap place $places {expr {[lindex $place 0] == $k ? [lindex $place 1] : [continue]}}]
+            if {[dict exists $spines $net]} {
+                lappend xs [dict get $spines $net]
+            }
+            if {[llength $xs] < 2} {
+                continue
+            }
+            set ty [dict get $trackys $net $k]
+            coalt::layout::rect metal3 [expr {([tcl::mathfunc::min {*}$xs] - 150) / 1000.0}] \
+                [expr {($ty - $width / 2) / 1000.0}] [expr {([tcl::mathfunc::max {*}$xs] + 150) / 1000.0}] \
+                [expr {($ty + $width / 2) / 1000.0}]
+        }
+    }
+
+    # Metal4 spines with a Via3 on each track, ports up to the top edge
+    set top [expr {$blocktop + $margin}]
+    dict for {net x} $spines {
+        set ys [dict values [dict get $trackys $net]]
+        foreach ty $ys {
+            coalt::layout::patch via3 [expr {$x / 1000.0}] [expr {$ty / 1000.0}] $via
+        }
+        set low [expr {[tcl::mathfunc::min {*}$ys] - 150}]
+        set high [expr {$net in $ports ? $top : [tcl::mathfunc::max {*}$ys] + 150}]
+        coalt::layout::rect metal4 [expr {($x - 150) / 1000.0}] [expr {$low / 1000.0}] \
+            [expr {($x + 150) / 1000.0}] [expr {$high / 1000.0}]
+    }
+    set index 1
+    foreach net $ports {
+        set x [dict get $spines $net]
+        coalt::layout::pin $net metal4 $index [expr {($x - 150) / 1000.0}] [expr {($top - 300) / 1000.0}] \
+            [expr {($x + 150) / 1000.0}] [expr {$top / 1000.0}]
+        incr index
+    }
+
+    set rowtext [lmap row $rows {join $row}]
+    coalt::layout::write $name $folder [dict create coalt_command block coalt_rows [join $rowtext ", "]]
+    return $name
+}
+
+# the input's own subcircuit, copied line for line
+proc coalt::block::copy {circuit netlist call path} {
+    lassign [cards $netlist] cards lines
+    set text "* copied by coalt::block from [file tail $netlist]: $call\n"
+    foreach line [lrange $lines [dict get $circuit first]-1 [dict get $circuit last]-1] {
+        append text $line\n
+    }
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# drop cells of the block from Magic's memory, so that later loads read their files
+proc coalt::block::forget {cells} {
+    magic::load coalt_scratch -silent
+    foreach cell $cells {
+        if {$cell in [magic::cellname list allcells]} {
+            magic::cellname delete $cell
+        }
+    }
+}
