@@ -9,8 +9,9 @@ MAG := $(BUILD)/mag
 export TCLLIBPATH := $(CURDIR)/tcl
 
 LIBRARY := $(wildcard tcl/coalt/*.tcl)
-CELLS := sinkdac cmp1_in mc1 scn ota1_in s5 s5_bare c1 lib_pmirror lib_interdigit lib_row lib_m00 lib_m24 lib_m32 lib_m33 lib_m30 lib_m39
+CELLS := sinkdac cmp1_in mc1 scn ota1_in s5 s5_bare c1 lib_pmirror lib_interdigit lib_row lib_m00 lib_m24 lib_m32 lib_m33 lib_m30 lib_m39 sink_bias lib_btied
 SCRIPTS := design/stim_channel/cells.tcl design/library/cells.tcl
+NETLISTS := design/stim_channel/sink_bias.spice design/library/lib_btied.spice design/library/lib_btied.place
 SIZES := $(BUILD)/sizes.tcl
 STUDY := $(wildcard tcl/study/*.tcl)
 
@@ -27,7 +28,7 @@ $(SIZES): $(STUDY) signoff/stim_channel.limits.toml design/stim_channel/stim_cha
 	    -report $(BUILD)/study/unit_sizing_table.rst
 	mv $@.part $@
 
-$(MAG)/.built: $(SCRIPTS) $(LIBRARY) $(SIZES)
+$(MAG)/.built: $(SCRIPTS) $(NETLISTS) $(LIBRARY) $(SIZES)
 	mkdir -p $(MAG)
 	for script in $(SCRIPTS); do \
 	    (cd $(MAG) && COALT_SIZES=$(CURDIR)/$(SIZES) COALT_SCRIPT=$(CURDIR)/$$script $(MAGIC) $(CURDIR)/tcl/batch.tcl < /dev/null > cells.out 2>&1) || { cat $(MAG)/cells.out; exit 1; }; \

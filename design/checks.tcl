@@ -28,6 +28,8 @@ foreach {check cell} {
     ring ota1_in
     ring {s5 -psub VSS -nwell VDD}
     ring {s5_bare -psub VSS -nwell VDD}
+    ring {sink_bias -psub VSS -nwell VDD}
+    ring {lib_btied -psub VSS}
 } {
     if {[catch {coalt::check $check {*}$cell}]} {
         incr failed

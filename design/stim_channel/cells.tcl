@@ -20,3 +20,6 @@ coalt::tgate s5_bare -dummy none
 
 # hold capacitor C1 of the source, as typed in the requirements
 coalt::capbank c1 -dev cap_cmim -total 4p -unit 8x8
+
+# the sink's bias network and OTA1, placed by the default rule from its own netlist
+coalt::block sink_bias -netlist [file join [file dirname [info script]] sink_bias.spice]

@@ -39,7 +39,7 @@ proc coalt::block {name args} {
         if {$placefile eq ""} {
             set rows [coalt::block::default_rows [dict keys $instances] $parts $geometry]
         }
-        coalt::block::build $command $name $circuit $parts $geometry $rows $stage
+        coalt::block::build $command $name $circuit $parts $geometry $rows $stage $folder
     } message options]
     set coalt::outdir $saved
     if {$status} {
@@ -572,8 +572,9 @@ proc coalt::block::default_rows {names parts geometry} {
     return $rows
 }
 
-# Place the rows, route every net and write the block into FOLDER
-proc coalt::block::build {command name circuit parts geometry rows folder} {
+# Place the rows, route every net and write the block into FOLDER; cells of
+# the netlist are read from OUTPUT
+proc coalt::block::build {command name circuit parts geometry rows folder output} {
     variable orientations
     set grid [expr {round([coalt::kit::rule pin_pitch] * 1000)}]
     set gap [expr {round([coalt::kit::rule cell_gap] * 1000)}]
@@ -688,7 +689,8 @@ proc coalt::block::build {command name circuit parts geometry rows folder} {
         set f [expr {$e > 0 ? [lindex $bottoms $index] - $bottom : [lindex $bottoms $index] + $top}]
         set f [expr {10 * round($f / 10.0)}]
         dict set placed $instance [concat [dict get $placed $instance] $f]
-        coalt::layout::use [dict get $part cell] $instance $a 0 $c 0 $e $f
+        set source [expr {[dict get $part kind] eq "cell" ? $output : ""}]
+        coalt::layout::use [dict get $part cell] $instance $a 0 $c 0 $e $f $source
     }
 
     # Metal2 stubs from the pins to the Metal3 tracks, whose ends reach the spine

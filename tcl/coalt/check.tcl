@@ -485,20 +485,28 @@ proc coalt::check::ring_judge {layers devices rails} {
 proc coalt::check::ring {name args} {
     set rails [coalt::options::parse "coalt::check ring" {-psub B -nwell B} {} $args]
     set rails [dict create psub [dict get $rails -psub] nwell [dict get $rails -nwell]]
-    set devices [read_ext [extract $name]]
 
-    # flatten into a scratch cell and read its geometry back from disk
+    # A block's transistors sit in its subcells, so the cell is flattened
+    # before it is extracted. Only the top cell's labels are kept, because the
+    # subcells' B labels would compete with the rail names.
     set folder [file join [coalt::outdir] check]
+    file mkdir $folder
     set flat coalt_flat_$name
+    file delete -force [file join $folder $flat.ext]
     magic::load coalt_scratch -silent
     if {$flat in [magic::cellname list allcells]} {
         magic::cellname delete $flat
     }
     reload $name
-    magic::flatten $flat
+    magic::flatten -dotoplabels $flat
     magic::load $flat -silent
+    magic::select top cell
+    magic::extract path $folder
+    magic::extract all
+    magic::extract path .
     magic::save [file join $folder $flat]
     magic::load coalt_scratch -silent
     magic::cellname delete $flat
+    set devices [read_ext [cellfile check/$flat ext]]
     return [ring_judge [read_mag [file join $folder $flat.mag]] $devices $rails]
 }

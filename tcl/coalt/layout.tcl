@@ -64,13 +64,14 @@ proc coalt::layout::pin {name layer index x1 y1 x2 y2} {
 }
 
 # a subcell placed by Magic's transform: x' = a x + b y + c, y' = d x + e y + f,
-# with c and f in nm on the 10 nm grid; its .mag must be in the folder of the cell
-proc coalt::layout::use {cell instance a b c d e f} {
+# with c and f in nm on the 10 nm grid. Its .mag is in SOURCE, by default the
+# folder that the cell is written to.
+proc coalt::layout::use {cell instance a b c d e f {source ""}} {
     variable uses
     if {$c % 10 || $f % 10} {
         return -code error "coalt::layout: $instance is placed off the 10 nm grid"
     }
-    lappend uses [list $cell $instance $a $b $c $d $e $f]
+    lappend uses [list $cell $instance $a $b $c $d $e $f $source]
 }
 
 proc coalt::layout::bbox {} {
@@ -203,8 +204,11 @@ proc coalt::layout::insert_uses {path folder uses} {
     lassign [header $path] unit
     set text ""
     foreach use $uses {
-        lassign $use child instance a b c d e f
-        lassign [header [file join $folder $child.mag]] childunit stamp box
+        lassign $use child instance a b c d e f source
+        if {$source eq ""} {
+            set source $folder
+        }
+        lassign [header [file join $source $child.mag]] childunit stamp box
         set box [lmap value $box {expr {round($value * $childunit / $unit)}}]
         append text "use $child $instance\ntimestamp $stamp\n"
         append text "transform $a $b [expr {round($c / $unit)}] $d $e [expr {round($f / $unit)}]\n"
