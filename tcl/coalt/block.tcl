@@ -30,12 +30,12 @@ proc coalt::block {name args} {
     set saved $coalt::outdir
     set folder [coalt::outdir]
     set stage [file join $folder .coalt_block_$name]
+    coalt::block::forget $name
     file delete -force $stage
     file mkdir $stage
-    set drawn {}
     set status [catch {
         coalt::outdir $stage
-        set geometry [coalt::block::draw $command $netlist $parts $folder drawn]
+        set geometry [coalt::block::draw $command $netlist $parts $folder]
         if {$placefile eq ""} {
             set rows [coalt::block::default_rows [dict keys $instances] $parts $geometry]
         }
@@ -43,7 +43,7 @@ proc coalt::block {name args} {
     } message options]
     set coalt::outdir $saved
     if {$status} {
-        coalt::block::forget [concat [list $name] $drawn]
+        coalt::block::forget $name
         file delete -force $stage
         return -options $options $message
     }
@@ -53,7 +53,7 @@ proc coalt::block {name args} {
     if {![file exists $spice] || [file normalize $spice] ne [file normalize $netlist]} {
         coalt::block::copy $circuit $netlist $call [file join $stage $name.spice]
     }
-    coalt::block::forget [concat [list $name] $drawn]
+    coalt::block::forget $name
     foreach path [glob -nocomplain -directory $stage *] {
         set target [file join $folder [file tail $path]]
         if {[file extension $path] eq ".mag"} {
@@ -125,6 +125,10 @@ proc coalt::block::subcircuit {command path name} {
         if {[regexp -nocase {^\.ends(\s|$)} $text]} {
             set last $number
             break
+        }
+        if {[regexp -nocase {^\.subckt(\s|$)} $text]} {
+            return -code error "$command: $path line $first: subcircuit $name has no .ends before\
+                the .subckt on line $number"
         }
         if {![regexp -nocase {^x} $text]} {
             return -code error "$command: $path line $number: cannot read \"$text\";\
@@ -299,9 +303,8 @@ proc coalt::block::placement {command path names} {
 }
 
 # Draw the devices into the stage folder and read every cell's outline and
-# pins; returns a dict by cell. DRAWNVAR collects the cells drawn.
-proc coalt::block::draw {command path parts folder drawnvar} {
-    upvar 1 $drawnvar drawn
+# pins; returns a dict by cell
+proc coalt::block::draw {command path parts folder} {
     set geometry {}
     dict for {instance part} $parts {
         dict with part {}
@@ -315,14 +318,12 @@ proc coalt::block::draw {command path parts folder drawnvar} {
                 if {[catch {coalt::device $cell {*}$options} message]} {
                     return -code error "$command: $path line $line: instance $instance: $message"
                 }
-                lappend drawn $cell
                 set source [file join [coalt::outdir] $cell.mag]
             }
             resistor {
                 if {[catch {resistor $cell $model [dict get $sizes w] [dict get $sizes l]} message]} {
                     return -code error "$command: $path line $line: instance $instance: $message"
                 }
-                lappend drawn $cell ${cell}_device
                 set source [file join [coalt::outdir] $cell.mag]
             }
             cell {
@@ -793,12 +794,27 @@ proc coalt::block::copy {circuit netlist call path} {
     close $channel
 }
 
-# drop cells of the block from Magic's memory, so that later loads read their files
-proc coalt::block::forget {cells} {
+# Drop the block and the cells named after it from Magic's memory, parents
+# first, so that later loads read their files. Magic keeps a cell that a
+# loaded parent still uses, and a cell that a check loaded by path carries
+# the path as its name.
+proc coalt::block::forget {name} {
     magic::load coalt_scratch -silent
-    foreach cell $cells {
-        if {$cell in [magic::cellname list allcells]} {
-            magic::cellname delete $cell
+    set cells {}
+    foreach cell [magic::cellname list allcells] {
+        set tail [file tail $cell]
+        if {$tail eq $name} {
+            set rank 0
+        } elseif {[string match ${name}_*_device $tail]} {
+            set rank 2
+        } elseif {[string match ${name}_* $tail]} {
+            set rank 1
+        } else {
+            continue
         }
+        lappend cells [list $rank $cell]
+    }
+    foreach entry [lsort -index 0 -integer $cells] {
+        magic::cellname delete [lindex $entry 1]
     }
 }

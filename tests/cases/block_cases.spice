@@ -1,0 +1,47 @@
+* coalt::block test inputs, one subcircuit for each case
+
+.subckt bad_line A B VSS
+X1 A B VSS VSS sg13_hv_nmos w=1u l=0.45u
+M2 B A VSS VSS sg13_hv_nmos w=1u l=0.45u
+.ends bad_line
+
+.subckt bad_word A B VSS
+X1 A B VSS VSS sg13_hv_nmos w=1u l=0.45u
+X2 B A w=1u VSS VSS sg13_hv_nmos
+.ends bad_word
+
+.subckt unknown_cell A B VSS
+X1 A B VSS VSS sg13_hv_nmos w=1u l=0.45u
+X2 A B VSS VSS nokit_cell
+.ends unknown_cell
+
+.subckt wrong_count A B VSS
+X1 A B VSS sg13_hv_nmos w=1u l=0.45u
+.ends wrong_count
+
+.subckt multiplied A B VSS
+X1 A B VSS VSS sg13_hv_nmos w=1u l=0.45u m=2
+.ends multiplied
+
+.subckt too_short A B VSS
+X1 A B VSS VSS sg13_hv_nmos w=1u l=0.44u
+.ends too_short
+
+.subckt open_port A B C VSS
+X1 A B VSS VSS sg13_hv_nmos w=1u l=0.45u
+.ends open_port
+
+.subckt no_ends A B VSS
+X1 A B VSS VSS sg13_hv_nmos w=1u l=0.45u
+
+* P leaves the lower device upwards where Q comes down from the flipped one,
+* and P needs the higher track
+.subckt clash P Q VSS
+X1 P Q Q VSS sg13_hv_nmos w=1u l=0.45u
+X2 Q P P VSS sg13_hv_nmos w=1u l=0.45u
+.ends clash
+
+.subckt pair_of_devices P Q VSS
+X1 P Q Q VSS sg13_hv_nmos w=1u l=0.45u
+X2 Q P VSS VSS sg13_hv_nmos w=1u l=0.45u
+.ends pair_of_devices

@@ -1,0 +1,210 @@
+package require tcltest 2.5
+namespace import tcltest::*
+source [file join [file dirname [info script]] common.tcl]
+
+set cases [file normalize [file join [file dirname [info script]] .. cases]]
+set design [file normalize [file join [file dirname [info script]] .. .. design]]
+set sinkbias [file join $design stim_channel sink_bias.spice]
+
+proc readfile {path} {
+    set channel [open $path rb]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# names and contents of every file in a folder
+proc snapshot {folder} {
+    set result {}
+    foreach name [files $folder] {
+        lappend result $name [readfile [file join $folder $name]]
+    }
+    return $result
+}
+
+# a bad call in a folder that already holds a file; returns whether it
+# failed, whether the folder is as it was, and the message
+proc badblock {args} {
+    set folder [scratch]
+    set channel [open [file join $folder keep.txt] w]
+    puts $channel "left alone"
+    close $channel
+    set before [snapshot $folder]
+    coalt::outdir $folder
+    set failed [catch {coalt::block {*}$args} message]
+    coalt::outdir ""
+    set hidden [glob -nocomplain -directory $folder -types hidden .coalt*]
+    return [list $failed [expr {[snapshot $folder] eq $before && ![llength $hidden]}] $message]
+}
+
+proc instances {path} {
+    set result {}
+    foreach {-> cell instance transform} [regexp -all -inline -line \
+            {^use (\S+) (\S+)\ntimestamp \d+\ntransform (.*)$} [readfile $path]] {
+        lappend result $instance [lmap index {0 1 3 4} {lindex $transform $index}]
+    }
+    return $result
+}
+
+# the call as typed
+
+test block-as-typed {from the netlist's own folder the input file is left byte for byte} -body {
+    set folder [scratch]
+    file copy $sinkbias $folder
+    set before [readfile [file join $folder sink_bias.spice]]
+    set here [pwd]
+    cd $folder
+    set status [catch {
+        coalt::block sink_bias -netlist sink_bias.spice
+        coalt::check ring sink_bias -psub VSS -nwell VDD
+    } message]
+    cd $here
+    list $status [expr {[readfile [file join $folder sink_bias.spice]] eq $before}] \
+        [file exists [file join $folder sink_bias.mag]] \
+        [llength [glob -nocomplain -directory $folder -types hidden .coalt*]]
+} -result {0 1 1 0}
+
+test block-default-rows {rows in netlist order, each filled up to the side of the square} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::block sink_bias -netlist $sinkbias
+    coalt::outdir ""
+    set rows {}
+    foreach {instance transform} [instances [file join $folder sink_bias.mag]] {
+        lappend rows $transform
+    }
+    list [dict size [instances [file join $folder sink_bias.mag]]] [lsort -unique $rows] \
+        [regexp -line {^string coalt_rows (.*)$} [readfile [file join $folder sink_bias.mag]] -> text] $text
+} -result {17 {{1 0 0 1}} 1 {XB1 N XB2 N XB3 N XB4 N XB5 N XB6 N, XB7 N XRN1 N XRN2 N XB8 N XRP1 N XRP2 N XA1 N, XA2 N XA3 N XA4 N XA5 N}}
+
+test block-default-side {a row takes the next cell while it stays within the side} -body {
+    set parts {}
+    set geometry {}
+    foreach name {a b c d} {
+        dict set parts $name cell $name
+        dict set geometry $name box {0 0 10000 10000}
+    }
+    # four 10 um cells with 2 um gaps: a side of 24 um holds two in a row
+    coalt::block::default_rows {a b c d} $parts $geometry
+} -result {{a N b N} {c N d N}}
+
+test block-default-past-side {a cell that would end past the side starts a new row} -body {
+    set parts {}
+    set geometry {}
+    foreach name {a b c} {
+        dict set parts $name cell $name
+    }
+    # with B of width w between two 10 um cells, the side is sqrt(312 + 12 w)
+    # and A and B fit in it up to w = 8.283 um
+    dict set geometry a box {0 0 10000 10000}
+    dict set geometry b box {0 0 8280 10000}
+    dict set geometry c box {0 0 10000 10000}
+    set fits [coalt::block::default_rows {a b c} $parts $geometry]
+    dict set geometry b box {0 0 8290 10000}
+    list $fits [coalt::block::default_rows {a b c} $parts $geometry]
+} -result {{{a N b N} {c N}} {{a N} {b N} {c N}}}
+
+test block-copy {written elsewhere, the subcircuit is the input's own lines} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::block pair_of_devices -netlist [file join $cases block_cases.spice]
+    coalt::outdir ""
+    lrange [split [readfile [file join $folder pair_of_devices.spice]] \n] 1 end
+} -result {{.subckt pair_of_devices P Q VSS} {X1 P Q Q VSS sg13_hv_nmos w=1u l=0.45u} {X2 Q P VSS VSS sg13_hv_nmos w=1u l=0.45u} {.ends pair_of_devices} {}}
+
+test block-shared-cells {equal devices share one cell named after the first} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::block sink_bias -netlist $sinkbias
+    coalt::outdir ""
+    lsort [lmap name [files $folder] {expr {[file extension $name] eq ".mag" ? $name : [continue]}}]
+} -result {sink_bias.mag sink_bias_xa3.mag sink_bias_xb1.mag sink_bias_xb2.mag sink_bias_xb5.mag sink_bias_xb6.mag sink_bias_xb7.mag sink_bias_xb8.mag sink_bias_xrn1.mag sink_bias_xrn1_device.mag}
+
+# a placement file
+
+test block-place {rows and orientations as the file gives them, rings on the rails} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::block sink_bias -netlist $sinkbias -place [file join $cases sink_bias_flipped.place]
+    set ring [coalt::check ring sink_bias -psub VSS -nwell VDD]
+    coalt::outdir ""
+    set placed [instances [file join $folder sink_bias.mag]]
+    list $ring [dict get $placed XB5] [dict get $placed XRN1] [dict get $placed XA1] [dict get $placed XA3]
+} -result {PASS {-1 0 0 1} {1 0 0 1} {1 0 0 -1} {-1 0 0 -1}}
+
+# bad inputs: each names the file, line or net, and leaves the folder as it was
+
+test block-no-netlist {a netlist that does not exist} -body {
+    badblock sink_bias -netlist [file join $cases nosuch.spice]
+} -match glob -result {1 1 {coalt::block: -netlist */nosuch.spice: no such file}}
+
+test block-no-netlist-option {no -netlist at all} -body {
+    badblock sink_bias
+} -result {1 1 {coalt::block: -netlist is required}}
+
+test block-no-subcircuit {a subcircuit that the file does not hold} -body {
+    badblock nosuch -netlist [file join $cases block_cases.spice]
+} -match glob -result {1 1 {coalt::block: */block_cases.spice holds no subcircuit nosuch (it holds bad_line, bad_word, *)}}
+
+test block-unknown-cell {an instance of a cell that is neither a kit device nor built} -body {
+    badblock unknown_cell -netlist [file join $cases block_cases.spice]
+} -match glob -result {1 1 {coalt::block: */block_cases.spice line 15: instance X2 is of nokit_cell, which is neither a kit device that coalt draws nor a cell in * (no nokit_cell.spice)}}
+
+test block-bad-line {a line that is not an instance} -body {
+    badblock bad_line -netlist [file join $cases block_cases.spice]
+} -match glob -result {1 1 {coalt::block: */block_cases.spice line 5: cannot read "M2 B A VSS VSS sg13_hv_nmos w=1u l=0.45u"; a block holds only X instances}}
+
+test block-bad-word {a net after the parameters} -body {
+    badblock bad_word -netlist [file join $cases block_cases.spice]
+} -match glob -result {1 1 {coalt::block: */block_cases.spice line 10: cannot read "VSS" in instance X2}}
+
+test block-no-ends {a subcircuit without .ends} -body {
+    badblock no_ends -netlist [file join $cases block_cases.spice]
+} -match glob -result {1 1 {coalt::block: */block_cases.spice line 34: subcircuit no_ends has no .ends before the .subckt on line 39}}
+
+test block-wrong-count {a transistor with three nets} -body {
+    badblock wrong_count -netlist [file join $cases block_cases.spice]
+} -match glob -result {1 1 {coalt::block: */block_cases.spice line 19: instance X1 has 3 nets, and sg13_hv_nmos has 4 ports (D G S B)}}
+
+test block-multiplied {m= is refused, instances are repeated instead} -body {
+    badblock multiplied -netlist [file join $cases block_cases.spice]
+} -match glob -result {1 1 {coalt::block: */block_cases.spice line 23: instance X1: sg13_hv_nmos takes w, l, ng, not m}}
+
+test block-too-short {a device size that coalt::device refuses names the line} -body {
+    badblock too_short -netlist [file join $cases block_cases.spice]
+} -match glob -result {1 1 {coalt::block: */block_cases.spice line 27: instance X1: coalt::device: -l 0.44 is under the kit's minimum length of 0.45 um}}
+
+test block-open-port {a port that no instance connects} -body {
+    badblock open_port -netlist [file join $cases block_cases.spice]
+} -result {1 1 {coalt::block: net C cannot be routed: it is a port of open_port and no instance connects to it}}
+
+test block-clash {stubs that cross in a channel name the net} -body {
+    badblock clash -netlist [file join $cases block_cases.spice] -place [file join $cases block_clash.place]
+} -match glob -result {1 1 {coalt::block: net Q cannot be routed: its stub at x = *um in the channel below row 1 crosses the stub of net P}}
+
+test block-place-twice {an instance placed twice} -body {
+    badblock pair_of_devices -netlist [file join $cases block_cases.spice] -place [file join $cases block_twice.place]
+} -match glob -result {1 1 {coalt::block: */block_twice.place line 2: X1 is placed twice (first on line 1)}}
+
+test block-place-missing {an instance the file leaves out} -body {
+    badblock pair_of_devices -netlist [file join $cases block_cases.spice] -place [file join $cases block_missing.place]
+} -match glob -result {1 1 {coalt::block: */block_missing.place places no row for X2}}
+
+test block-place-orientation {an orientation that is not drawn} -body {
+    badblock pair_of_devices -netlist [file join $cases block_cases.spice] -place [file join $cases block_orientation.place]
+} -match glob -result {1 1 {coalt::block: */block_orientation.place line 1: orientation E of X2 is not one of N, FN, FS, S}}
+
+test block-place-odd {an instance without its orientation} -body {
+    badblock pair_of_devices -netlist [file join $cases block_cases.spice] -place [file join $cases block_odd.place]
+} -match glob -result {1 1 {coalt::block: */block_odd.place line 1: expected pairs of instance and orientation, found "X1 N X2"}}
+
+test block-place-stranger {an instance that the netlist does not hold} -body {
+    badblock pair_of_devices -netlist [file join $cases block_cases.spice] -place [file join $cases block_stranger.place]
+} -match glob -result {1 1 {coalt::block: */block_stranger.place line 1: the netlist has no instance X3}}
+
+test block-place-no-file {a placement file that does not exist} -body {
+    badblock pair_of_devices -netlist [file join $cases block_cases.spice] -place [file join $cases nosuch.place]
+} -match glob -result {1 1 {coalt::block: -place */nosuch.place: no such file}}
+
+scratch_cleanup
+cleanupTests
