@@ -1,9 +1,10 @@
 coalt library manual
 ====================
 
-coalt draws matched device arrays for the 3.3 V transistors of the IHP SG13G2 process inside Magic.
+coalt draws matched device arrays for the 3.3 V transistors of the IHP SG13G2 process inside Magic,
+and blocks placed and wired from their netlists.
 Every command draws one cell and writes two files into the current folder: the layout ``NAME.mag``
-and the SPICE subcircuit ``NAME.spice``. Both come from the same placement, so every dummy and every
+and the SPICE subcircuit ``NAME.spice``. ``coalt::block`` also writes the cells of its devices. Both come from the same placement, so every dummy and every
 ring tap is in the subcircuit and LVS sees the same devices as the layout.
 
 The package is loaded after the kit's rc file::
@@ -530,6 +531,179 @@ The hold capacitor C1 of the source, as the requirements type it::
 
     coalt::capbank c1 -dev cap_cmim -total 4p -unit 8x8
 
+coalt::block
+------------
+
+::
+
+    coalt::block NAME -netlist FILE ?-place FILE?
+
+reads the subcircuit NAME from a SPICE netlist, draws a cell for each instance, places the cells in
+rows and wires every net. The block's own layout is ``NAME.mag``, with the drawn cells as subcells,
+and the cells of its devices are written beside it. The call as the channel's users type it works
+from the netlist's own folder::
+
+    coalt::block sink_bias -netlist sink_bias.spice
+
+.. list-table:: Options
+   :header-rows: 1
+
+   * - option
+     - values
+     - default
+   * - ``-netlist``
+     - a SPICE file that holds ``.subckt NAME``
+     - required
+   * - ``-place``
+     - a placement file
+     - rows by the default rule
+
+The block adds nothing to the netlist it reads. Its subcircuit ``NAME.spice`` is a copy of the
+input's lines from ``.subckt`` to ``.ends``, and where ``NAME.spice`` in the output folder is the
+input file itself, that file is left exactly as it was. LVS compares the block's layout with the
+input netlist and the cells' own subcircuits, never with the copy, so a reading error of the block
+cannot appear on both sides.
+
+Instances
+~~~~~~~~~
+
+Every line between ``.subckt`` and ``.ends`` must be an X instance: its nets, then a device or cell
+name, then ``key=value`` parameters. Comment lines and ``+`` continuations are read as in SPICE.
+
+.. list-table:: What each instance is drawn as
+   :header-rows: 1
+
+   * - instance of
+     - parameters
+     - drawn by
+     - cell
+   * - ``sg13_hv_nmos``, ``sg13_hv_pmos``
+     - ``w``, ``l``, ``ng`` (default 1)
+     - ``coalt::device`` with ``-nf`` set to ``ng`` and the device's own ring
+     - ``NAME_x``, after the first instance x of that model and size
+   * - ``rppd``
+     - ``w``, ``l``
+     - the kit's Magic generator, with square end contacts (``bar 0``)
+     - ``NAME_x``, with the device in ``NAME_x_device``
+   * - a cell in the output folder
+     - none
+     - the library call that built it (``coalt::mirror``, ``pair``, ``tgate``, ``capbank``)
+     - the cell itself
+
+Instances of one model and size share one cell. A cell named by an instance must already be in the
+output folder, as ``CELL.mag`` with ``CELL.spice`` beside it, and the instance must list one net for
+each port of its subcircuit. ``m=`` is refused, because ngspice can drop it silently on a
+subcircuit, and a device used several times is written as several instances.
+
+A resistor cell holds the kit's device with its p+ guard ring and brings both ends and the ring to
+Metal2 pins on its top edge, in the order ``PLUS``, ``B``, ``MINUS`` for the kit's terminals 1, bn
+and 2. Magic writes no EXTBlock (GDS layer 111/0) over an rppd, and without it the kit's rules see
+no resistor, so the device is written to GDS, its EXTBlock is added there (the poly of the device
+grown by 0.18 um), and the device is read back with ``gds readonly true``. Magic then writes those
+GDS shapes unchanged, and ``NAME_x_device.gds`` must stay beside the cells.
+
+Placement
+~~~~~~~~~
+
+Without ``-place``, the instances are placed in netlist order, bottom row first. The side of a
+square is taken from the total area of the cells, each grown by the 2 um gap between cells, and each
+row takes the next cell while the row stays within that side. A row holds at least one cell. Every
+cell is drawn as it is (orientation ``N``).
+
+A placement file lists one row on each line, from the bottom, as pairs of instance and orientation.
+``#`` starts a comment, and blank lines are skipped. Every instance of the subcircuit must be placed
+exactly once::
+
+    # the resistors in one row between two rows of transistors
+    XB1 N XB2 N XB3 N XB4 N XB8 N XB5 FN XB6 N XB7 N
+    XRN1 N XRN2 N XRP1 N XRP2 N
+    XA1 FS XA2 FS XA5 FS XA3 S XA4 S
+
+.. list-table:: Orientations
+   :header-rows: 1
+
+   * - name
+     - cell as drawn
+     - pins face
+   * - ``N``
+     - unchanged
+     - up
+   * - ``FN``
+     - mirrored left to right
+     - up
+   * - ``FS``
+     - mirrored top to bottom
+     - down
+   * - ``S``
+     - turned by 180 degrees
+     - down
+
+Cells in a row are placed left to right, 2 um apart, with their bottom edges on one line. Each cell
+is moved by a whole number of 0.48 um steps, so that every pin stays on the routing grid.
+
+Routing
+~~~~~~~
+
+Every pin of a coalt cell is a Metal2 pin on the cell's top edge, and after ``FS`` or ``S`` on its
+bottom edge. A pin faces the channel above or below its row. Each channel carries one horizontal
+Metal3 track for every net with a pin facing it, on a 0.6 um pitch and 1 um from the channel's
+edges. Tracks of nets whose pins all come up from the row below are lowest, and tracks of nets whose
+pins all come down from the row above are highest. A Metal2 stub runs straight from each pin to its
+net's track and meets it with a Via2. A net in more than one channel, and every port of the block,
+gets a vertical Metal4 spine right of the rows, on a 0.6 um pitch, with a Via3 on each of its
+tracks. Each port's spine reaches the top edge of the block, where it carries the port's Metal4 pin,
+in the order of the subcircuit's ports. The supplies are routed in the same way as every other net.
+
+Rings and taps of the cells are tied to the rails of the block through the cells' B pins. Each B pin
+is wired to the net that the netlist gives it, so two NMOS cells whose sources and bodies are on VSS
+at the level above have one VSS net in the layout as in the netlist.
+
+Errors
+~~~~~~
+
+Every input is read before anything is drawn, and the cells are drawn into a hidden folder inside
+the output folder that is moved into place only when the block is complete. A call that stops
+leaves the output folder as it was. Its message names the file and line, or the net.
+
+.. list-table:: Errors
+   :header-rows: 1
+
+   * - input
+     - message names
+   * - a netlist that does not exist
+     - ``-netlist`` and the file
+   * - a subcircuit the file does not hold
+     - the file and the subcircuits it holds
+   * - a line that is not an X instance, or a net after the parameters
+     - the file and line
+   * - ``.subckt`` without ``.ends``
+     - the file and the line of ``.subckt``
+   * - an instance of an unknown device or cell
+     - the file, line, instance and the output folder
+   * - an instance with the wrong number of nets, an unknown parameter, or a size the library refuses
+     - the file, line and instance
+   * - a placement file that does not exist
+     - ``-place`` and the file
+   * - a placement line with an odd number of words, an unknown instance or orientation, or an
+       instance placed twice
+     - the file and line
+   * - a placement file that leaves out instances
+     - the file and the instances
+   * - a port that no instance connects to, or two stubs of different nets that meet in a channel
+     - the net
+
+Subcircuits of the same file instantiated inside the block (blocks inside blocks) and kit devices
+other than the two transistors and ``rppd`` are not drawn yet, and stop the call as unknown cells.
+
+Examples
+~~~~~~~~
+
+The sink's bias network and OTA1, placed by the default rule, and the same block from a placement
+file::
+
+    coalt::block sink_bias -netlist design/stim_channel/sink_bias.spice
+    coalt::block sink_bias -netlist design/stim_channel/sink_bias.spice -place tests/cases/sink_bias_flipped.place
+
 coalt::check
 ------------
 
@@ -568,7 +742,8 @@ of 4.86 um by 2.98 um on both axes), against a tolerance of 3.330 um, as the cen
 test holds.
 A ``row`` array fails this check, because its groups are not interleaved.
 
-``ring`` flattens the cell and floods the layout from outside its bounding box. Every NMOS gate must
+``ring`` flattens the cell, keeping only the top cell's labels, so that a block's supply names
+reach the bodies of the transistors in its subcells. It then floods the layout from outside its bounding box. Every NMOS gate must
 be out of reach without crossing p+ tap, and every PMOS gate without crossing n+ tap. A gap of one
 5 nm grid step is enough to fail. Every transistor's body, as extracted, must also be on the rail
 that its ring needs: ``-psub`` for NMOS and ``-nwell`` for PMOS, both B by default, which is the body

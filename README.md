@@ -64,7 +64,12 @@ unit is sized by a Monte Carlo study of a unit pair with a saturation rule (see 
 which `make` runs first. The sink DAC array, the comparator input pair cmp1_in, three single devices at the
 channel's sizes, the hold switch s5 with s5_bare (the same switch without dummies, for its
 injection bench), the hold capacitor c1 and nine library cells drawn with the mirror pass DRC, LVS
-and extraction in signoff, and the transistor cells pass the layout checks. S5's sizes come from a study of its leakage against its charge
+and extraction in signoff, and the transistor cells pass the layout checks. coalt::block places and
+wires a block from its netlist. It draws sink_bias (the sink's bias network and OTA1, from
+design/stim_channel/sink_bias.spice) by its default rows, and lib_btied (two NMOS mirrors with their
+sources and bodies on one rail) from a placement file. Both pass DRC, LVS and extraction in signoff
+and the ring check. The channel's netlist does not instantiate sink_bias yet, and the channel is not
+laid out. S5's sizes come from a study of its leakage against its charge
 injection, run by hand with `make s5-sizing` (see S5 hold switch). The sink driver of the channel, with a
 replica loop that holds each DAC's reference unit at the output units' drain voltage, exists as a
 schematic (design/stim_channel/stim_channel.spice, described in Sink driver). signoff runs the DAC
