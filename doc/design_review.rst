@@ -167,8 +167,10 @@ says so, and the part it belongs to stands in signoff/pending.
      - coalt::tgate has default sizes. coalt::block places by a default rule when ``-place`` is absent
        and never writes over its input netlist (C2 gives the rule). Both calls are tested exactly as
        typed, from the netlist's folder.
-     - The test tgate-as-typed and the s5 items of signoff's drc, lvs and pex for the tgate. Not built
-       yet: the block's rules stand in the block row of signoff/pending.
+     - The test tgate-as-typed and the s5 items of signoff's drc, lvs and pex for the tgate. For the
+       block, the tests block-as-typed (sink_bias from its own folder) and block-default-rows, and the
+       sink_bias items of signoff's drc, lvs and pex. The call for stim_channel itself waits for the
+       channel's layout, in the block row of signoff/pending.
    * - C1
      - high
      - The ring tap is written as ptap1 between a body node of the cell and B. With Magic's LVS
@@ -179,7 +181,8 @@ says so, and the part it belongs to stands in signoff/pending.
        one net, and sinkdac matches (60 devices, 9 ports). Every NMOS cell's B goes to the one
        substrate net at the level above. The two-cell case is tested when coalt::block can build a
        parent.
-     - The sinkdac lvs item of signoff; the block row of signoff/pending for the two-cell case.
+     - The sinkdac lvs item of signoff, and for the two-cell case the lib_btied lvs item (two
+       lib_interdigit mirrors with S and B on VSS, one of them flipped).
    * - C2
      - high
      - ``coalt::block stim_channel -netlist stim_channel.spice`` writes NAME.spice, which is
@@ -187,7 +190,8 @@ says so, and the part it belongs to stands in signoff/pending.
        refuses to write over the input refuses the call as the requirements type it.
      - The block adds nothing to the netlist it reads, so its subcircuit is the input's own. When the
        output path is the input file, the call leaves that file untouched and writes only the layout.
-     - Not built yet: the rule stands in the block row of signoff/pending.
+     - The test block-as-typed, which compares the input's bytes before and after the call, and the
+       sink_bias lvs item of signoff, which reads design/stim_channel/sink_bias.spice.
    * - C3
      - medium
      - The grid rule as first written limited only the columns, so 31 units could give 31 rows by 1
