@@ -645,14 +645,23 @@ Routing
 ~~~~~~~
 
 Every pin of a coalt cell is a Metal2 pin on the cell's top edge, and after ``FS`` or ``S`` on its
-bottom edge. A pin faces the channel above or below its row. Each channel carries one horizontal
-Metal3 track for every net with a pin facing it, on a 0.6 um pitch and 1 um from the channel's
-edges. Tracks of nets whose pins all come up from the row below are lowest, and tracks of nets whose
-pins all come down from the row above are highest. A Metal2 stub runs straight from each pin to its
-net's track and meets it with a Via2. A net in more than one channel, and every port of the block,
-gets a vertical Metal4 spine right of the rows, on a 0.6 um pitch, with a Via3 on each of its
-tracks. Each port's spine reaches the top edge of the block, where it carries the port's Metal4 pin,
-in the order of the subcircuit's ports. The supplies are routed in the same way as every other net.
+bottom edge. A pin faces the channel above or below its row, and a Metal2 stub runs straight from
+each pin into that channel.
+
+The supplies are the nets on a B, VDD or VSS pin of any cell. Each supply whose pins face a channel
+from one side gets a 1 um Metal5 strap in a band along that side of the channel, one strap every
+1.6 um. Its stubs end under the strap in a stack of Via2, Via3 and Via4, whose Metal3 and Metal4
+pads are joined into one bar where two stacks stand within two grid steps.
+
+Between the bands, each channel carries one horizontal Metal3 track for every signal with a pin
+facing it, on a 0.6 um pitch and 1 um from the bands. Tracks of nets whose pins all come up from the
+row below are lowest, and tracks of nets whose pins all come down from the row above are highest.
+Each stub meets its track with a Via2.
+
+Every supply, every port and every signal in more than one channel gets a vertical Metal4 spine
+right of the rows, on a 0.6 um pitch, with a Via3 on each of its tracks or a Via4 on each of its
+straps. Each port's spine reaches the top edge of the block, where it carries the port's Metal4 pin,
+in the order of the subcircuit's ports.
 
 Rings and taps of the cells are tied to the rails of the block through the cells' B pins. Each B pin
 is wired to the net that the netlist gives it, so two NMOS cells whose sources and bodies are on VSS

@@ -40,12 +40,12 @@ proc coalt::block {name args} {
             set rows [coalt::block::default_rows [dict keys $instances] $parts $geometry]
         }
         coalt::block::build $command $name $circuit $parts $geometry $rows $stage $folder
-    } message options]
+    } message details]
     set coalt::outdir $saved
     if {$status} {
         coalt::block::forget $name
         file delete -force $stage
-        return -options $options $message
+        return -options $details $message
     }
 
     # the subcircuit is the input's own, and is left alone when it is the input file
@@ -632,30 +632,72 @@ proc coalt::block::build {command name circuit parts geometry rows folder output
         }
     }
 
-    # tracks: nets that leave only upwards lowest, nets that only come down highest
+    # the supplies are the nets on body and rail pins
+    set supplies {}
+    dict for {instance part} $parts {
+        foreach port [dict get $part ports] net [dict get $part nets] {
+            if {$port in {B VDD VSS} && $net ni $supplies} {
+                lappend supplies $net
+            }
+        }
+    }
+
+    # Metal3 tracks of the signals: nets that leave only upwards lowest, nets
+    # that only come down highest. A supply gets a Metal5 strap in the band
+    # next to each row whose pins face the channel.
     set tracks {}
+    set bands {}
     set crossing {}
     set count [llength $rows]
     for {set k 0} {$k <= $count} {incr k} {
         set weights {}
+        set band {up {} down {}}
         if {[dict exists $stubs $k]} {
             foreach stub [dict get $stubs $k] {
                 lassign $stub net x direction
-                dict incr weights $net [expr {$direction eq "up" ? -1 : 1}]
                 dict set crossing $net $k 1
+                if {$net in $supplies} {
+                    if {$net ni [dict get $band $direction]} {
+                        dict lappend band $direction $net
+                    }
+                    continue
+                }
+                dict incr weights $net [expr {$direction eq "up" ? -1 : 1}]
             }
         }
         set order [lsort -stride 2 -index 1 -integer [lsort -stride 2 -index 0 $weights]]
         dict set tracks $k [dict keys $order]
+        dict set bands $k $band
     }
 
     # rows bottom up, each above the channel below it
+    set strap [expr {round([coalt::kit::rule strap_width] * 1000)}]
+    set strappitch [expr {round([coalt::kit::rule strap_pitch] * 1000)}]
     set y 0
     set bottoms {}
     set channels {}
+    set levels {}
     for {set k 0} {$k <= $count} {incr k} {
         set used [llength [dict get $tracks $k]]
-        set size [expr {$used ? 2 * $margin + $used * $pitch : ($k == 0 || $k == $count ? 0 : 2 * $margin)}]
+        set low [dict get $bands $k up]
+        set high [dict get $bands $k down]
+        set size [expr {([llength $low] + [llength $high]) * $strappitch}]
+        if {$used} {
+            incr size [expr {2 * $margin + $used * $pitch}]
+        } elseif {$k > 0 && $k < $count || $size} {
+            incr size [expr {2 * $margin}]
+        }
+        foreach net $low position [lsearch -all $low *] {
+            dict set levels $net $k up [expr {$y + $strappitch / 2 + $position * $strappitch}]
+        }
+        foreach net $high position [lsearch -all $high *] {
+            dict set levels $net $k down [expr {$y + $size - $strappitch / 2 - $position * $strappitch}]
+        }
+        set base [expr {$y + [llength $low] * $strappitch + $margin + $width / 2}]
+        foreach net [dict get $tracks $k] position [lsearch -all [dict get $tracks $k] *] {
+            dict set levels $net $k up [expr {$base + $position * $pitch}]
+            dict set levels $net $k down [expr {$base + $position * $pitch}]
+        }
         dict set channels $k $y
         set y [expr {10 * int(ceil(($y + $size) / 10.0))}]
         if {$k < $count} {
@@ -674,7 +716,7 @@ proc coalt::block::build {command name circuit parts geometry rows folder output
             return -code error "$command: net $net cannot be routed: it is a port of $name and no\
                 instance connects to it"
         }
-        if {$net in $ports || [dict size [dict get $crossing $net]] > 1} {
+        if {$net in $ports || [dict size [dict get $crossing $net]] > 1 || $net in $supplies} {
             dict set spines $net $spinex
             set spinex [expr {$spinex + $pitch}]
         }
@@ -694,24 +736,19 @@ proc coalt::block::build {command name circuit parts geometry rows folder output
         coalt::layout::use [dict get $part cell] $instance $a 0 $c 0 $e $f $source
     }
 
-    # Metal2 stubs from the pins to the Metal3 tracks, whose ends reach the spine
+    # Metal2 stubs from the pins to the signal tracks and the supply straps
     set spans {}
-    set trackys {}
     set vertical {}
     for {set k 0} {$k <= $count} {incr k} {
         if {![dict exists $stubs $k]} {
             continue
-        }
-        set base [expr {[dict get $channels $k] + $margin + $width / 2}]
-        foreach net [dict get $tracks $k] position [lsearch -all [dict get $tracks $k] *] {
-            dict set trackys $net $k [expr {$base + $position * $pitch}]
         }
         foreach stub [dict get $stubs $k] {
             lassign $stub net x direction instance port
             lassign [dict get $placed $instance] index orientation a d e c x1 f
             set part [dict get $parts $instance]
             lassign [dict get $geometry [dict get $part cell] pins $port] px py1 py2
-            set ty [dict get $trackys $net $k]
+            set ty [dict get $levels $net $k $direction]
             if {$direction eq "up"} {
                 set from [expr {min($e * $py1 + $f, $e * $py2 + $f)}]
                 set to [expr {$ty + 150}]
@@ -727,42 +764,85 @@ proc coalt::block::build {command name circuit parts geometry rows folder output
                         [coalt::layout::um $x] in the channel below row $k crosses the stub of net $othernet"
                 }
             }
-            lappend vertical [list $k $net $x $from $to]
-            dict lappend spans $net [list $k $x]
+            lappend vertical [list $k $net $x $from $to $direction]
+            dict lappend spans $net [list $k $direction $x]
         }
     }
     foreach item $vertical {
-        lassign $item k net x from to
+        lassign $item k net x from to direction
         if {[llength [dict get $spans $net]] < 2 && ![dict exists $spines $net]} {
             continue
         }
+        set ty [dict get $levels $net $k $direction]
         coalt::layout::rect metal2 [expr {($x - $half) / 1000.0}] [expr {$from / 1000.0}] \
             [expr {($x + $half) / 1000.0}] [expr {$to / 1000.0}]
-        coalt::layout::patch via2 [expr {$x / 1000.0}] [expr {[dict get $trackys $net $k] / 1000.0}] $via
-    }
-    dict for {net places} $spans {
-        set channelsof [lsort -integer -unique [lmap place $places {lindex $place 0}]]
-        foreach k $channelsof {
-            set xs [lmap place $places {expr {[lindex $place 0] == $k ? [lindex $place 1] : [continue]}}]
-            if {[dict exists $spines $net]} {
-                lappend xs [dict get $spines $net]
-            }
-            if {[llength $xs] < 2} {
-                continue
-            }
-            set ty [dict get $trackys $net $k]
-            coalt::layout::rect metal3 [expr {([tcl::mathfunc::min {*}$xs] - 150) / 1000.0}] \
-                [expr {($ty - $width / 2) / 1000.0}] [expr {([tcl::mathfunc::max {*}$xs] + 150) / 1000.0}] \
-                [expr {($ty + $width / 2) / 1000.0}]
+        coalt::layout::patch via2 [expr {$x / 1000.0}] [expr {$ty / 1000.0}] $via
+        if {$net in $supplies} {
+            coalt::layout::patch via3 [expr {$x / 1000.0}] [expr {$ty / 1000.0}] $via
+            coalt::layout::patch via4 [expr {$x / 1000.0}] [expr {$ty / 1000.0}] $via
         }
     }
 
-    # Metal4 spines with a Via3 on each track, ports up to the top edge
+    # signal trunks in Metal3 and supply straps in Metal5, each reaching its spine.
+    # The Metal3 and Metal4 pads of a supply's via stacks join where two stacks
+    # are closer than two grid steps.
+    dict for {net places} $spans {
+        set keys [lmap place $places {
+            list [lindex $place 0] [expr {$net in $supplies ? [lindex $place 1] : "up"}]
+        }]
+        foreach key [lsort -unique $keys] {
+            lassign $key k direction
+            set xs [lsort -integer [lmap place $places {
+                expr {[lindex $place 0] == $k && ($net ni $supplies || [lindex $place 1] eq $direction) ?
+                    [lindex $place 2] : [continue]}
+            }]]
+            set ty [dict get $levels $net $k $direction]
+            set ends $xs
+            if {[dict exists $spines $net]} {
+                lappend ends [dict get $spines $net]
+            }
+            if {[llength $ends] < 2} {
+                continue
+            }
+            if {$net ni $supplies} {
+                coalt::layout::rect metal3 [expr {([tcl::mathfunc::min {*}$ends] - 150) / 1000.0}] \
+                    [expr {($ty - $width / 2) / 1000.0}] [expr {([tcl::mathfunc::max {*}$ends] + 150) / 1000.0}] \
+                    [expr {($ty + $width / 2) / 1000.0}]
+                continue
+            }
+            coalt::layout::rect metal5 [expr {([lindex $xs 0] - $strap / 2) / 1000.0}] \
+                [expr {($ty - $strap / 2) / 1000.0}] \
+                [expr {max([lindex $xs end] + $strap / 2, [tcl::mathfunc::max {*}$ends] + 150) / 1000.0}] \
+                [expr {($ty + $strap / 2) / 1000.0}]
+            set runs [list [list [lindex $xs 0] [lindex $xs 0]]]
+            foreach x [lrange $xs 1 end] {
+                if {$x - [lindex $runs end 1] <= 2 * $grid} {
+                    lset runs end 1 $x
+                } else {
+                    lappend runs [list $x $x]
+                }
+            }
+            foreach run $runs {
+                lassign $run first last
+                foreach layer {metal3 metal4} {
+                    coalt::layout::rect $layer [expr {($first - 200) / 1000.0}] [expr {($ty - 200) / 1000.0}] \
+                        [expr {($last + 200) / 1000.0}] [expr {($ty + 200) / 1000.0}]
+                }
+            }
+        }
+    }
+
+    # Metal4 spines with a Via3 on each signal track and a Via4 on each supply
+    # strap, ports up to the top edge
     set top [expr {$blocktop + $margin}]
     dict for {net x} $spines {
-        set ys [dict values [dict get $trackys $net]]
+        set ys {}
+        dict for {k sides} [dict get $levels $net] {
+            lappend ys {*}[lsort -unique [dict values $sides]]
+        }
+        set cut [expr {$net in $supplies ? "via4" : "via3"}]
         foreach ty $ys {
-            coalt::layout::patch via3 [expr {$x / 1000.0}] [expr {$ty / 1000.0}] $via
+            coalt::layout::patch $cut [expr {$x / 1000.0}] [expr {$ty / 1000.0}] $via
         }
         set low [expr {[tcl::mathfunc::min {*}$ys] - 150}]
         set high [expr {$net in $ports ? $top : [tcl::mathfunc::max {*}$ys] + 150}]

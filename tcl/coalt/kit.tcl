@@ -40,6 +40,8 @@ namespace eval coalt::kit {
         pin_pitch 0.48
         cell_gap 2.00
         channel_margin 1.00
+        strap_width 1.00
+        strap_pitch 1.60
     }
 
     # a unit carries one row of contacts along W

@@ -120,6 +120,20 @@ test block-shared-cells {equal devices share one cell named after the first} -bo
     lsort [lmap name [files $folder] {expr {[file extension $name] eq ".mag" ? $name : [continue]}}]
 } -result {sink_bias.mag sink_bias_xa3.mag sink_bias_xb1.mag sink_bias_xb2.mag sink_bias_xb5.mag sink_bias_xb6.mag sink_bias_xb7.mag sink_bias_xb8.mag sink_bias_xrn1.mag sink_bias_xrn1_device.mag}
 
+test block-supply-straps {a supply runs in Metal5 with Via4 to its spine, a signal in Metal3} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::block pair_of_devices -netlist [file join $cases block_cases.spice]
+    coalt::outdir ""
+    set text [readfile [file join $folder pair_of_devices.mag]]
+    set layers {}
+    foreach layer {metal3 metal4 metal5 via2 via3 via4} {
+        lappend layers $layer [regexp "<< $layer >>" $text]
+    }
+    set pins [lmap {all name} [regexp -all -inline -line {^rlabel metal4 .* (\S+)$} $text] {set name}]
+    list $layers $pins
+} -result {{metal3 1 metal4 1 metal5 1 via2 1 via3 1 via4 1} {P Q VSS}}
+
 # a placement file
 
 test block-place {rows and orientations as the file gives them, rings on the rails} -body {
