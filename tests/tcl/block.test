@@ -146,6 +146,26 @@ test block-place {rows and orientations as the file gives them, rings on the rai
     list $ring [dict get $placed XB5] [dict get $placed XRN1] [dict get $placed XA1] [dict get $placed XA3]
 } -result {PASS {-1 0 0 1} {1 0 0 1} {1 0 0 -1} {-1 0 0 -1}}
 
+test block-cells-by-name {two mirrors of the output folder with S and B on VSS, one flipped} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::mirror lib_interdigit -dev sg13_hv_nmos -w 1 -l 0.5 -ratio {2 2} -ref 1 -pattern interdigit -dummy 1 -ring psub
+    coalt::block lib_btied -netlist [file join $design library lib_btied.spice] \
+        -place [file join $design library lib_btied.place]
+    set ring [coalt::check ring lib_btied -psub VSS]
+    coalt::outdir ""
+    list $ring [instances [file join $folder lib_btied.mag]]
+} -result {PASS {XA {1 0 0 1} XB {1 0 0 -1}}}
+
+test block-ring-wrong-rail {the ring check of a block fails its NMOS on a rail they are not on} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::block pair_of_devices -netlist [file join $cases block_cases.spice]
+    set failed [catch {coalt::check ring pair_of_devices -psub P} message]
+    coalt::outdir ""
+    list $failed $message
+} -result {1 {coalt::check ring pair_of_devices: FAIL, 2 findings}}
+
 # bad inputs: each names the file, line or net, and leaves the folder as it was
 
 test block-no-netlist {a netlist that does not exist} -body {
