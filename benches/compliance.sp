@@ -5,6 +5,7 @@ compliance: full-scale cathodic current from the 1 kOhm point up to 2.4 V on the
 .include ../build/mag/sinkdac.spice
 .include ../build/mag/s5.spice
 .include ../build/mag/c1.spice
+.include ../design/stim_channel/sink_bias.spice
 .include ../design/stim_channel/stim_channel.spice
 .param vdd=3.3
 

@@ -5,6 +5,7 @@ dac_step: DAC codes stepped every 10 us in one transient, cathodic phase held, 1
 .include ../build/mag/sinkdac.spice
 .include ../build/mag/s5.spice
 .include ../build/mag/c1.spice
+.include ../design/stim_channel/sink_bias.spice
 .include ../design/stim_channel/stim_channel.spice
 .param vdd=3.3
 

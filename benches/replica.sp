@@ -5,6 +5,7 @@ replica: loop margins of the replica OTAs and OTA1, start-up after EN, and every
 .include ../build/mag/sinkdac.spice
 .include ../build/mag/s5.spice
 .include ../build/mag/c1.spice
+.include ../design/stim_channel/sink_bias.spice
 .include ../design/stim_channel/stim_channel.spice
 .param vdd=3.3
 
@@ -38,7 +39,7 @@ ithr_shunt 0 thr_gate dc 0 ac 0
 xoff_twin xdut.co off_gate xdut.tro vdd sg13_hv_pmos w=4u l=2u ng=1 m=1e-9
 voff_series off_gate xdut.ro dc 0 ac 0
 ioff_shunt 0 off_gate dc 0 ac 0
-xota1_twin xdut.ng ota1_gate xdut.tail vdd sg13_hv_pmos w=4u l=2u ng=1 m=1e-9
+xota1_twin xdut.ng ota1_gate xdut.xbias.tail vdd sg13_hv_pmos w=4u l=2u ng=1 m=1e-9
 vota1_series ota1_gate xdut.vx dc 0 ac 0
 iota1_shunt 0 ota1_gate dc 0 ac 0
 
@@ -67,7 +68,7 @@ roff_cmpa off_cmpa 0 1g
 
 .control
 * twin sizes
-set devices = ( xrt2 xro2 xa2 )
+set devices = ( xrt2 xro2 xbias.xa2 )
 set inputs = ( rt ro vx )
 let twin_mismatch = 0
 let index = 1
@@ -79,7 +80,7 @@ foreach loop thr off ota1
   let index = index + 1
 end
 if twin_mismatch > 1e-6
-  echo "Error: a loop-break twin no longer matches XRT2, XRO2 or XA2 of stim_channel"
+  echo "Error: a loop-break twin no longer matches XRT2 or XRO2 of stim_channel or XA2 of sink_bias"
   quit 1
 end
 

@@ -5,6 +5,7 @@ sink_op: operating point of the sink at full scale into 1 kOhm, with the DAC uni
 .include ../build/mag/sinkdac.spice
 .include ../build/mag/s5.spice
 .include ../build/mag/c1.spice
+.include ../design/stim_channel/sink_bias.spice
 .include ../design/stim_channel/stim_channel.spice
 .param vdd=3.3
 
@@ -33,7 +34,7 @@ op
 let vrefn_v = v(xdut.vrefn)
 let vx_v = v(xdut.vx)
 let ng_v = v(xdut.ng)
-let tail_v = v(xdut.tail)
+let tail_v = v(xdut.xbias.tail)
 let full_scale_ua = i(vmeas) * 1e6
 let lsb_margin_mv = (@n.xdut.xthr.xa2_4.nsg13_hv_nmos[vds] - @n.xdut.xthr.xa2_4.nsg13_hv_nmos[vdss]) * 1000
 let msb_margin_mv = (@n.xdut.xthr.xa1_1.nsg13_hv_nmos[vds] - @n.xdut.xthr.xa1_1.nsg13_hv_nmos[vdss]) * 1000

@@ -5,6 +5,7 @@ source_op: operating point of the source in sampling at full scale, with the sat
 .include ../build/mag/sinkdac.spice
 .include ../build/mag/s5.spice
 .include ../build/mag/c1.spice
+.include ../design/stim_channel/sink_bias.spice
 .include ../design/stim_channel/stim_channel.spice
 .param vdd=3.3
 

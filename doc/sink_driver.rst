@@ -33,10 +33,10 @@ Circuit
    * - cascode MC1
      - sg13_hv_nmos
      - W = 200 um in 20 fingers, L = 2 um
-   * - OTA1
+   * - OTA1, in the block ``sink_bias``
      - PMOS pair in its own well on VDD, NMOS mirror load, PMOS tail
      - pair 4 um by 2 um, load 2 um by 2 um, tail 8 um by 2 um (4 uA)
-   * - bias ``stim_bias``
+   * - bias, in the block ``sink_bias``
      - IBIAS diode, NMOS and PMOS mirrors, rppd resistor for VREFN
      - VREFN = 0.421 V at tt from 4 uA into two rppd segments of 0.5 um by 100 um
    * - SC, SRH

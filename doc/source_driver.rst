@@ -44,7 +44,7 @@ Circuit
    * - MC2 gate pull-up ``XPG``
      - sg13_hv_pmos on EN, pulls MC2's gate to VDD while EN is low
      - 1 um by 0.45 um
-   * - VREFP in ``stim_bias``
+   * - VREFP in ``sink_bias``
      - 4 uA from an NMOS mirror of BN through two rppd segments from VDD
      - 0.5 um by 100 um each, as for VREFN; 2.879 V at tt
    * - control inverters

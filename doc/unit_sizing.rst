@@ -12,8 +12,8 @@ margin of four sigma, while every unit stays at least 50 mV above its saturation
 Bench
 -----
 
-The study first runs the channel's own bias subcircuit (``stim_bias`` in
-design/stim_channel/stim_channel.spice) at each corner of the specification and at each corner
+The study first runs the channel's own bias block (``sink_bias`` in
+design/stim_channel/sink_bias.spice, with OTA1's inputs tied) at each corner of the specification and at each corner
 crossing of signoff/crossings.toml, with the corner's MOS, resistor, supply and temperature
 settings, and reads VREFN. OTA1 holds the summing node VX at VREFN, so the unit pair runs with both
 drains at that voltage. A diode-connected unit carries the LSB current of 4 uA and sets the gate

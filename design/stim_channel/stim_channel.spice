@@ -1,22 +1,5 @@
 * stim_channel: biphasic stimulator channel, sink and source drivers with their switches
 
-* bias: NMOS and PMOS rails from IBIAS, VREFN from 4 uA into rppd and VREFP from 4 uA out of
-* rppd to VDD, cut off when EN is low
-.subckt stim_bias VDD VSS IBIAS EN ENB BN BP VREFN VREFP
-XB1 IBIAS IBIAS VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-XB2 IBIAS EN BN VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XB3 BN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
-XB4 BP BN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
-XB5 BP BP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
-XB6 BP EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
-XB7 VREFN BP VDD VDD sg13_hv_pmos w=8u l=2u ng=2
-XRN1 VREFN RN VSS rppd w=0.5u l=100u
-XRN2 RN VSS VSS rppd w=0.5u l=100u
-XB8 VREFP BN VSS VSS sg13_hv_nmos w=4u l=4u ng=2
-XRP1 VDD RP VSS rppd w=0.5u l=100u
-XRP2 RP VREFP VSS rppd w=0.5u l=100u
-.ends stim_bias
-
 .subckt stim_channel VDD VSS AE RE VSH IREF_THR IREF_OFF IBIAS
 + THR0 THR1 THR2 THR3 THR4 OFF0 OFF1 OFF2 OFF3 OFF4
 + EN SG SMP CAT ANO SHT DN DP CMPC CMPA
@@ -71,14 +54,8 @@ XCO CO VSS cap_cmim w=7u l=7u
 * sink cascode
 XMC1 O1 NG VX VSS sg13_hv_nmos w=200u l=2u ng=20
 
-* OTA1: PMOS pair with its well on VDD, VREFN on the non-inverting side
-XA1 NA VREFN TAIL VDD sg13_hv_pmos w=4u l=2u ng=1
-XA2 NG VX TAIL VDD sg13_hv_pmos w=4u l=2u ng=1
-XA3 NA NA VSS VSS sg13_hv_nmos w=2u l=2u ng=1
-XA4 NG NA VSS VSS sg13_hv_nmos w=2u l=2u ng=1
-XA5 TAIL BP VDD VDD sg13_hv_pmos w=8u l=2u ng=2
-
-XBIAS VDD VSS IBIAS EN ENB BN BP VREFN VREFP stim_bias
+* bias rails, VREFN, VREFP and OTA1, drawn as the block sink_bias
+XBIAS VDD VSS IBIAS EN ENB BN BP VREFN VREFP VX NG sink_bias
 
 * cathodic switches: O1 to AE, RE to VDD
 XSCN O1 CAT AE VSS sg13_hv_nmos w=60u l=0.45u ng=6

@@ -4,7 +4,7 @@ namespace eval study {
     variable margin 0.05
     variable spread 0.03
     variable kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-    variable netlist [file normalize [file join [file dirname [info script]] .. .. design stim_channel stim_channel.spice]]
+    variable netlist [file normalize [file join [file dirname [info script]] .. .. design stim_channel sink_bias.spice]]
 }
 
 # VREFN of the channel's bias at a corner, nominal models
@@ -23,7 +23,8 @@ proc study::bias_deck {corner} {
 .options temp=@TEMP@ tnom=27
 vdd vdd 0 @VDD@
 ibias vdd ibias @BIAS@
-xbias vdd 0 ibias vdd 0 bn bp vrefn vrefp stim_bias
+* OTA1's inputs are tied, so only the bias counts
+xbias vdd 0 ibias vdd 0 bn bp vrefn vrefp vrefn ng sink_bias
 .control
 op
 let vrefn = v(vrefn)

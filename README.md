@@ -64,14 +64,19 @@ unit is sized by a Monte Carlo study of a unit pair with a saturation rule (see 
 which `make` runs first. The sink DAC array, the comparator input pair cmp1_in, three single devices at the
 channel's sizes, the hold switch s5 with s5_bare (the same switch without dummies, for its
 injection bench), the hold capacitor c1 and nine library cells drawn with the mirror pass DRC, LVS
-and extraction in signoff, and the transistor cells pass the layout checks. S5's sizes come from a study of its leakage against its charge
-injection, run by `make s5-sizing` outside CI (see S5 hold switch). The sink driver of the channel, with a
-replica loop that holds each DAC's reference unit at the output units' drain voltage, and the
-source driver, which copies the sink's current onto MOP's gate held on c1 through s5, exist as a
-schematic (design/stim_channel/stim_channel.spice, described in Sink driver and Source driver).
-signoff runs the DAC linearity, LSB, cathodic compliance, loop-margin, charge-balance and settling
-benches on it. `make crossings` runs the drivers' benches outside CI at the corner crossings (see
-Corner crossings). Everything not built or not met yet stands in signoff/pending, one row each.
+and extraction in signoff, and the transistor cells pass the layout checks. coalt::block places and
+wires a block from its netlist. It draws sink_bias (the sink's bias network and OTA1, from
+design/stim_channel/sink_bias.spice, which the channel's netlist instantiates) by its default rows,
+and lib_btied (two NMOS mirrors with their sources and bodies on one rail) from a placement file.
+Both pass DRC, LVS and extraction in signoff and the ring check. The channel itself is not laid out.
+S5's sizes come from a study of its leakage against its charge injection, run by `make s5-sizing`
+outside CI (see S5 hold switch). The sink driver of the channel, with a replica loop that holds each
+DAC's reference unit at the output units' drain voltage, and the source driver, which copies the
+sink's current onto MOP's gate held on c1 through s5, exist as a schematic
+(design/stim_channel/stim_channel.spice, described in Sink driver and Source driver). signoff runs
+the DAC linearity, LSB, cathodic compliance, loop-margin, charge-balance and settling benches on it.
+`make crossings` runs the drivers' benches outside CI at the corner crossings (see Corner
+crossings). Everything not built or not met yet stands in signoff/pending, one row each.
 
 The phase sequencer and alarm latch are written in Verilog (see Phase sequencer and alarm latch).
 Icarus runs them alone in `make test`, and `make` builds their Verilator models for ngspice's
