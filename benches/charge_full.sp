@@ -33,8 +33,9 @@ rcmpa cmpa 0 1g
 * steps failed at EN rising in 3 of 40 mismatch samples, and gear holds them
 .options gmin=1e-15 method=gear
 
-* each unit of c1 has 55 mOhm in series, and with steps of 20 us the hold node crept up by
-* 0.7 mV per ms at ff_cold, a time-step artefact that a single 51 um unit or 0.2 us steps remove
+* each unit of c1 has 55 mOhm in series, and the hold node creeps by an amount that follows the
+* time grid and not the circuit (0.7 mV per ms at ff_cold with 20 us steps); 0.2 us steps make it
+* smaller but do not remove it, and no tolerance setting did
 .control
 save vmeas#branch v(cat) v(ano)
 tran 20u 3002u 0 0.2u

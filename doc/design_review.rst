@@ -333,7 +333,15 @@ says so, and the part it belongs to stands in signoff/pending.
        0.0148 % with 41 ideal capacitors). It follows the step, not the circuit, and lowers the anodic
        charge.
      - The charge benches cap the step at 0.2 us, and the residual is stated with the figures. A
-       finer step was not taken, because of the CI time of design review R5.
+       finer step was not taken, because of the CI time of design review R5. A review of the change
+       found that the full-timing figure does not converge with the step at the hot row (0.180 %
+       at 0.2 us, 0.326 % at 0.1 us, 0.530 % at 0.05 us, 0.142 % at 0.025 us, against 0.223 % with
+       one ideal capacitor of c1's value at every step), that KLU gives other figures again, that
+       the error takes either sign, and that in ten mismatch samples at the hot row it reached
+       +0.55 percentage points. The pulse source that puts a breakpoint on every sequencer edge
+       moved the five full-timing figures to 0.29 % to 0.43 %. Not fixed: a paired run with c1 as
+       one ideal capacitor of the corner's value, held within about 0.05 percentage points, is not
+       built, and the full-timing rows stand in signoff/pending with this uncertainty.
      - The runs in the Source driver document, section Time step.
    * - D2
      - low
@@ -343,7 +351,7 @@ says so, and the part it belongs to stands in signoff/pending.
        the controls.
      - Each reference input of the transient benches carries 1 pF to ground, as its wiring will, and
        each sequencer output reaches its pin through 2 kOhm into 1 pF, as from a logic output through
-       its wiring.
+       its wiring. A pulse source puts a breakpoint on every clock edge of the sequencer.
      - charge_full at the five corners and charge over 40 samples, all of which ran.
    * - D3
      - medium
@@ -355,3 +363,14 @@ says so, and the part it belongs to stands in signoff/pending.
        under 0.001 percentage points.
      - The skew runs in the Source driver document, and charge and charge_full at the five corners
        and over 40 samples, driven from the sequencer.
+   * - D4
+     - high
+     - The sequencer decoded SG, SMP, CAT, ANO, DN and DP from its binary phase register without
+       flops. From CATHODIC (011) to GAP2 (100) all three bits change, so a synthesized decode can
+       pass through SAMPLE and pulse SG while O2 sits at VDD. A pulse on SG at the end of CAT in the
+       charge bench at tt moved the mismatch from 0.036 % to 0.72 % for 0.1 ns and 2.74 % for
+       0.5 ns. Zero-delay Icarus and Verilator runs cannot show it.
+     - Every control is now a flop output, decoded from the next state, so the phase timing in
+       clocks is unchanged. A structural check of a synthesized sequencer is not built.
+     - The Icarus bench in both timings and its eight planted faults, and test_cosim's comparison
+       of the d_cosim edges with the pulse include.

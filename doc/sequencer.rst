@@ -107,5 +107,12 @@ signoff requires the bench to fail on each.
 
 ``make cosim`` builds the Verilator models of both timings with ngspice's vlnggen into build/cosim/.
 The test tests/python/test_cosim.py runs the short model alone in ngspice through d_cosim, clocked by
-an event-driven ``d_osc``, and holds its phase edges to the same table. The channel's charge and
-alarm benches do not run beside it yet, because they are not built.
+an event-driven ``d_osc``, holds its phase edges to the same table, and holds every edge of the
+short timing to within 5 ns of benches/phases_short.inc, relative to SMP rising. The charge
+benches drive the channel from these models (see Source driver).
+
+Every control output is a flop, loaded at each clock edge with the decode of the next phase and
+count. A decode of the three-bit phase register straight onto the pins could pulse SG or SMP for a
+fraction of a nanosecond where several bits change at once, from CATHODIC to GAP2 for example, and
+such a pulse on SG at the end of CAT moved the charge mismatch by 0.7 % for 0.1 ns (design review
+D4).

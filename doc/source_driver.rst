@@ -232,9 +232,12 @@ Benches
 The charge benches run the Verilator model of the sequencer and alarm latch (build/cosim/, built
 by ``make``) on a 1 MHz d_osc clock, with START held high and both code inputs at 31. Its outputs
 leave the bridges with 5 ns edges and reach the channel's pins through 2 kOhm into 1 pF each, as
-from a logic output through its wiring. Straight from the bridges, the charge bench stopped with a
-time step too small at 0.5 us with 1 ns edges, at ANO rising with 5 ns edges and in 1 of 40
-mismatch samples with 20 ns edges, and through 2 kOhm alone at sf and fs at SMP falling. The pulse includes
+from a logic output through its wiring. A pulse source in the include, which drives only a resistor,
+puts a breakpoint on every clock edge and at the end of every 5 ns ramp, as the pulse includes do.
+Straight from the bridges, the charge bench stopped with a time step too small at 0.5 us with 1 ns
+edges, at ANO rising with 5 ns edges and in 1 of 40 mismatch samples with 20 ns edges, through
+2 kOhm alone at sf and fs at SMP falling, and without the breakpoints in 2 of 40 mismatch samples
+at SMP falling. The pulse includes
 ``benches/phases_short.inc`` and ``benches/phases_full.inc`` give the same period with 5 ns edges
 for the settle bench, the skew runs and the tests: SMP from 2 us for 50 us, SG falling 1 us before
 SMP, DN in the gap after SMP, CAT, DP in the gap after CAT, ANO, and SHT after the third gap. EN is
@@ -287,15 +290,23 @@ The full-timing figures at ss_hot therefore carry up to about 0.38 percentage po
 error, in the direction of a lower anodic charge. The cut C1 of the c1_cut fault, 40 times smaller,
 moved the same figure only to 0.593 %, which a leakage into the hold node would have multiplied
 many times. The benches keep the 0.2 us cap, which holds the CI time, and the short timing, with
-110 us of hold, is far less exposed (0.049 % worst). These runs used copies of the decks that
-signoff wrote, run with ngspice alone.
+110 us of hold, is far less exposed (0.049 % worst).
+
+A review of the change ran the row charge_mismatch_full_hot (ff, 85 °C, bcs) at several steps. It
+gave 0.180 % at 0.2 us, 0.326 % at 0.1 us, 0.530 % at 0.05 us and 0.142 % at 0.025 us, while one
+ideal capacitor of c1's value gave 0.223 % at every step. ngspice's KLU solver gave 0.361 % at
+0.2 us. The error therefore takes either sign, and in ten mismatch samples at that point it
+reached +0.55 percentage points. No paired run with an ideal capacitor is built yet, so the
+full-timing rows stand in signoff/pending with this uncertainty (design review D1). These runs used copies of the decks that
+signoff wrote, with the pulse includes and before design review D3, run with ngspice alone.
 
 Results on the schematic
 ------------------------
 
-The five corners, from ``signoff sim signoff/stim_channel.toml charge_full charge --schematic
---samples 0`` on the commit that added this document (mismatch in percent, the deck's figure; the
-raw file's figure agreed within 0.00004 percentage points in every run):
+The five corners, from ``signoff sim signoff/stim_channel.toml charge charge_full --schematic
+--samples 0`` on a copy of the commit that made the sequencer's edges breakpoints (mismatch in
+percent, the deck's figure; the raw file's figure agreed within 0.00003 percentage points in every
+run):
 
 .. list-table::
    :header-rows: 1
@@ -305,51 +316,57 @@ raw file's figure agreed within 0.00004 percentage points in every run):
      - charge_full
      - charge edges CAT, ANO (pC)
    * - tt
-     - 0.0366
-     - 0.0506
-     - 495.94, 495.52
+     - 0.0228
+     - 0.400
+     - 495.98, 495.23
    * - ss, 85 °C, wcs
-     - 0.0140
-     - 0.391
-     - 495.98, 495.27
+     - 0.0028
+     - 0.289
+     - 496.01, 495.33
    * - ff, −40 °C, bcs
-     - 0.0222
-     - 0.0217
-     - 495.90, 495.48
+     - 0.0189
+     - 0.366
+     - 495.92, 495.28
    * - sf
-     - 0.0219
-     - 0.0626
-     - 496.05, 495.45
+     - 0.0293
+     - 0.416
+     - 496.10, 495.18
    * - fs
-     - 0.0490
-     - 0.120
-     - 495.86, 495.61
+     - 0.0006
+     - 0.366
+     - 495.87, 495.35
    * - ff, 85 °C, bcs (row charge_mismatch_full_hot)
      -
-     - 0.180
+     - 0.428
      -
 
 The edge charges are the sums of the first and last microsecond of each phase from the short
-timing. Those of CAT and ANO differ by 0.25 pC to 0.71 pC, against the 25 pC of the edge budget. The
-cathodic charge is 24.80 nC in the short timing and 248.0 nC in the full timing at every corner.
+timing. Those of CAT and ANO differ by 0.52 pC to 0.92 pC, against the 25 pC of the edge budget.
+The cathodic charge is 24.80 nC in the short timing and 248.0 nC in the full timing at every
+corner. The full-timing figures carry the simulator error of the Time step section, and with the
+breakpoints on every sequencer edge they lie between 0.29 % and 0.43 %, where the pulse includes
+gave 0.02 % to 0.39 %.
 
-``signoff sim signoff/stim_channel.toml charge --schematic --corner tt --samples 40`` ran all 40
-fixed-seed mismatch samples, from 0.0007 % to 0.0351 % (sample 31), and the agreement of the two
-computations was 3.5e-5 percentage points at worst. Every figure meets the 1 % limit and the 0.1 %
-stretch row of the short timing.
+``signoff sim signoff/stim_channel.toml charge --schematic --corner tt --samples 40`` on the same
+copy ran all 40 fixed-seed mismatch samples, from 0.0022 % to 0.0304 % (sample 35), and the agreement
+of the two computations was 3.5e-5 percentage points at worst. Every figure meets the 1 % limit and
+the 0.1 % stretch row of the short timing.
 
-``signoff sim signoff/stim_channel.toml settle --schematic --samples 0`` gave settle_us of 0.722
-(tt), 0.778 (ss_hot), 0.683 (ff_cold), 0.706 (sf) and 0.737 (fs), against the 10 us of the stretch
-row, with 248.0 uA copied at every corner and 22.5 uA to 22.7 uA of bias.
+``signoff sim signoff/stim_channel.toml settle --schematic --samples 0``, on a copy of the commit
+that moved DN ahead of SS, gave settle_us of 0.694 (tt), 0.775 (ss_hot), 0.677 (ff_cold),
+0.720 (sf) and 0.740 (fs), against the 10 us of the stretch row, with 248.0 uA copied at every
+corner and 22.5 uA to 22.7 uA of bias.
 
 Skew of SS and DN
 -----------------
 
 S5 opens on SG one clock before SMP falls, so SS and DN switch 1 us after the hold node is
 isolated. The charge bench's phase include takes the skew of SMP's falling edge (ss_skew), of DN's
-rising edge (dn_skew) and the lead of SG (sg_lead) as parameters. At tt, from ``signoff sim
-signoff/stim_channel.toml charge --schematic --corner tt --samples 0 --at ss_skew=-0.5n,0.5n`` and
-the like (mismatch in percent):
+rising edge (dn_skew) and the lead of SG (sg_lead) as parameters. These runs were made before the
+charge bench was driven from the sequencer and before DN was moved ahead of SS (design review D3),
+so SS's NMOS half still followed SMP directly. At tt, from ``signoff sim signoff/stim_channel.toml
+charge --schematic --corner tt --samples 0 --at ss_skew=-0.5n,0.5n`` and the like on that commit
+(mismatch in percent):
 
 .. list-table::
    :header-rows: 1
@@ -381,7 +398,7 @@ Dummies of S5
 -------------
 
 The same benches with s5_bare (``-dummy none``) in place of s5, on a copy of the tree in which XS5 and
-the benches' include name s5_bare:
+the benches' include name s5_bare, made with the pulse includes before DN was moved ahead of SS:
 
 .. list-table::
    :header-rows: 1
@@ -430,7 +447,7 @@ with the 0.26 % to 0.36 % of design review R7, and with them the short-timing mi
 Leakage over the hold
 ---------------------
 
-At ff, 85 °C, bcs, in charge_full with every node of the hold saved, HOLD rose by 356 uV over the
+At ff, 85 °C, bcs, in charge_full with the pulse include and every node of the hold saved, HOLD rose by 356 uV over the
 1 ms of CAT, while O2 sat at VDD, and fell by 11 uV over ANO, while O2 sat at 0.75 V. With 4.05 pF of
 c1 and about 0.15 pF of MOP's gate, the rise is 1.50 pA into the hold node, which is the 1.50 pA to
 1.57 pA that the S5 hold switch document gives for s5 with A at VDD, and under the 1.6 pA budget. The

@@ -12,14 +12,14 @@ module stim_seq #(
     input  wire [4:0] off_in,
     output reg  [4:0] thr,
     output reg  [4:0] off,
-    output wire       en,
-    output wire       sg,
-    output wire       smp,
-    output wire       cat,
-    output wire       ano,
-    output wire       sht,
-    output wire       dn,
-    output wire       dp,
+    output reg        en,
+    output reg        sg,
+    output reg        smp,
+    output reg        cat,
+    output reg        ano,
+    output reg        sht,
+    output reg        dn,
+    output reg        dp,
     output wire       period_start
 );
 
@@ -58,39 +58,59 @@ module stim_seq #(
 
     assign period_start = (phase == IDLE || (phase == SHORTING && last)) && start;
 
-    // the codes are taken as sampling starts and held to the end of the period,
-    // so a code change after sampling cannot unbalance the copy
+    // next state
+    reg [2:0] phase_next;
+    reg [10:0] count_next;
+
+    always @(*) begin
+        phase_next = phase;
+        count_next = count + 11'd1;
+        if (period_start) begin
+            phase_next = SAMPLE;
+            count_next = 0;
+        end else if (phase == IDLE) begin
+            count_next = 0;
+        end else if (abort_on_alarm && alarm && stimulating) begin
+            phase_next = SHORTING;
+            count_next = 0;
+        end else if (last) begin
+            phase_next = phase == SHORTING ? IDLE : phase + 3'd1;
+            count_next = 0;
+        end
+    end
+
+    // every control is a flop output, decoded from the next state, because a decode of the
+    // phase register can pulse SG or SMP while several of its bits change
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase <= IDLE;
             count <= 0;
-            thr <= 0;
-            off <= 0;
-        end else if (period_start) begin
-            phase <= SAMPLE;
-            count <= 0;
-            thr <= thr_in;
-            off <= off_in;
-        end else if (phase == IDLE) begin
-            count <= 0;
-        end else if (abort_on_alarm && alarm && stimulating) begin
-            phase <= SHORTING;
-            count <= 0;
-        end else if (last) begin
-            phase <= phase == SHORTING ? IDLE : phase + 3'd1;
-            count <= 0;
+            {en, sg, smp, cat, ano, sht, dn, dp} <= 8'd0;
         end else begin
-            count <= count + 11'd1;
+            phase <= phase_next;
+            count <= count_next;
+            smp <= phase_next == SAMPLE;
+            sg <= phase_next == SAMPLE && count_next < SMP_LEN - 11'd1;
+            dn <= phase_next == GAP1;
+            cat <= phase_next == CATHODIC;
+            dp <= phase_next == GAP2;
+            ano <= phase_next == ANODIC;
+            sht <= phase_next == SHORTING;
+            en <= phase_next == SAMPLE || phase_next == GAP1 || phase_next == CATHODIC
+                || phase_next == GAP2 || phase_next == ANODIC;
         end
     end
 
-    assign smp = phase == SAMPLE;
-    assign sg = phase == SAMPLE && count < SMP_LEN - 11'd1;
-    assign dn = phase == GAP1;
-    assign cat = phase == CATHODIC;
-    assign dp = phase == GAP2;
-    assign ano = phase == ANODIC;
-    assign sht = phase == SHORTING;
-    assign en = phase == SAMPLE || phase == GAP1 || stimulating;
+    // the codes are taken as sampling starts and held to the end of the period,
+    // so a code change after sampling cannot unbalance the copy
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            thr <= 0;
+            off <= 0;
+        end else if (period_start) begin
+            thr <= thr_in;
+            off <= off_in;
+        end
+    end
 
 endmodule
