@@ -23,7 +23,7 @@ proc study::bias_deck {corner} {
 .options temp=@TEMP@ tnom=27
 vdd vdd 0 @VDD@
 ibias vdd ibias @BIAS@
-xbias vdd 0 ibias vdd 0 bn bp vrefn stim_bias
+xbias vdd 0 ibias vdd 0 bn bp vrefn vrefp stim_bias
 .control
 op
 let vrefn = v(vrefn)
