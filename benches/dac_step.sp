@@ -3,6 +3,7 @@ dac_step: DAC codes stepped every 10 us in one transient, cathodic phase held, 1
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../build/mag/sinkdac.spice
+.include ../build/mag/cmp1_in.spice
 .include ../build/mag/s5.spice
 .include ../build/mag/c1.spice
 .include ../design/stim_channel/stim_channel.spice

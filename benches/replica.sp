@@ -3,6 +3,7 @@ replica: loop margins of the replica OTAs and OTA1, start-up after EN, and every
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../build/mag/sinkdac.spice
+.include ../build/mag/cmp1_in.spice
 .include ../build/mag/s5.spice
 .include ../build/mag/c1.spice
 .include ../design/stim_channel/stim_channel.spice

@@ -3,6 +3,7 @@ settle: settling of the copied current in sampling, full scale
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
 .include ../build/mag/sinkdac.spice
+.include ../build/mag/cmp1_in.spice
 .include ../build/mag/s5.spice
 .include ../build/mag/c1.spice
 .include ../design/stim_channel/stim_channel.spice

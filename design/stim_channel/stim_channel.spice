@@ -1,4 +1,5 @@
-* stim_channel: biphasic stimulator channel, sink and source drivers with their switches
+* stim_channel: biphasic stimulator channel, sink and source drivers with their switches and
+* the compliance monitor
 
 * bias: NMOS and PMOS rails from IBIAS, VREFN from 4 uA into rppd and VREFP from 4 uA out of
 * rppd to VDD, cut off when EN is low
@@ -121,6 +122,44 @@ XSHRP RE SHTB VSH VDD sg13_hv_pmos w=20u l=0.45u ng=2
 * dumps between phases: O1 to VDD, O2 to VSS
 XDN O1 DNB VDD VDD sg13_hv_pmos w=20u l=0.45u ng=2
 XDP O2 DP VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
+
+* headroom references: VBN follows MC1's gate down and VBP follows MC2's gate up, each through
+* a narrow copy of its cascode at 1 uA, so each threshold sits near its cascode's saturation edge
+XVN1 VDD NG VBN VSS sg13_hv_nmos w=10u l=2u ng=1
+XVN2 VBN BN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
+XVP1 VSS PG VBP VDD sg13_hv_pmos w=10u l=0.5u ng=1
+XVP2 VBP BP VDD VDD sg13_hv_pmos w=2u l=2u ng=1
+
+* CMP1: O1 against VBN, enabled by CAT; KN falls when O1 is below VBN
+XK1 TK CATB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XK2 SK BP TK VDD sg13_hv_pmos w=4u l=2u ng=1
+XK3 KA KB O1 VBN SK VDD cmp1_in
+XK4 KA KB VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+XK5 KB KB VSS VSS sg13_hv_nmos w=2u l=2u ng=1
+XK6 KA CATB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XK7 KN KA VSS VSS sg13_hv_nmos w=4u l=2u ng=1
+XK8 KN BP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XK9 KN CAT VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XK10 CMPC KN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XK11 CMPC KN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+
+* CMP2: O2 against VBP, enabled by ANO; LN rises when O2 is above VBP
+XL1 TL ANO VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XL2 SL BN TL VSS sg13_hv_nmos w=2u l=4u ng=1
+XL3 LA O2 SL VSS sg13_hv_nmos w=4u l=1u ng=1
+XL4 LB VBP SL VSS sg13_hv_nmos w=4u l=1u ng=1
+XL5 LB VBP SL VSS sg13_hv_nmos w=4u l=1u ng=1
+XL6 LA O2 SL VSS sg13_hv_nmos w=4u l=1u ng=1
+XL7 LA LB VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XL8 LB LB VDD VDD sg13_hv_pmos w=4u l=2u ng=1
+XL9 LA ANO VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XL10 LN LA VDD VDD sg13_hv_pmos w=8u l=2u ng=1
+XL11 LN BN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
+XL12 LN ANOB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XL13 LM LN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XL14 LM LN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XL15 CMPA LM VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
+XL16 CMPA LM VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
 * control inverters
 XIC1 CATB CAT VDD VDD sg13_hv_pmos w=8u l=0.45u ng=2

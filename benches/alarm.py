@@ -1,0 +1,87 @@
+"""Compliance alarm flags, sampled from the comparator outputs in the raw waveforms.
+
+Run by signoff after the alarm bench; reads alarm_3k.raw, alarm_8k.raw and alarm_12k.raw in
+$SIGNOFF_DIR, or in the folder given as the argument. A flag is 1 when its comparator output is
+above half the swing of the phase control at any point from the end of the blanking time to the
+end of its phase.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+import charge
+import rawfile
+
+BLANK = 2e-6
+LOADS = ("3k", "8k", "12k")
+
+# the headroom figures are read this long before each phase ends
+SETTLED = 1e-6
+
+
+def window(time, control, after=None):
+    start, end = charge.phase(time, control, after)
+    if end - start <= BLANK:
+        raise ValueError(f"a phase of {(end - start) * 1e6:.3g} us ends inside the blanking time")
+    return start + BLANK, end
+
+
+def raised(time, control, output, after=None):
+    """1 when OUTPUT is high anywhere in the phase of CONTROL after the blanking time, else 0."""
+    time = np.asarray(time, dtype=float)
+    charge.check_time(time)
+    start, end = window(time, control, after)
+    threshold = 0.5 * (np.min(control) + np.max(control))
+    inside = (time > start) & (time < end)
+    values = np.concatenate(([np.interp(start, time, output)], output[inside],
+                             [np.interp(end, time, output)]))
+    return int(np.max(values) > threshold)
+
+
+def settled(time, control, value, after=None):
+    """VALUE shortly before the phase of CONTROL ends."""
+    _, end = charge.phase(np.asarray(time, dtype=float), control, after)
+    return float(np.interp(end - SETTLED, time, value))
+
+
+def load_figures(path, load):
+    vectors = rawfile.read(path)
+    time, cat, ano, cmpc, cmpa, o1, o2, vbn, vbp = (
+        rawfile.vector(vectors, name, path)
+        for name in ("time", "v(cat)", "v(ano)", "v(cmpc)", "v(cmpa)", "v(xdut.o1)",
+                     "v(xdut.o2)", "v(xdut.vbn)", "v(xdut.vbp)"))
+    _, cat_end = charge.phase(np.asarray(time, dtype=float), cat)
+    return {
+        f"cath_{load}": raised(time, cat, cmpc),
+        f"an_{load}": raised(time, ano, cmpa, after=cat_end),
+        f"o1_vbn_{load}_mv": 1e3 * settled(time, cat, o1 - vbn),
+        f"vbp_o2_{load}_mv": 1e3 * settled(time, ano, vbp - o2, after=cat_end),
+    }
+
+
+def figures(folder):
+    result = {}
+    for load in LOADS:
+        result.update(load_figures(os.path.join(folder, f"alarm_{load}.raw"), load))
+    return result
+
+
+def main(argv):
+    if len(argv) > 2:
+        print("usage: alarm.py [folder]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        result = figures(folder)
+    except (rawfile.RawError, ValueError) as error:
+        print(f"alarm.py: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,45 @@
+alarm: compliance alarm at full scale into 3, 8 and 12 kOhm, short timing
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include ../build/mag/sinkdac.spice
+.include ../build/mag/cmp1_in.spice
+.include ../build/mag/s5.spice
+.include ../build/mag/c1.spice
+.include ../design/stim_channel/stim_channel.spice
+.param vdd=3.3
+
+vdd vdd 0 {vdd}
+ithr vdd ithr 4u
+ioff vdd ioff 4u
+ibias vdd ibias 2u
+* each reference input carries 1 pF, as the wiring from the reference DACs will; with ideal
+* current sources into bare gates, charge_full stopped with a time step too small at node ithr
+* at ss_hot and sf on the edges of CAT and ANO
+cthr ithr 0 1p
+coff ioff 0 1p
+cbias ibias 0 1p
+vcode code 0 {vdd}
+.include phases_short.inc
+
+rload re ae 3k
+xdut vdd 0 ae re 0 ithr ioff ibias code code code code code code code code code code
++ en sg smp cat ano sht dn dp cmpc cmpa stim_channel
+rcmpc cmpc 0 1g
+rcmpa cmpa 0 1g
+
+* the default gmin of 1 pS drains the hold node through the units of c1, as in the charge bench
+.options gmin=1e-15 method=gear
+
+* one period up to the end of ANO for each load; benches/alarm.py samples the comparator
+* outputs from the raw files
+.control
+set filetype=ascii
+save v(cat) v(ano) v(cmpc) v(cmpa) v(xdut.o1) v(xdut.o2) v(xdut.vbn) v(xdut.vbp)
+foreach load 3k 8k 12k
+  alter rload = $load
+  tran 0.5u 276u
+  write alarm_{$load}.raw v(cat) v(ano) v(cmpc) v(cmpa) v(xdut.o1) v(xdut.o2) v(xdut.vbn) v(xdut.vbp)
+end
+.endc
+.end
