@@ -130,7 +130,8 @@ XVN2 VBN BN VSS VSS sg13_hv_nmos w=1u l=4u ng=1
 XVP1 VSS PG VBP VDD sg13_hv_pmos w=10u l=0.5u ng=1
 XVP2 VBP BP VDD VDD sg13_hv_pmos w=2u l=2u ng=1
 
-* CMP1: O1 against VBN, enabled by CAT; KN falls when O1 is below VBN
+* CMP1: O1 against VBN, enabled by CAT; KN falls when O1 is below VBN. KA and KN are held
+* while CAT or EN is low, so the output inverter never sees a floating input
 XK1 TK CATB VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XK2 SK BP TK VDD sg13_hv_pmos w=4u l=2u ng=1
 XK3 KA KB O1 VBN SK VDD cmp1_in
@@ -140,10 +141,13 @@ XK6 KA CATB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XK7 KN KA VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 XK8 KN BP VDD VDD sg13_hv_pmos w=4u l=2u ng=1
 XK9 KN CAT VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XK12 KA ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XK13 KN EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XK10 CMPC KN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XK11 CMPC KN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 
-* CMP2: O2 against VBP, enabled by ANO; LN rises when O2 is above VBP
+* CMP2: O2 against VBP, enabled by ANO; LN rises when O2 is above VBP. LA and LN are held
+* while ANO or EN is low
 XL1 TL ANO VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XL2 SL BN TL VSS sg13_hv_nmos w=2u l=4u ng=1
 XL3 LA O2 SL VSS sg13_hv_nmos w=4u l=1u ng=1
@@ -156,6 +160,8 @@ XL9 LA ANO VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XL10 LN LA VDD VDD sg13_hv_pmos w=8u l=2u ng=1
 XL11 LN BN VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 XL12 LN ANOB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
+XL17 LA EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
+XL18 LN ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XL13 LM LN VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
 XL14 LM LN VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XL15 CMPA LM VDD VDD sg13_hv_pmos w=2u l=0.45u ng=1
