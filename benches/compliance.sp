@@ -27,19 +27,24 @@ vano ano 0 pwl(0 0 64u 0 64.005u {vdd})
 vmeas re load 0
 rload load ae 1k
 
-* anodic load, active only while ANO is high: vtop carries the largest load in volts and
-* vindex counts the 12 load steps of 10 us after 26 us at 1 kOhm
+* anodic load steps: while ANO is high, bload takes back the part of rload's 1 kOhm current that
+* the step's load does not carry. vtop holds the largest load in volts, and vindex counts the
+* 12 steps of 10 us after 26 us at 1 kOhm
 vtop ceiling 0 10k
 vindex index 0 pwl(0 0 90u 0 90.1u 1 100u 1 100.1u 2 110u 2 110.1u 3 120u 3 120.1u 4 130u 4
 + 130.1u 5 140u 5 140.1u 6 150u 6 150.1u 7 160u 7 160.1u 8 170u 8 170.1u 9 180u 9 180.1u 10
 + 190u 10 190.1u 11 200u 11 200.1u 12)
-bload load ae i = v(ano) / {vdd} * v(load, ae) / (1k + (v(ceiling) - 1k) * v(index) / 12)
+bload load ae i = v(ano) / {vdd} * v(load, ae) * (1 / (1k + (v(ceiling) - 1k) * v(index) / 12) - 1 / 1k)
 * SG is high in the operating points so that S5 gives the hold node a DC path; with S5 open the
 * hold node floats and every operating point falls back to a transient op, which is slower and less exact
 xdut vdd 0 ae re 0 ithr ioff ibias code code code code code code code code code code
 + en sg smp cat ano 0 0 dp cmpc cmpa stim_channel
 rcmpc cmpc 0 1g
 rcmpa cmpa 0 1g
+
+* at ff_cold the operating points need more than the default 100 Newton steps; with them,
+* gmin and source stepping failed and the transient op fallback stopped in one of the loads
+.options itl1=500
 
 .control
 * the load steps from 1 kOhm to the one that puts just over 2.4 V on the electrode;
@@ -77,7 +82,7 @@ print cath_err_pct cath_ua cath_top_v
 
 * anodic half: the same 12 loads up to the cathodic top, in one transient after sampling.
 * gmin and gear as in the charge bench keep the hold node from drooping through c1
-alter rload = 1e12
+alter rload = 1k
 alter vtop dc = top
 option gmin=1e-15
 option method=gear
