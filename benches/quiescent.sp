@@ -40,7 +40,7 @@ let idd_low_ua = -vdut#branch * 1e6
 print idd_low_ua
 
 save vdut#branch v(smp) v(cat) v(ano) v(sht)
-tran 5u 3004u 0 1u
+tran 20u 3004u 0 0.2u
 
 meas tran smp_start when v(smp)=1.65 rise=1
 meas tran smp_end when v(smp)=1.65 fall=1
