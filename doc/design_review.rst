@@ -109,7 +109,9 @@ says so, and the part it belongs to stands in signoff/pending.
        bias over the full timing.
      - The row is the full-timing average over sampling, the gaps and shorting, and the bench runs one
        full period.
-     - Not built yet: the quiescent bench, with a hand sum of the sampling charge.
+     - The quiescent bench (full timing, 29.0 uA at the five corners on the schematic), its hand sum
+       of the phase charges in the compliance monitor document, and the test of its measurement
+       block on known currents (tests/python/test_quiescent.py).
    * - R10
      - low
      - ``-total 4p -unit 8x8`` gave 39 units, 3.79 pF by the model, because Magic's generator uses a

@@ -68,8 +68,11 @@ and extraction in signoff, and the transistor cells pass the layout checks. S5's
 injection, run by hand with `make s5-sizing` (see S5 hold switch). The sink driver of the channel, with a
 replica loop that holds each DAC's reference unit at the output units' drain voltage, exists as a
 schematic (design/stim_channel/stim_channel.spice, described in Sink driver). signoff runs the DAC
-linearity, LSB, cathodic compliance and loop-margin benches on it. `make crossings` runs the sink's
-benches by hand at the corner crossings (see Corner crossings). Everything not built or not met yet
+linearity, LSB, cathodic compliance and loop-margin benches on it. The source driver and the
+compliance monitor (CMP1, CMP2 and their headroom references VBN and VBP) are in the same schematic,
+and signoff runs the charge, settle, anodic compliance, alarm and quiescent benches on it (see
+Source driver and Compliance monitor). `make crossings` runs the sink's benches by hand at the
+corner crossings (see Corner crossings). Everything not built or not met yet
 stands in signoff/pending, one row each.
 
 The phase sequencer and alarm latch are written in Verilog (see Phase sequencer and alarm latch).
