@@ -59,13 +59,21 @@
      - margin
      - 6
      - 0.455
+   * - ff_hot
+     - ff
+     - 85
+     - 3.3
+     - bcs
+     - margin
+     - 7
+     - 0.384
    * - ff_hot_low
      - ff
      - 85
      - 3.0
      - bcs
      - margin
-     - 7
+     - 8
      - 0.382
    * - ss_hot_bcs
      - ss
@@ -73,7 +81,7 @@
      - 3.3
      - bcs
      - margin
-     - 8
+     - 9
      - 0.381
    * - ff_cold_wcs
      - ff
@@ -81,7 +89,7 @@
      - 3.3
      - wcs
      - margin
-     - 9
+     - 10
      - 0.460
 
 .. list-table:: 4 sigma of DNL at the MSB transition, in LSB, and the least VDS - VDSAT at VREFN over every corner
@@ -104,7 +112,7 @@
      - 0.411
      - 0.356
      - 0.353
-     - -2
+     - -1
    * - 2
      - 3
      - 6
@@ -131,7 +139,7 @@
      - 0.559
      - 0.495
      - 0.490
-     - 128
+     - 127
    * - 3
      - 3
      - 9
@@ -279,9 +287,11 @@
      - margin (mV)
    * - ss_cold_low
      - 213
+   * - ff_hot
+     - 98
    * - ff_hot_low
      - 96
    * - ss_hot_bcs
      - 88
    * - ff_cold_wcs
-     - 225
+     - 226
