@@ -1,0 +1,455 @@
+Compliance monitor
+==================
+
+Two comparators watch the headroom of the current drivers. CMP1 compares the sink's output node O1
+with VBN during the cathodic phase, and CMP2 compares the source's output node O2 with VBP during
+the anodic phase. Each output is a 3.3 V logic signal that is high when its driver has lost its
+headroom (CMPC for the sink, CMPA for the source). The monitor follows "A Precise Charge Balancing
+and Compliance Voltage Monitoring Stimulator Front-End for 1024-electrodes Retinal Prosthesis",
+Sections III.B and IV.B, except that VBN and VBP are not fixed voltages (0.3 V and 3.0 V there) but
+are taken from the drivers themselves.
+
+Headroom references
+-------------------
+
+VBN is the source of an NMOS follower ``XVN1`` whose gate is MC1's gate NG. ``XVN1`` is a copy of
+MC1 at its length (2 um) and a twentieth of its width, and it carries 1 uA from the BN mirror, a
+current density of 0.1 uA/um against MC1's 1.24 uA/um at full scale. MC1 leaves saturation when O1
+falls below about NG − VT, and the follower runs close to threshold, so VBN sits near MC1's
+saturation edge and follows it over process and temperature. VBP is the mirror image: the PMOS
+follower ``XVP1``, a copy of MC2 at its length (0.5 um) and a twentieth of its width, sits one
+gate-source voltage above MC2's gate PG and carries 1 uA from the BP mirror.
+
+When a driver runs out of headroom, its OTA drives the cascode gate towards its rail to hold VX or
+VY. NG then rises to OTA1's ceiling and PG falls towards OTA2's tail node, so VBN rises and VBP
+falls, and the comparator's input difference grows in the direction of the alarm.
+
+Comparators
+-----------
+
+Each comparator is an open-loop two-stage amplifier with a 2 uA tail, a current-mirror load with
+its diode on the reference side, a common-source second stage with a 2 uA load, and an inverter
+chain to the output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - devices
+     - size
+   * - VBN follower ``XVN1``, ``XVN2``
+     - sg13_hv_nmos, gate on NG, source on VBN; NMOS mirror of BN
+     - 10 um by 2 um; 1 um by 4 um (1 uA)
+   * - VBP follower ``XVP1``, ``XVP2``
+     - sg13_hv_pmos, gate on PG, source on VBP, well on VDD; PMOS mirror of BP
+     - 10 um by 0.5 um; 2 um by 2 um (1 uA)
+   * - CMP1 pair ``XK3``
+     - cell ``cmp1_in``, GA on O1, GB on VBN, well on VDD
+     - two units of 4 um by 1 um for each half, A B B A
+   * - CMP1 tail ``XK1``, ``XK2``
+     - PMOS switch on CATB, PMOS mirror of BP
+     - 2 um by 0.45 um; 4 um by 2 um (2 uA)
+   * - CMP1 load and second stage ``XK4`` .. ``XK8``
+     - NMOS mirror, NMOS common source on KA, PMOS load from BP
+     - 2 um by 2 um; 4 um by 2 um; 4 um by 2 um (2 uA)
+   * - CMP1 output ``XK10``, ``XK11``
+     - one inverter from KN
+     - 2 um and 1 um by 0.45 um
+   * - CMP2 pair ``XL3`` .. ``XL6``
+     - four sg13_hv_nmos units in the order A B B A, A on O2, B on VBP
+     - 4 um by 1 um each
+   * - CMP2 tail ``XL1``, ``XL2``
+     - NMOS switch on ANO, NMOS mirror of BN
+     - 1 um by 0.45 um; 2 um by 4 um (2 uA)
+   * - CMP2 load and second stage ``XL7`` .. ``XL11``
+     - PMOS mirror, PMOS common source on LA, NMOS load from BN
+     - 4 um by 2 um; 8 um by 2 um; 2 um by 4 um (2 uA)
+   * - CMP2 output ``XL13`` .. ``XL16``
+     - two inverters from LN
+     - 2 um and 1 um by 0.45 um
+
+CMP2's pair is drawn in the channel netlist from single devices. It has no library cell yet, so its
+A B B A order is only that of the netlist until the channel is laid out.
+
+CMP1 runs only while CAT is high and CMP2 only while ANO is high. A series switch opens each tail
+outside its phase, and small switches hold the first-stage output (KA low, LA high) and the
+second-stage output (KN high, LN low) whenever the phase control or EN is low. Both outputs are
+then low and the comparators draw no current. The hold on EN matters because CAT high with EN low
+(as in the replica bench's start-up test) otherwise left KN floating at the output inverter's input,
+and the compliance and replica operating points failed to converge. The followers are biased from
+BN and BP, so they are off whenever EN is low.
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - CMPC
+     - digital out
+     - high while CAT is high and O1 is below VBN
+   * - CMPA
+     - digital out
+     - high while ANO is high and O2 is above VBP
+
+Thresholds and margins
+----------------------
+
+The alarm bench runs one short-timing period up to the end of ANO at full scale into 3, 8 and
+12 kOhm. Its post script prints a flag for each phase and load, and the voltage across each
+comparator's inputs 1 us before each phase ends (``o1_vbn_*_mv`` = O1 − VBN and ``vbp_o2_*_mv`` =
+VBP − O2, so that a positive figure is on the silent side). From ``signoff sim
+signoff/stim_channel.toml alarm compliance quiescent --schematic --samples 0 -j 3 --out
+build/signoff/monitor_corners``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - O1 − VBN at 8 kOhm (mV)
+     - O1 − VBN at 12 kOhm (mV)
+     - VBP − O2 at 8 kOhm (mV)
+     - VBP − O2 at 12 kOhm (mV)
+     - flags at 3, 8 and 12 kOhm, both phases
+   * - tt
+     - 713
+     - −589
+     - 750
+     - −273
+     - 0, 0, 1
+   * - ss, 85 °C, wcs
+     - 640
+     - −623
+     - 689
+     - −302
+     - 0, 0, 1
+   * - ff, −40 °C, bcs
+     - 780
+     - −550
+     - 810
+     - −244
+     - 0, 0, 1
+   * - sf
+     - 712
+     - −545
+     - 749
+     - −316
+     - 0, 0, 1
+   * - fs
+     - 713
+     - −634
+     - 756
+     - −230
+     - 0, 0, 1
+
+Read from the raw files of the same runs, VBN is 0.52 V to 0.65 V at 8 kOhm and rises to 0.88 V to
+0.98 V at 12 kOhm, where O1 is 0.33 V to 0.36 V. VBP is 2.69 V to 2.80 V at 8 kOhm and falls to
+2.62 V to 2.70 V at 12 kOhm, where O2 is 2.92 V to 2.95 V. The smallest margin is on the source
+side at 12 kOhm (230 mV at fs), because O2 cannot rise above VY, which OTA2 holds near VREFP. At
+3 and 8 kOhm neither output leaves 0 V at any point of either phase, the blanking time included. At
+12 kOhm both outputs cross half the supply 0.07 us to 0.09 us after their phase starts.
+
+Under mismatch, ``signoff sim signoff/margins.toml alarm --schematic --samples 40 -j 1 --out
+build/signoff/margins_mc40`` runs the alarm bench at tt with signoff's fixed seeds, every device of
+the channel drawn, the comparators and the followers included. signoff/margins.toml is run by hand
+and holds each margin to its sign and each flag to its row. 38 of the 40 samples ran, and samples
+24 and 29 stopped at the operating point at t = 0 of one load (8 kOhm in sample 24) with a time step
+too small in the transient fallback, so their flags are not measured:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - least margin (mV)
+     - mean (mV)
+     - sigma (mV)
+   * - O1 − VBN at 8 kOhm
+     - 673
+     - 710
+     - 23
+   * - VBN − O1 at 12 kOhm
+     - 527
+     - 590
+     - 26
+   * - VBP − O2 at 8 kOhm
+     - 704
+     - 753
+     - 21
+   * - O2 − VBP at 12 kOhm
+     - 231
+     - 270
+     - 20
+
+Every flag of the 38 samples is that of the corners (silent at 3 and 8 kOhm, raised at 12 kOhm, in
+both phases). The least anodic margin at 12 kOhm is about 12 sigma from zero. Most of the spread
+at 8 kOhm is the spread of the full-scale current, which moves O1 and O2 by 8 kOhm times the current
+error. The comparators' own offsets were not simulated separately. With 8 um by 1 um a side, area scaling
+puts them at a few millivolts, which the samples' flags include and which is small against every
+margin above.
+
+A second simulation holds the cathodic sense and threshold in DC. ``signoff sim
+signoff/crossings.toml monitor_op --schematic --samples 0 -j 2 --corner tt,ss_hot,ff_cold,sf,fs``
+holds the cathodic phase and steps the load by 100 Ohm from 8 kOhm until CMPC is high:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trip load (kOhm)
+     - O1 at the trip (V)
+     - VBN at the trip (V)
+     - current at the trip (uA)
+   * - tt
+     - 10.9
+     - 0.582
+     - 0.599
+     - 247.99
+   * - ss, 85 °C, wcs
+     - 10.6
+     - 0.650
+     - 0.664
+     - 247.99
+   * - ff, −40 °C, bcs
+     - 11.2
+     - 0.512
+     - 0.538
+     - 247.99
+   * - sf
+     - 10.9
+     - 0.582
+     - 0.600
+     - 247.99
+   * - fs
+     - 10.9
+     - 0.581
+     - 0.597
+     - 247.99
+
+CMP1 therefore trips between the 8 kOhm and 12 kOhm points at every corner, before the sink has lost
+any current, which agrees with the transient flags. At 8 kOhm and tt the same bench gives O1 =
+1.298 V and VBN = 0.585 V, 712.6 mV apart, against the alarm bench's o1_vbn_8k_mv of 712.7 mV.
+The electrode voltage at the trip is 2.63 V to 2.78 V, so the alarm stays silent over the 2.4 V
+range of the compliance rows. A 100 Ohm step moves O1 by about 25 mV, so the
+step and not the comparator's offset sets how far O1 is below VBN at the trip. The anodic side has
+no DC equivalent, because the source's gate is held on C1 only after a sampling phase.
+
+Alarm sampling
+--------------
+
+The post script ``benches/alarm.py`` finds each phase from the half-swing crossings of CAT and ANO,
+as the charge bench does, and sets a flag when the comparator output exceeds half the phase
+control's swing at any time point from 2 us after the phase starts to its end, including the
+interpolated values at both ends of that window. The alarm latch samples once per 1 MHz clock
+instead, so a pulse shorter than a clock period between two edges sets this flag and may not set
+the latch. The latch takes over from the bench's sampling once the benches run the sequencer
+through d_cosim. tests/python/test_alarm.py checks the sampling with a rise just before and just
+after the blanking time, a pulse that ends before it, a rise in the other phase and after the
+phase, outputs just below and above the threshold, loads in both orders, and a missing vector, a
+missing file and a garbled file, which must fail.
+
+Anodic compliance
+-----------------
+
+The compliance bench's cathodic half is unchanged. Its anodic half runs one transient after the
+operating points: CAT falls at 2 us, SMP samples the full-scale current from 4 us to 54 us with SG
+falling 1 us before it, DP dumps O2 for 10 us, and ANO then stays high. The load stays at 1 kOhm
+for 26 us, which gives the reference current, and then takes the cathodic half's 12 load values in
+steps of 10 us, up to the one that puts 2.42 V on the electrode at the cathodic current. A behavioural
+source in series with ``rload`` takes back the part of its current that the step's load does not
+carry, and it is zero while ANO is low, so the operating points see the same circuit as before. The
+current is read 0.1 us before each step ends. From ``build/signoff/monitor_corners``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - an_err_pct (%)
+     - an_ua (uA)
+     - an_top_v (V)
+     - cath_err_pct (%)
+   * - tt
+     - 0.0128
+     - 248.10
+     - 2.418
+     - 0.1225
+   * - ss, 85 °C, wcs
+     - 0.0627
+     - 248.09
+     - 2.417
+     - 0.0873
+   * - ff, −40 °C, bcs
+     - 0.0110
+     - 248.11
+     - 2.417
+     - 0.1654
+   * - sf
+     - 0.0071
+     - 248.09
+     - 2.418
+     - 0.1226
+   * - fs
+     - 0.0446
+     - 248.16
+     - 2.418
+     - 0.1223
+
+The specification's limit is 1 %. At ff_cold the operating points needed more than ngspice's default
+100 Newton steps once the monitor was in the netlist or the anodic sources were in the deck, so the
+bench sets ``itl1=500``. The cathodic figures at tt are those of the sink driver before the monitor
+(0.12251 %).
+
+Quiescent current
+-----------------
+
+The quiescent bench gives the channel a supply of its own and feeds the reference inputs from it,
+because the reference DACs will draw their currents from VDD. It first prints the supply current
+with every control low (``idd_low_ua``, an operating point at t = 0 where every phase source is low),
+then runs one full-timing period and integrates the supply current over SMP, the three gaps and
+SHT. ``idd_ua`` is that charge divided by the 1000 us of those windows, and ``sht_ua`` is the mean
+current during SHT.
+
+``signoff sim signoff/stim_channel.toml quiescent --schematic --samples 0 -j 1 --corner
+tt,ss_hot,sf,fs --out build/signoff/quiescent_rest`` and the same command with ``--corner ff_cold``
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - idd_ua (uA)
+     - SMP (nC)
+     - gap after SMP (nC)
+     - gap after CAT (nC)
+     - gap after ANO (nC)
+     - SHT (nC)
+     - sht_ua (uA)
+     - idd_low_ua (uA)
+   * - tt
+     - 29.03
+     - 14.07
+     - 2.834
+     - 2.832
+     - 0.101
+     - 9.201
+     - 10.00
+     - 10.00
+   * - ss, 85 °C, wcs
+     - 29.02
+     - 14.06
+     - 2.830
+     - 2.823
+     - 0.101
+     - 9.201
+     - 10.00
+     - 10.00
+   * - ff, −40 °C, bcs
+     - 29.05
+     - 14.07
+     - 2.838
+     - 2.833
+     - 0.102
+     - 9.201
+     - 10.00
+     - 10.00
+   * - sf
+     - 29.03
+     - 14.07
+     - 2.834
+     - 2.832
+     - 0.101
+     - 9.201
+     - 10.00
+     - 10.00
+   * - fs
+     - 29.04
+     - 14.07
+     - 2.834
+     - 2.834
+     - 0.101
+     - 9.200
+     - 10.00
+     - 10.00
+
+The specification's limit is 60 uA. The integration takes steps of at most 0.2 us, as the charge
+benches do. With 1 us steps the run stopped at ANO rising at ff_cold with a time step too small at
+node ithr.
+
+At tt, a hand sum from other benches agrees within 0.1 %. In sampling the channel carries the
+full-scale 248 uA through the source and the sink, 23.7 uA of bias (settle bench, bias_ua) and
+10 uA of references, 281.7 uA for 50 us (14.08 nC against the printed 14.07 nC). The two dump gaps
+carry the same current for 10 us each (2.82 nC against 2.83 nC each), and the last gap and SHT
+carry the 10 uA of references (0.10 nC and 9.20 nC). The sum is 29.01 uA against the printed
+29.03 uA. With every control low and in shorting the channel draws only the reference currents,
+which keep their path through the reference units.
+
+tests/python/test_quiescent.py runs the deck's measurement block on tests/cases/quiescent_resistive.cir,
+where 10 uA flows throughout, 200 uA more in SMP and in the gaps after SMP and CAT, and 1 mA in CAT
+and ANO, which must not count. The hand sum is 24.0 uA. A case without an SHT source must print no
+idd_ua.
+
+Benches
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - what it does
+     - figures
+   * - ``benches/alarm.sp``
+     - one short-timing period to the end of ANO at full scale, for 3, 8 and 12 kOhm;
+       ``benches/alarm.py`` reads alarm_3k.raw, alarm_8k.raw and alarm_12k.raw
+     - cath_3k, cath_8k, cath_12k, an_3k, an_8k, an_12k, o1_vbn_3k_mv .. vbp_o2_12k_mv
+   * - ``benches/compliance.sp``
+     - cathodic operating points, then the anodic transient
+     - cath_err_pct, cath_ua, cath_top_v, an_err_pct, an_ua, an_top_v
+   * - ``benches/quiescent.sp``
+     - every control low, then one full-timing period at full scale into 3 kOhm
+     - idd_ua, idd_low_ua, sht_ua, smp_nc, dn_gap_nc, dp_gap_nc, last_gap_nc, sht_nc
+   * - ``benches/monitor_op.sp``
+     - cathodic phase held, load stepped by 100 Ohm from 8 kOhm until CMPC is high; by hand
+       (signoff/crossings.toml), not in CI
+     - trip_kohm, trip_o1_v, trip_vbn_v, trip_ua, o1_8k_v, vbn_8k_v
+
+Changes to other figures
+------------------------
+
+The monitor loads NG, PG, O1 and O2 with a few gates. At tt, ``signoff sim signoff/stim_channel.toml
+BENCH --schematic --samples 0 --corner tt`` gave, before and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - before
+     - after
+   * - compliance
+     - cath_err_pct (%)
+     - 0.12251
+     - 0.12251
+   * - charge
+     - mismatch_pct (%)
+     - 0.03661
+     - 0.03621
+   * - dac_dc
+     - thr_dnl_lsb, thr_inl_lsb
+     - 0.0029538, 0.017482
+     - 0.0029538, 0.017481
+   * - replica
+     - thr_pm_deg, ota1_pm_deg
+     - 75.11, 84.76
+     - 75.07, 84.96
+   * - replica
+     - idd_off_ua
+     - 4.79
+     - 3.87
+   * - settle
+     - settle_us, copied_ua, bias_ua
+     - 0.722, 248.0, 22.60
+     - 0.742, 249.0, 23.65
+
+The settle bench takes the copied current as the supply current less the same current with both
+codes at 0. Its full-scale supply current rose by 2.03 uA, the current of the two followers, but
+its reading with the codes at 0 rose by only 1.05 uA, so one follower carries no current when the
+codes are 0, and the difference shows as 1 uA more copied current.
