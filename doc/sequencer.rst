@@ -108,4 +108,6 @@ signoff requires the bench to fail on each.
 ``make cosim`` builds the Verilator models of both timings with ngspice's vlnggen into build/cosim/.
 The test tests/python/test_cosim.py runs the short model alone in ngspice through d_cosim, clocked by
 an event-driven ``d_osc``, and holds its phase edges to the same table. The channel's charge and
-alarm benches do not run beside it yet, because they are not built.
+alarm benches drive the channel from pulse sources with the same phase table and do not run the
+model beside it yet. The alarm bench samples the comparator outputs itself, with the latch's 2 us
+blanking time (see Compliance monitor).
