@@ -104,3 +104,43 @@ crossing, 10.4 uA at ss_cold_low.
 
 The DNL and INL above are the systematic figures (no mismatch). Their spread under mismatch is held
 by the specification's 40 samples at the five corners.
+
+Compliance monitor
+------------------
+
+``signoff sim signoff/crossings.toml alarm compliance --schematic --samples 0 -j 1 --corner
+ss_cold_low,ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/monitor_crossings`` ran the alarm
+bench and both halves of the compliance bench with the monitor in the channel. The margins are
+those of the Compliance monitor document, 1 us before each phase ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - flags at 3, 8 and 12 kOhm, both phases
+     - O1 − VBN at 8 and 12 kOhm (mV)
+     - VBP − O2 at 8 and 12 kOhm (mV)
+     - cathodic, anodic compliance (%)
+   * - ss_cold_low
+     - 0, 0, 1
+     - 390, −705
+     - 442, −371
+     - 0.031, 0.147
+   * - ff_hot_low
+     - 0, 0, 1
+     - 436, −637
+     - 476, −382
+     - 0.038, 0.044
+   * - ss_hot_bcs
+     - 0, 0, 1
+     - 725, −556
+     - 770, −252
+     - 0.131, 0.024
+   * - ff_cold_wcs
+     - 0, 0, 1
+     - 697, −612
+     - 729, −291
+     - 0.114, 0.037
+
+Every alarm row and both compliance rows hold at the crossings. At 3.0 V the electrode side has
+0.3 V less room, so O1 at 8 kOhm is 0.3 V nearer VBN and the silent margins fall to about 0.4 V.
