@@ -77,7 +77,7 @@ signoff: cells
 CROSSINGS := ss_cold_low ff_hot_low ss_hot_bcs ff_cold_wcs
 crossings: cells
 	for corner in $(CROSSINGS); do \
-	    for bench in dac_dc compliance sink_op replica; do \
+	    for bench in dac_dc compliance sink_op replica alarm; do \
 	        signoff sim signoff/crossings.toml $$bench --schematic --corner $$corner --samples 0 || exit 1; \
 	    done; \
 	done
