@@ -453,3 +453,13 @@ The settle bench takes the copied current as the supply current less the same cu
 codes at 0. Its full-scale supply current rose by 2.03 uA, the current of the two followers, but
 its reading with the codes at 0 rose by only 1.05 uA, so one follower carries no current when the
 codes are 0, and the difference shows as 1 uA more copied current.
+
+The replica bench no longer reaches its operating points at two corners. In ``signoff run
+signoff/stim_channel.toml -j 2 --out build/signoff/full_run`` every operating point of the bench
+failed at ff_cold (Newton, gmin and source stepping, then the transient fallback with a time step
+too small), and those of the OTA1 loop failed at sf, so the three replica margins are not measured
+there. Before the monitor the bench ran at every corner with 73 degrees and 84 degrees worst at
+ff_cold. The other three corners give the figures above within 0.2 degrees. The cause has not
+been isolated. A hand run at ff_cold with VBN pulled to VDD and VBP to VSS while EN is low passed
+the first operating point and measured the offset loop (72.6 degrees), but the threshold loop's
+operating point still failed, so that change was not taken.
