@@ -449,6 +449,11 @@ BENCH --schematic --samples 0 --corner tt`` gave, before and after:
      - 0.722, 248.0, 22.60
      - 0.742, 249.0, 23.65
 
+The charge, dac_dc and settle figures after the change come from the netlist before the holds on EN
+(``XK12``, ``XK13``, ``XL17``, ``XL18``) were added. With them, ``signoff run
+signoff/stim_channel.toml -j 2 --out build/signoff/full_run`` gave the same dac_dc figures and a
+settle_us of 0.739 at tt, and its 40 charge samples at tt all ran (0.035 % worst).
+
 The settle bench takes the copied current as the supply current less the same current with both
 codes at 0. Its full-scale supply current rose by 2.03 uA, the current of the two followers, but
 its reading with the codes at 0 rose by only 1.05 uA, so one follower carries no current when the
