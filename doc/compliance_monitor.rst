@@ -15,8 +15,9 @@ Headroom references
 VBN is the source of an NMOS follower ``XVN1`` whose gate is MC1's gate NG. ``XVN1`` is a copy of
 MC1 at its length (2 um) and a twentieth of its width, and it carries 1 uA from the BN mirror, a
 current density of 0.1 uA/um against MC1's 1.24 uA/um at full scale. MC1 leaves saturation when O1
-falls below about NG − VT, and the follower runs close to threshold, so VBN sits near MC1's
-saturation edge and follows it over process and temperature. VBP is the mirror image: the PMOS
+falls below about NG − VT, and the follower's gate-source voltage at that low density is near its
+threshold, so VBN sits near MC1's saturation edge and follows it over process and temperature
+(0.52 V to 0.65 V over the five corners, below). VBP is the mirror image: the PMOS
 follower ``XVP1``, a copy of MC2 at its length (0.5 um) and a twentieth of its width, sits one
 gate-source voltage above MC2's gate PG and carries 1 uA from the BP mirror.
 
