@@ -465,7 +465,7 @@ signoff/stim_channel.toml -j 2 --out build/signoff/full_run`` every operating po
 failed at ff_cold (Newton, gmin and source stepping, then the transient fallback with a time step
 too small), and those of the OTA1 loop failed at sf, so the three replica margins are not measured
 there. Before the monitor the bench ran at every corner with 73 degrees and 84 degrees worst at
-ff_cold. At the other corners the bench ran, with 74.8 degrees (replica loops, sf) and 85.0 degrees (OTA1, tt) worst. The cause has not
+ff_cold. At tt, ss_hot and fs the bench ran, with 75.1 degrees (replica loops) and 85.0 degrees (OTA1) worst, both at tt. The cause has not
 been isolated. A hand run at ff_cold with VBN pulled to VDD and VBP to VSS while EN is low passed
 the first operating point and measured the offset loop (72.6 degrees), but the threshold loop's
 operating point still failed, so that change was not taken.
