@@ -78,7 +78,7 @@ signoff: cells cosim
 CROSSINGS := ss_cold_low ff_hot_low ss_hot_bcs ff_cold_wcs
 crossings: cells cosim
 	for corner in $(CROSSINGS); do \
-	    for bench in dac_dc compliance sink_op replica source_op charge; do \
+	    for bench in dac_dc compliance sink_op replica source_op charge alarm; do \
 	        signoff sim signoff/crossings.toml $$bench --schematic --corner $$corner --samples 0 || exit 1; \
 	    done; \
 	done

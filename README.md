@@ -72,9 +72,10 @@ Both pass DRC, LVS and extraction in signoff and the ring check. The channel its
 S5's sizes come from a study of its leakage against its charge injection, run by `make s5-sizing`
 outside CI (see S5 hold switch). The sink driver of the channel, with a replica loop that holds each
 DAC's reference unit at the output units' drain voltage, and the source driver, which copies the
-sink's current onto MOP's gate held on c1 through s5, exist as a schematic
-(design/stim_channel/stim_channel.spice, described in Sink driver and Source driver). signoff runs
-the DAC linearity, LSB, cathodic compliance, loop-margin, charge-balance and settling benches on it.
+sink's current onto MOP's gate held on c1 through s5, and the compliance monitor (CMP1, CMP2 and
+their headroom references VBN and VBP) exist as a schematic (design/stim_channel/stim_channel.spice,
+described in Sink driver, Source driver and Compliance monitor). signoff runs the DAC linearity,
+LSB, compliance, loop-margin, charge-balance, settling, alarm and quiescent benches on it.
 `make crossings` runs the drivers' benches outside CI at the corner crossings (see Corner
 crossings). Everything not built or not met yet stands in signoff/pending, one row each.
 
