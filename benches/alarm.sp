@@ -6,6 +6,7 @@ alarm: compliance alarm at full scale into 3, 8 and 12 kOhm, short timing
 .include ../build/mag/cmp1_in.spice
 .include ../build/mag/s5.spice
 .include ../build/mag/c1.spice
+.include ../design/stim_channel/sink_bias.spice
 .include ../design/stim_channel/stim_channel.spice
 .param vdd=3.3
 
