@@ -73,14 +73,7 @@ def main(argv):
         print("usage: alarm.py [folder]", file=sys.stderr)
         return 2
     folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        result = figures(folder)
-    except (rawfile.RawError, ValueError) as error:
-        print(f"alarm.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return rawfile.report("alarm.py", lambda: figures(folder))
 
 
 if __name__ == "__main__":

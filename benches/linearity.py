@@ -67,14 +67,7 @@ def main(argv):
         print("usage: linearity.py dc|step [folder]", file=sys.stderr)
         return 2
     folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        result = figures(argv[1], folder)
-    except (rawfile.RawError, ValueError) as error:
-        print(f"linearity.py: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return rawfile.report("linearity.py", lambda: figures(argv[1], folder))
 
 
 if __name__ == "__main__":

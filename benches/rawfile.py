@@ -1,5 +1,7 @@
 """Reader for ngspice raw files written with filetype=ascii."""
 
+import sys
+
 import numpy as np
 
 
@@ -59,3 +61,15 @@ def vector(vectors, name, path="raw file"):
     if name not in vectors:
         raise RawError(f"{path}: no vector {name} (has {', '.join(sorted(vectors))})")
     return vectors[name]
+
+
+def report(script, compute):
+    """Print what COMPUTE returns as name = value lines; 1 when an input is missing or garbled."""
+    try:
+        result = compute()
+    except (RawError, ValueError) as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
