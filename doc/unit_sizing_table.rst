@@ -59,21 +59,13 @@
      - margin
      - 6
      - 0.455
-   * - ff_hot
-     - ff
-     - 85
-     - 3.3
-     - bcs
-     - margin
-     - 7
-     - 0.384
    * - ff_hot_low
      - ff
      - 85
      - 3.0
      - bcs
      - margin
-     - 8
+     - 7
      - 0.382
    * - ss_hot_bcs
      - ss
@@ -81,7 +73,7 @@
      - 3.3
      - bcs
      - margin
-     - 9
+     - 8
      - 0.381
    * - ff_cold_wcs
      - ff
@@ -89,7 +81,7 @@
      - 3.3
      - wcs
      - margin
-     - 10
+     - 9
      - 0.460
 
 .. list-table:: 4 sigma of DNL at the MSB transition, in LSB, and the least VDS - VDSAT at VREFN over every corner
@@ -112,7 +104,7 @@
      - 0.411
      - 0.356
      - 0.353
-     - -1
+     - -2
    * - 2
      - 3
      - 6
@@ -139,7 +131,7 @@
      - 0.559
      - 0.495
      - 0.490
-     - 127
+     - 128
    * - 3
      - 3
      - 9
@@ -287,11 +279,9 @@
      - margin (mV)
    * - ss_cold_low
      - 213
-   * - ff_hot
-     - 98
    * - ff_hot_low
      - 96
    * - ss_hot_bcs
      - 88
    * - ff_cold_wcs
-     - 226
+     - 225
