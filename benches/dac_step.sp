@@ -14,6 +14,12 @@ vdd vdd 0 {vdd}
 ithr vdd ithr 4u
 ioff vdd ioff 4u
 ibias vdd ibias 2u
+* each reference input carries 1 pF, as the wiring from the reference DACs will; with ideal
+* current sources into bare gates the steps stopped with a time step too small at node ithr
+* at ff_cold
+cthr ithr 0 1p
+coff ioff 0 1p
+cbias ibias 0 1p
 ven en 0 {vdd}
 vcat cat 0 {vdd}
 

@@ -131,10 +131,13 @@ therefore gmin across the 41 capacitor units, not a leakage of the circuit, so t
 set gmin to 1e-15. At that gmin, 3 of signoff's 40 mismatch samples at tt stopped at EN rising with
 a time step too small, and the charge benches integrate with gear, which ran all three.
 
-The benches that hold the cathodic phase (dac_dc, dac_step, compliance, sink_op and replica) tie SG
-high. With S5 open the hold node has no DC path, every operating point fell back to a transient
-operating point, dac_dc took 3 minutes instead of seconds, and its DNL moved from 0.003 LSB to
-0.015 LSB. With SG high the sink figures are those of the sink driver before the source was added.
+The benches of the cathodic phase (dac_dc, dac_step, sink_op and replica) hold SG low, as in
+CAT, and set rshunt to 1 TOhm, because the hold node then has no DC path. With SG high instead, the
+operating points failed at ff_cold, and with SG low and no rshunt every operating point fell back
+to a transient one. With rshunt the LSB, linearity, compliance and loop-margin figures are those
+of the sink driver before the source was added (4.0077 uA to 4.0129 uA, 0.165 % and 72.6 degrees
+at worst over the five corners). The compliance bench holds SG high in its operating points and
+samples before its anodic transient (see Compliance monitor).
 
 Operating points
 ----------------

@@ -48,9 +48,6 @@ def run(folder, bench, sinkdac):
     assert result.returncode == 0, result.stdout[-2000:]
 
 
-# a listed miss: the steps' LSB was 0.199 % under the DC sweep's before the compliance monitor
-# was added to the channel and is 0.203 % under it since, against the 0.2 % held below
-@pytest.mark.xfail(strict=True, reason="step LSB 0.203 % under the DC LSB, over 0.2 %")
 def test_dc_and_steps_agree(tmp_path):
     sinkdac = str(tmp_path / "sinkdac.spice")
     sinkdac_with_14_msb_units(sinkdac)
