@@ -1,9 +1,13 @@
-"""Compliance alarm flags, sampled from the comparator outputs in the raw waveforms.
+"""Compliance alarm flags, read from the alarm latch and from the comparators in the raw waveforms.
 
 Run by signoff after the alarm bench; reads alarm_3k.raw, alarm_8k.raw and alarm_12k.raw in
-$SIGNOFF_DIR, or in the folder given as the argument. A flag is 1 when its comparator output is
-above half the swing of the phase control at any point from the end of the blanking time to the
-end of its phase.
+$SIGNOFF_DIR, or in the folder given as the argument.
+
+cath_LOAD and an_LOAD are the latch's flags ALARM_CAT and ALARM_ANO: 1 when the flag is above half
+the swing of the phase control at any point from the start of its phase to one clock after its
+end (the latch's flop takes the comparator on the last clock edge of the phase, the edge that ends
+it). cmp_cath_LOAD and cmp_an_LOAD are the comparator outputs CMPC and CMPA read the same way from
+the end of a 2 us blanking time to the end of the phase, beside the latch.
 """
 
 import os
@@ -19,6 +23,9 @@ LOADS = ("3k", "8k", "12k")
 
 # the headroom figures are read this long before each phase ends
 SETTLED = 1e-6
+
+# one period of the sequencer's 1 MHz clock
+CLOCK = 1e-6
 
 
 def window(time, control, after=None):
@@ -40,6 +47,21 @@ def raised(time, control, output, after=None):
     return int(np.max(values) > threshold)
 
 
+def latched(time, control, flag, after=None):
+    """1 when FLAG is high anywhere from the start of the phase of CONTROL to a clock after its end."""
+    time = np.asarray(time, dtype=float)
+    charge.check_time(time)
+    start, end = charge.phase(time, control, after)
+    end += CLOCK
+    if time[-1] < end:
+        raise ValueError(f"the waveform ends {(end - time[-1]) * 1e6:.3g} us before the latch is read")
+    threshold = 0.5 * (np.min(control) + np.max(control))
+    inside = (time > start) & (time < end)
+    values = np.concatenate(([np.interp(start, time, flag)], flag[inside],
+                             [np.interp(end, time, flag)]))
+    return int(np.max(values) > threshold)
+
+
 def settled(time, control, value, after=None):
     """VALUE shortly before the phase of CONTROL ends."""
     _, end = charge.phase(np.asarray(time, dtype=float), control, after)
@@ -48,14 +70,16 @@ def settled(time, control, value, after=None):
 
 def load_figures(path, load):
     vectors = rawfile.read(path)
-    time, cat, ano, cmpc, cmpa, o1, o2, vbn, vbp = (
+    time, cat, ano, cmpc, cmpa, alarm_cat, alarm_ano, o1, o2, vbn, vbp = (
         rawfile.vector(vectors, name, path)
-        for name in ("time", "v(cat)", "v(ano)", "v(cmpc)", "v(cmpa)", "v(xdut.o1)",
-                     "v(xdut.o2)", "v(xdut.vbn)", "v(xdut.vbp)"))
+        for name in ("time", "v(cat)", "v(ano)", "v(cmpc)", "v(cmpa)", "v(alarm_cat)",
+                     "v(alarm_ano)", "v(xdut.o1)", "v(xdut.o2)", "v(xdut.vbn)", "v(xdut.vbp)"))
     _, cat_end = charge.phase(np.asarray(time, dtype=float), cat)
     return {
-        f"cath_{load}": raised(time, cat, cmpc),
-        f"an_{load}": raised(time, ano, cmpa, after=cat_end),
+        f"cath_{load}": latched(time, cat, alarm_cat),
+        f"an_{load}": latched(time, ano, alarm_ano, after=cat_end),
+        f"cmp_cath_{load}": raised(time, cat, cmpc),
+        f"cmp_an_{load}": raised(time, ano, cmpa, after=cat_end),
         f"o1_vbn_{load}_mv": 1e3 * settled(time, cat, o1 - vbn),
         f"vbp_o2_{load}_mv": 1e3 * settled(time, ano, vbp - o2, after=cat_end),
     }

@@ -1,4 +1,4 @@
-alarm: compliance alarm at full scale into 3, 8 and 12 kOhm, short timing
+alarm: compliance alarm at full scale into 3, 8 and 12 kOhm, short timing, from the sequencer
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -20,11 +20,10 @@ ibias vdd ibias 2u
 cthr ithr 0 1p
 coff ioff 0 1p
 cbias ibias 0 1p
-vcode code 0 {vdd}
-.include phases_short.inc
+.include sequencer_short.inc
 
 rload re ae 3k
-xdut vdd 0 ae re 0 ithr ioff ibias code code code code code code code code code code
+xdut vdd 0 ae re 0 ithr ioff ibias thr0 thr1 thr2 thr3 thr4 off0 off1 off2 off3 off4
 + en sg smp cat ano sht dn dp cmpc cmpa stim_channel
 rcmpc cmpc 0 1g
 rcmpa cmpa 0 1g
@@ -32,15 +31,17 @@ rcmpa cmpa 0 1g
 * the default gmin of 1 pS drains the hold node through the units of c1, as in the charge bench
 .options gmin=1e-15 method=gear
 
-* one period up to the end of ANO for each load; benches/alarm.py samples the comparator
-* outputs from the raw files
+* one period up to the end of ANO for each load, with ABORT low so that both phases run; the
+* alarm latch reads CMPC and CMPA through d_cosim, and benches/alarm.py reads its flags, and the
+* comparator outputs beside them, from the raw files
 .control
 set filetype=ascii
-save v(cat) v(ano) v(cmpc) v(cmpa) v(xdut.o1) v(xdut.o2) v(xdut.vbn) v(xdut.vbp)
+save v(cat) v(ano) v(cmpc) v(cmpa) v(alarm_cat) v(alarm_ano) v(xdut.o1) v(xdut.o2) v(xdut.vbn) v(xdut.vbp)
 foreach load 3k 8k 12k
   alter rload = $load
   tran 0.5u 276u
-  write alarm_{$load}.raw v(cat) v(ano) v(cmpc) v(cmpa) v(xdut.o1) v(xdut.o2) v(xdut.vbn) v(xdut.vbp)
+  write alarm_{$load}.raw v(cat) v(ano) v(cmpc) v(cmpa) v(alarm_cat) v(alarm_ano)
++ v(xdut.o1) v(xdut.o2) v(xdut.vbn) v(xdut.vbp)
 end
 .endc
 .end

@@ -97,11 +97,12 @@ Thresholds and margins
 ----------------------
 
 The alarm bench runs one short-timing period up to the end of ANO at full scale into 3, 8 and
-12 kOhm. Its post script prints a flag for each phase and load, and the voltage across each
-comparator's inputs 1 us before each phase ends (``o1_vbn_*_mv`` = O1 − VBN and ``vbp_o2_*_mv`` =
-VBP − O2, so that a positive figure is on the silent side). From ``signoff sim
-signoff/stim_channel.toml alarm compliance quiescent --schematic --samples 0 -j 3 --out
-build/signoff/monitor_corners``:
+12 kOhm, driven by the sequencer and alarm latch through d_cosim with ABORT low. Its post script
+prints the latch's two flags for each load (``cath_*`` and ``an_*``, which the rows judge), the
+comparator outputs read over the same phases (``cmp_cath_*`` and ``cmp_an_*``), and the voltage
+across each comparator's inputs 1 us before each phase ends (``o1_vbn_*_mv`` = O1 − VBN and
+``vbp_o2_*_mv`` = VBP − O2, so that a positive figure is on the silent side). From ``signoff sim
+signoff/stim_channel.toml alarm --schematic --samples 0 -j 5 --out build/signoff/alarm_cosim``:
 
 .. list-table::
    :header-rows: 1
@@ -111,7 +112,7 @@ build/signoff/monitor_corners``:
      - O1 − VBN at 12 kOhm (mV)
      - VBP − O2 at 8 kOhm (mV)
      - VBP − O2 at 12 kOhm (mV)
-     - flags at 3, 8 and 12 kOhm, both phases
+     - flags at 3, 8 and 12 kOhm, both phases, latch and comparators
    * - tt
      - 713
      - −589
@@ -127,21 +128,25 @@ build/signoff/monitor_corners``:
    * - ff, −40 °C, bcs
      - 780
      - −550
-     - 810
-     - −244
+     - 812
+     - −242
      - 0, 0, 1
    * - sf
      - 712
      - −545
-     - 749
+     - 748
      - −316
      - 0, 0, 1
    * - fs
      - 713
      - −634
-     - 756
+     - 755
      - −230
      - 0, 0, 1
+
+The same figures from the bench's earlier form, with pulse sources for the phases and the flags
+read from the comparators alone (``signoff sim signoff/stim_channel.toml alarm compliance quiescent
+--schematic --samples 0 -j 3 --out build/signoff/monitor_corners``), differ by at most 2 mV.
 
 Read from the raw files of the same runs, VBN is 0.52 V to 0.65 V at 8 kOhm and rises to 0.88 V to
 0.98 V at 12 kOhm, where O1 is 0.33 V to 0.36 V. VBP is 2.69 V to 2.80 V at 8 kOhm and falls to
@@ -238,15 +243,19 @@ Alarm sampling
 --------------
 
 The post script ``benches/alarm.py`` finds each phase from the half-swing crossings of CAT and ANO,
-as the charge bench does, and sets a flag when the comparator output exceeds half the phase
-control's swing at any time point from 2 us after the phase starts to its end, including the
-interpolated values at both ends of that window. The alarm latch samples once per 1 MHz clock
-instead, so a pulse shorter than a clock period between two edges sets this flag and may not set
-the latch. The latch takes over from the bench's sampling once the benches run the sequencer
-through d_cosim. tests/python/test_alarm.py checks the sampling with a rise just before and just
-after the blanking time, a pulse that ends before it, a rise in the other phase and after the
-phase, outputs just below and above the threshold, loads in both orders, and a missing vector, a
-missing file and a garbled file, which must fail.
+as the charge bench does. A latch flag counts for its phase when ALARM_CAT or ALARM_ANO is above
+half the phase control's swing at any time point from the start of the phase to one clock (1 us)
+after its end, because the latch takes the comparator on the clock edge that also ends the phase.
+A flag that is already high when its phase starts counts as well, so a latch that is set in the
+wrong phase or never cleared fails the silent rows. The comparator figures use the window from 2 us
+after the phase starts to its end. The latch samples once per 1 MHz clock, so a comparator pulse
+shorter than a clock period between two edges sets the comparator figure and may not set the
+latch. tests/python/test_alarm.py checks both readings with a latch set on the edge that ends the
+phase and one set a clock later, a latch high before its phase, the two flags apart, a waveform
+that ends before the latch is read, a comparator rise just before and just after the blanking
+time, a pulse that ends before it, a rise in the other phase and after the phase, flags and outputs
+just below and above the threshold, loads in both orders, a latch flag without its comparator, and
+a missing vector, a missing file and a garbled file, which must fail.
 
 Anodic compliance
 -----------------
@@ -398,9 +407,10 @@ Benches
      - what it does
      - figures
    * - ``benches/alarm.sp``
-     - one short-timing period to the end of ANO at full scale, for 3, 8 and 12 kOhm;
-       ``benches/alarm.py`` reads alarm_3k.raw, alarm_8k.raw and alarm_12k.raw
-     - cath_3k, cath_8k, cath_12k, an_3k, an_8k, an_12k, o1_vbn_3k_mv .. vbp_o2_12k_mv
+     - one short-timing period to the end of ANO at full scale, for 3, 8 and 12 kOhm, driven by the
+       sequencer and alarm latch through d_cosim; ``benches/alarm.py`` reads alarm_3k.raw,
+       alarm_8k.raw and alarm_12k.raw
+     - cath_3k .. an_12k from the latch, cmp_cath_3k .. cmp_an_12k, o1_vbn_3k_mv .. vbp_o2_12k_mv
    * - ``benches/compliance.sp``
      - cathodic operating points, then the anodic transient
      - cath_err_pct, cath_ua, cath_top_v, an_err_pct, an_ua, an_top_v

@@ -152,7 +152,12 @@ Compliance monitor
 ``signoff sim signoff/crossings.toml alarm compliance --schematic --samples 0 -j 1 --corner
 ss_cold_low,ff_hot_low,ss_hot_bcs,ff_cold_wcs --out build/signoff/monitor_crossings`` ran the alarm
 bench and both halves of the compliance bench with the monitor in the channel. The margins are
-those of the Compliance monitor document, 1 us before each phase ends.
+those of the Compliance monitor document, 1 us before each phase ends. The alarm bench was run again
+at the crossings once it read the latch through d_cosim (``signoff sim signoff/crossings.toml alarm
+--schematic --samples 0 -j 4 --corner ss_cold_low,ff_hot_low,ss_hot_bcs,ff_cold_wcs --out
+build/signoff/alarm_cosim_crossings``), and the table gives that run's flags and margins. The
+latch's flags and the comparator figures agree at every crossing and load, and the margins moved by
+at most 2 mV from the first run.
 
 .. list-table::
    :header-rows: 1
@@ -170,17 +175,17 @@ those of the Compliance monitor document, 1 us before each phase ends.
    * - ff_hot_low
      - 0, 0, 1
      - 436, −637
-     - 476, −382
+     - 475, −383
      - 0.038, 0.044
    * - ss_hot_bcs
      - 0, 0, 1
      - 725, −556
-     - 770, −252
+     - 769, −253
      - 0.131, 0.024
    * - ff_cold_wcs
      - 0, 0, 1
      - 697, −612
-     - 729, −291
+     - 730, −291
      - 0.114, 0.037
 
 Every alarm row and both compliance rows hold at the crossings. At 3.0 V the electrode side has

@@ -109,9 +109,9 @@ signoff requires the bench to fail on each.
 The test tests/python/test_cosim.py runs the short model alone in ngspice through d_cosim, clocked by
 an event-driven ``d_osc``, holds its phase edges to the same table, and holds every edge of the
 short timing to within 5 ns of benches/phases_short.inc, relative to SMP rising. The charge
-benches drive the channel from these models (see Source driver). The alarm bench drives the
-channel from pulse sources with the same phase table and samples the comparator outputs itself,
-with the latch's 2 us blanking time (see Compliance monitor).
+benches drive the channel from these models (see Source driver), and so does the alarm bench, whose
+rows read ALARM_CAT and ALARM_ANO from the latch with CMPC and CMPA fed back from the channel
+(see Compliance monitor).
 
 Every control output is a flop, loaded at each clock edge with the decode of the next phase and
 count. A decode of the three-bit phase register straight onto the pins could pulse SG or SMP for a

@@ -232,20 +232,20 @@ Benches
      - one operating point in sampling, run at the corners and crossings by ``make crossings``, not in CI
      - vrefp_v, vy_v, hold_v, pg_v, tail2_v, o1_v, mop_margin_mv, mc2_margin_mv
 
-The charge benches run the Verilator model of the sequencer and alarm latch (build/cosim/, built
-by ``make``) on a 1 MHz d_osc clock, with START held high and both code inputs at 31. Its outputs
-leave the bridges with 5 ns edges and reach the channel's pins through 2 kOhm into 1 pF each, as
-from a logic output through its wiring. A pulse source in the include, which drives only a resistor,
-puts a breakpoint on every clock edge and at the end of every 5 ns ramp, as the pulse includes do.
-Straight from the bridges, the charge bench stopped with a time step too small at 0.5 us with 1 ns
-edges, at ANO rising with 5 ns edges and in 1 of 40 mismatch samples with 20 ns edges, through
-2 kOhm alone at sf and fs at SMP falling, and without the breakpoints in 2 of 40 mismatch samples
-at SMP falling. The pulse includes
-``benches/phases_short.inc`` and ``benches/phases_full.inc`` give the same period with 5 ns edges
-for the settle bench, the skew runs and the tests: SMP from 2 us for 50 us, SG falling 1 us before
-SMP, DN in the gap after SMP, CAT, DP in the gap after CAT, ANO, and SHT after the third gap. EN is
-high from the start of SMP to the end of ANO. tests/python/test_cosim.py holds every edge of the
-sequencer's short timing to within 5 ns of the short pulse include, relative to SMP rising.
+The charge benches and the alarm bench run the Verilator model of the sequencer and alarm latch
+(build/cosim/, built by ``make``) on a 1 MHz d_osc clock, with START held high and both code inputs
+at 31. Its outputs leave the bridges with 5 ns edges and reach the channel's pins through 2 kOhm
+into 1 pF each, as from a logic output through its wiring. A pulse source in the include, which
+drives only a resistor, puts a breakpoint on every clock edge and at the end of every 5 ns ramp, as
+the pulse includes do. Straight from the bridges, the charge bench stopped with a time step too
+small at 0.5 us with 1 ns edges, at ANO rising with 5 ns edges and in 1 of 40 mismatch samples with
+20 ns edges, through 2 kOhm alone at sf and fs at SMP falling, and without the breakpoints in 2 of
+40 mismatch samples at SMP falling. The pulse includes ``benches/phases_short.inc`` and
+``benches/phases_full.inc`` give the same period with 5 ns edges for the settle bench, the skew runs
+and the tests: SMP from 2 us for 50 us, SG falling 1 us before SMP, DN in the gap after SMP, CAT, DP
+in the gap after CAT, ANO, and SHT after the third gap. EN is high from the start of SMP to the end
+of ANO. tests/python/test_cosim.py holds every edge of the sequencer's short timing to within 5 ns
+of the short pulse include, relative to SMP rising.
 
 Each charge window starts 5 us before its phase's rising edge and ends 5 us after its falling edge,
 half-way into the gaps, so the switch edges and the tail after a switch opens are counted. The deck
