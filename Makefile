@@ -50,13 +50,14 @@ $(BUILD)/cosim/%/stim_ctrl.so: $(RTL)
 
 test: test-rtl test-tcl test-python check-layout signoff
 
-# the sequencer alone under Icarus, in both timings
+# the sequencer alone under Icarus, and its synthesized outputs, in both timings
 test-rtl:
 	mkdir -p $(BUILD)/rtl
 	for short in 0 1; do \
 	    iverilog -g2012 -P stim_ctrl_tb.SHORT=$$short -o $(BUILD)/rtl/stim_ctrl_tb_$$short \
 	        tests/rtl/stim_ctrl_tb.v $(RTL) || exit 1; \
 	    vvp -n $(BUILD)/rtl/stim_ctrl_tb_$$short || exit 1; \
+	    python3 tests/rtl/flop_outputs.py -top stim_ctrl -set SHORT=$$short $(RTL) || exit 1; \
 	done
 
 check-layout: cells

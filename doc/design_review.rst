@@ -370,6 +370,9 @@ says so, and the part it belongs to stands in signoff/pending.
        charge bench at tt moved the mismatch from 0.036 % to 0.72 % for 0.1 ns and 2.74 % for
        0.5 ns. Zero-delay Icarus and Verilator runs cannot show it.
      - Every control is now a flop output, decoded from the next state, so the phase timing in
-       clocks is unchanged. A structural check of a synthesized sequencer is not built.
-     - The Icarus bench in both timings and its eight planted faults, and test_cosim's comparison
-       of the d_cosim edges with the pulse include.
+       clocks is unchanged. ``make test-rtl`` synthesizes the sequencer flat with yosys in both
+       timings and fails on any output that a gate, a constant or an input drives.
+     - The Icarus bench in both timings and its eight planted faults, test_cosim's comparison of the
+       d_cosim edges with the pulse include, the flop check tests/rtl/flop_outputs.py with
+       test_flop_outputs, and the seq_sg_decode fault, which the Icarus bench passes and the flop
+       check catches.

@@ -117,4 +117,7 @@ Every control output is a flop, loaded at each clock edge with the decode of the
 count. A decode of the three-bit phase register straight onto the pins could pulse SG or SMP for a
 fraction of a nanosecond where several bits change at once, from CATHODIC to GAP2 for example, and
 such a pulse on SG at the end of CAT moved the charge mismatch by 0.7 % for 0.1 ns (design review
-D4).
+D4). ``make test-rtl`` therefore also synthesizes stim_ctrl flat with yosys in both timings, and
+tests/rtl/flop_outputs.py fails on any output bit that is not the Q of a flop. The fault
+seq_sg_decode, which decodes SG from the phase register with the same timing in clocks, passes the
+Icarus bench and fails this check.

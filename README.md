@@ -10,7 +10,7 @@ included, so the layout and the schematic come from the same call.
 | command | what it does |
 |---|---|
 | `make` | builds every layout and netlist from source into build/ (nothing built is committed) |
-| `make test` | runs the sequencer's bench under Icarus (`make test-rtl`), the library's tests inside Magic, the post scripts' tests with pytest, the layout checks on every built cell (`make check-layout`), then `signoff run signoff/stim_channel.toml` on what was just built, and prints signoff/pending; it fails when any of them fails |
+| `make test` | runs the sequencer's bench under Icarus and checks that its synthesized outputs are flops (`make test-rtl`), the library's tests inside Magic, the post scripts' tests with pytest, the layout checks on every built cell (`make check-layout`), then `signoff run signoff/stim_channel.toml` on what was just built, and prints signoff/pending; it fails when any of them fails |
 
 `.ci/run` installs the Debian packages these need and calls `make test`.
 
@@ -20,7 +20,7 @@ included, so the layout and the schematic come from the same call.
 |---|---|
 | Magic 8.3 with the ihp-sg13g2 kit under `$PDK_ROOT` (default /opt/pdk) | drawing, extraction in the tests |
 | GNU make, patch, Tcl 8.6 (tclsh, tcltest) | build, the unit sizing study and tests |
-| Icarus Verilog, Verilator | the sequencer's bench, and its model for ngspice's d_cosim |
+| Icarus Verilog, Verilator, yosys | the sequencer's bench, its model for ngspice's d_cosim, and the check that its outputs are flops |
 | ngspice with the kit's models | the unit sizing study and the benches |
 | Python 3 with numpy and pytest | the benches' post scripts and their tests |
 | `signoff` | the project's sign-off, installed on the machine |
@@ -81,9 +81,9 @@ crossings). Everything not built or not met yet stands in signoff/pending, one r
 
 The phase sequencer and alarm latch are written in Verilog (see Phase sequencer and alarm latch).
 Icarus runs them alone in `make test`, and `make` builds their Verilator models for ngspice's
-d_cosim. The charge benches drive the channel from the sequencer through d_cosim. A full signoff run
-takes about 56 minutes on two cores (see CI time), so the 60-minute CI budget on two cores is
-not met yet.
+d_cosim. The charge and alarm benches drive the channel from the sequencer through d_cosim. A full
+signoff run takes about 56 minutes on two cores (see CI time), so the 60-minute CI budget on two
+cores is not met yet.
 
 ## Folders
 
@@ -97,7 +97,7 @@ not met yet.
 | signoff/ | sign-off configuration, the locked specification and the pending list |
 | benches/ | ngspice testbenches and their post scripts |
 | rtl/ | the phase sequencer and alarm latch |
-| tests/rtl/ | the sequencer's Icarus bench |
+| tests/rtl/ | the sequencer's Icarus bench and the flop check of its outputs |
 | tests/tcl/ | the library's tests, run in Magic |
 | tests/python/ | tests of the post scripts, with pytest |
 | tests/faults/ | planted faults, applied to a copy by signoff |
