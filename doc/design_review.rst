@@ -338,10 +338,13 @@ says so, and the part it belongs to stands in signoff/pending.
        one ideal capacitor of c1's value at every step), that KLU gives other figures again, that
        the error takes either sign, and that in ten mismatch samples at the hot row it reached
        +0.55 percentage points. The pulse source that puts a breakpoint on every sequencer edge
-       moved the five full-timing figures to 0.29 % to 0.43 %. Not fixed: a paired run with c1 as
-       one ideal capacitor of the corner's value, held within about 0.05 percentage points, is not
-       built, and the full-timing rows stand in signoff/pending with this uncertainty.
-     - The runs in the Source driver document, section Time step.
+       moved the five full-timing figures to 0.29 % to 0.43 %. The paired run with c1 as one
+       capacitor of the corner's value gives 0.012 % to 0.047 % at the five corners and 0.224 % at
+       the hot row, so the drawn network adds 0.21 to 0.40 percentage points, far beyond the
+       0.05 points the pair would have to hold. Not fixed: the full-timing rows stand in
+       signoff/pending with this error.
+     - The runs in the Source driver document, section Time step, and the paired run
+       (signoff/paired.toml, by hand outside CI, build/signoff/paired_one_cap at cba8768).
    * - D2
      - low
      - With ideal current sources into the reference inputs, charge_full stopped with a time step too

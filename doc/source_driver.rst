@@ -299,9 +299,53 @@ A review of the change ran the row charge_mismatch_full_hot (ff, 85 °C, bcs) at
 gave 0.180 % at 0.2 us, 0.326 % at 0.1 us, 0.530 % at 0.05 us and 0.142 % at 0.025 us, while one
 ideal capacitor of c1's value gave 0.223 % at every step. ngspice's KLU solver gave 0.361 % at
 0.2 us. The error therefore takes either sign, and in ten mismatch samples at that point it
-reached +0.55 percentage points. No paired run with an ideal capacitor is built yet, so the
-full-timing rows stand in signoff/pending with this uncertainty (design review D1). These runs used copies of the decks that
-signoff wrote, with the pulse includes and before design review D3, run with ngspice alone.
+reached +0.55 percentage points. These runs used copies of the decks that signoff wrote, with the
+pulse includes and before design review D3, run with ngspice alone.
+
+The paired run ``signoff sim signoff/paired.toml charge_full --schematic --samples 0 -j 5 --out
+build/signoff/paired_one_cap`` (and ``--corner ff_cold --at temp=85`` for the hot row) runs the
+same deck with c1 as one capacitor of the kit's MIM core with the capacitance of its 41 units at
+each corner and without their series resistors (benches/c1_one_capacitor.spice). A ramp through
+both forms at wcs drew the same 4.382 uA per V/us. Mismatch in percent, the drawn network from the
+clean-clone .ci/run at cba8768:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - c1 as drawn
+     - one capacitor
+     - difference (percentage points)
+   * - tt
+     - 0.400
+     - 0.026
+     - 0.374
+   * - ss, 85 °C, wcs
+     - 0.289
+     - 0.012
+     - 0.277
+   * - ff, −40 °C, bcs
+     - 0.366
+     - 0.028
+     - 0.339
+   * - sf
+     - 0.416
+     - 0.020
+     - 0.396
+   * - fs
+     - 0.366
+     - 0.047
+     - 0.319
+   * - ff, 85 °C, bcs
+     - 0.428
+     - 0.224
+     - 0.205
+
+With one capacitor the full timing is as balanced as the short timing at the five corners, and the
+hot row keeps 0.22 % from S5's leakage, as the earlier run with an ideal capacitor found. The
+drawn network adds 0.21 to 0.40 percentage points at these six points, in every case toward a
+lower anodic charge. The full-timing rows therefore carry that error, and stand in signoff/pending
+with it (design review D1).
 
 Results on the schematic
 ------------------------

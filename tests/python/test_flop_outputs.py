@@ -31,31 +31,22 @@ def test_registered_outputs_pass(capsys):
     assert "all 2 outputs" in text
 
 
-def test_decoded_output_fails(capsys):
-    status, text = run(capsys, "-top", "decoded", CASES)
+# top level, the error it must give, and an output of it that must pass
+FAILING = [
+    ("decoded", "both is not a flop output", "a is not"),
+    ("tied", "low is not a flop output, it is driven by the constant 0", "q is not"),
+    ("passed", "q[0] is not a flop output, it is driven by an input", "q[1] is not"),
+    ("latched", "q is not a flop output", None),
+]
+
+
+@pytest.mark.parametrize("top, error, passing", FAILING)
+def test_output_that_is_not_a_flop_fails(capsys, top, error, passing):
+    status, text = run(capsys, "-top", top, CASES)
     assert status == 1
-    assert "both is not a flop output" in text
-    assert "a is not" not in text
-
-
-def test_constant_output_fails(capsys):
-    status, text = run(capsys, "-top", "tied", CASES)
-    assert status == 1
-    assert "low is not a flop output, it is driven by the constant 0" in text
-    assert "q is not" not in text
-
-
-def test_output_from_an_input_fails(capsys):
-    status, text = run(capsys, "-top", "passed", CASES)
-    assert status == 1
-    assert "q[0] is not a flop output, it is driven by an input" in text
-    assert "q[1] is not" not in text
-
-
-def test_latch_output_fails(capsys):
-    status, text = run(capsys, "-top", "latched", CASES)
-    assert status == 1
-    assert "q is not a flop output" in text
+    assert error in text
+    if passing is not None:
+        assert passing not in text
 
 
 def test_garbled_source_fails(capsys):
