@@ -74,10 +74,9 @@ says so, and the part it belongs to stands in signoff/pending.
      - The sequencer's clock is an event-driven ``d_osc`` (1.6 to 1.8 time points per us, against
        28.6 from a pulse source), benches set no small time step, extraction is C only, and the budget
        is measured again on the first extracted channel.
-     - The CI time document: a full signoff run of commit f52a5dd on two cores took 55 min 30 s,
-       without the monitor's benches, the build and the tests, so the 60-minute budget is not met.
-       The charge benches cap their step at 0.2 us (D1), and the 40 samples of dac_dc need gmin
-       stepping at every code since the source driver was added.
+     - The CI time document: the whole .ci/run of commit 5700cde on two cores took 78 min 42 s, so
+       the 60-minute budget is not met. The charge benches cap their step at 0.2 us (D1), and the
+       40 samples of dac_dc need gmin stepping at every code since the source driver was added.
    * - R6
      - medium
      - In the full timing, O2 floats to VDD while C1 holds, and S5's PMOS leaks 13.1 pA at ff and

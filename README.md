@@ -81,9 +81,9 @@ crossings). Everything not built or not met yet stands in signoff/pending, one r
 
 The phase sequencer and alarm latch are written in Verilog (see Phase sequencer and alarm latch).
 Icarus runs them alone in `make test`, and `make` builds their Verilator models for ngspice's
-d_cosim. The charge and alarm benches drive the channel from the sequencer through d_cosim. A full
-signoff run takes about 56 minutes on two cores (see CI time), so the 60-minute CI budget on two
-cores is not met yet.
+d_cosim. The charge and alarm benches drive the channel from the sequencer through d_cosim. The whole
+CI run takes about 79 minutes on two cores (see CI time), so the 60-minute CI budget on two cores
+is not met.
 
 ## Folders
 
