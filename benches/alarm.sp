@@ -43,5 +43,8 @@ foreach load 3k 8k 12k
   write alarm_{$load}.raw v(cat) v(ano) v(cmpc) v(cmpa) v(alarm_cat) v(alarm_ano)
 + v(xdut.o1) v(xdut.o2) v(xdut.vbn) v(xdut.vbp)
 end
+
+* solver counts for the CI time document
+rusage totiter traniter accept
 .endc
 .end

@@ -65,5 +65,8 @@ print mismatch_pct qcat_nc qan_nc
 
 set filetype=ascii
 write charge.raw vmeas#branch v(cat) v(ano)
+
+* solver counts for the CI time document
+rusage totiter traniter accept
 .endc
 .end

@@ -107,5 +107,8 @@ let an_err_pct = anodic_worst
 let an_ua = -anodic_reference * 1e6
 let an_top_v = anodic_electrode
 print an_err_pct an_ua an_top_v
+
+* solver counts for the CI time document
+rusage totiter traniter accept
 .endc
 .end

@@ -74,5 +74,8 @@ let thr_current = thr
 let off_current = off
 set filetype=ascii
 write dac_dc.raw thr_current off_current
+
+* solver counts for the CI time document
+rusage totiter traniter accept
 .endc
 .end

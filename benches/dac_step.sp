@@ -49,5 +49,8 @@ save vmeas#branch
 tran 2u 640u
 set filetype=ascii
 write dac_step.raw vmeas#branch
+
+* solver counts for the CI time document
+rusage totiter traniter accept
 .endc
 .end

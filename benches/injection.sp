@@ -69,5 +69,8 @@ let current_hold_pct = -gm_over_i * charge_hold_fc * 1e-15 / 4.15p * 100
 let current_bare_hold_pct = -gm_over_i * charge_bare_hold_fc * 1e-15 / 4.15p * 100
 print step_mv charge_fc step_bare_mv charge_bare_fc hold_v charge_hold_fc charge_bare_hold_fc
 print gm_over_i current_pct current_bare_pct current_hold_pct current_bare_hold_pct
+
+* solver counts for the CI time document
+rusage totiter traniter accept
 .endc
 .end

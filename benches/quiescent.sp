@@ -70,5 +70,8 @@ let last_gap_nc = -q_gap * 1e9
 let sht_nc = -q_sht * 1e9
 let sht_ua = -q_sht / (sht_end - sht_start) * 1e6
 print idd_ua outside_us smp_nc dn_gap_nc dp_gap_nc last_gap_nc sht_nc sht_ua
+
+* solver counts for the CI time document
+rusage totiter traniter accept
 .endc
 .end

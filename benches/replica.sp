@@ -149,6 +149,9 @@ let co_off_v = v(xdut.co)
 let g_thr_off_v = v(ithr)
 print idd_off_ua ct_off_v co_off_v g_thr_off_v
 
+* solver counts for the CI time document
+rusage totiter traniter accept
+
 if $failed
   quit 1
 end

@@ -67,5 +67,8 @@ let supply = bias * 1e6
 echo settle_us = $&settle
 echo copied_ua = $&copied
 echo bias_ua = $&supply
+
+* solver counts for the CI time document
+rusage totiter traniter accept
 .endc
 .end
