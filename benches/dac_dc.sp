@@ -1,4 +1,4 @@
-dac_dc: DAC code sweep at operating points, cathodic phase held, 1 kOhm
+dac_dc: DAC code sweeps, cathodic phase held, 1 kOhm
 .lib cornerMOShv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
@@ -16,16 +16,23 @@ ioff vdd ioff 4u
 ibias vdd ibias 2u
 ven en 0 {vdd}
 vcat cat 0 {vdd}
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 0
-vo0 o0 0 0
-vo1 o1 0 0
-vo2 o2 0 0
-vo3 o3 0 0
-vo4 o4 0 0
+* each bit follows its DAC's code source, and between two whole codes the bits that differ ramp
+* linearly, so every step of the sweep moves the switch gates a little and starts from the last
+* point. Whole codes of 5-bit steps each needed gmin stepping from a cold start.
+.func bit(code, weight) {floor(code / weight) - 2 * floor(code / (2 * weight))}
+.func ramp(code, weight) {bit(floor(code), weight) + (code - floor(code)) * (bit(floor(code) + 1, weight) - bit(floor(code), weight))}
+vthr_code thr_code 0 0
+voff_code off_code 0 0
+bt0 t0 0 v = {vdd} * ramp(v(thr_code), 1)
+bt1 t1 0 v = {vdd} * ramp(v(thr_code), 2)
+bt2 t2 0 v = {vdd} * ramp(v(thr_code), 4)
+bt3 t3 0 v = {vdd} * ramp(v(thr_code), 8)
+bt4 t4 0 v = {vdd} * ramp(v(thr_code), 16)
+bo0 o0 0 v = {vdd} * ramp(v(off_code), 1)
+bo1 o1 0 v = {vdd} * ramp(v(off_code), 2)
+bo2 o2 0 v = {vdd} * ramp(v(off_code), 4)
+bo3 o3 0 v = {vdd} * ramp(v(off_code), 8)
+bo4 o4 0 v = {vdd} * ramp(v(off_code), 16)
 vmeas re load 0
 rload load ae 1k
 * S5 is open, as in CAT, so the hold node has no DC path; rshunt gives every node 1 TOhm to
@@ -36,37 +43,18 @@ rcmpc cmpc 0 1g
 rcmpa cmpa 0 1g
 
 .control
+* eight steps for each code; whole codes are every eighth point
 * loop vectors are made before the first analysis, so they outlive its plot
-let high = vector(1)
 let thr = vector(32)
 let off = vector(32)
 let code = 0
-op
-let high[0] = v(vdd)
+dc vthr_code 0 31 0.125
+set thr_plot = $curplot
+dc voff_code 0 31 0.125
+set off_plot = $curplot
 dowhile code < 32
-  alter vt0 dc = high * (code - 2 * floor(code / 2))
-  alter vt1 dc = high * (floor(code / 2) - 2 * floor(code / 4))
-  alter vt2 dc = high * (floor(code / 4) - 2 * floor(code / 8))
-  alter vt3 dc = high * (floor(code / 8) - 2 * floor(code / 16))
-  alter vt4 dc = high * floor(code / 16)
-  op
-  let thr[code] = i(vmeas)
-  let code = code + 1
-end
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt3 dc = 0
-alter vt4 dc = 0
-let code = 0
-dowhile code < 32
-  alter vo0 dc = high * (code - 2 * floor(code / 2))
-  alter vo1 dc = high * (floor(code / 2) - 2 * floor(code / 4))
-  alter vo2 dc = high * (floor(code / 4) - 2 * floor(code / 8))
-  alter vo3 dc = high * (floor(code / 8) - 2 * floor(code / 16))
-  alter vo4 dc = high * floor(code / 16)
-  op
-  let off[code] = i(vmeas)
+  let thr[code] = {$thr_plot}.i(vmeas)[8 * code]
+  let off[code] = {$off_plot}.i(vmeas)[8 * code]
   let code = code + 1
 end
 setplot new
