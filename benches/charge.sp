@@ -22,6 +22,11 @@ coff ioff 0 1p
 cbias ibias 0 1p
 .include sequencer_short.inc
 
+* a breakpoint on every clock edge, as in charge_full. The mismatch follows the time grid (design
+* review D1) and moved from 0.024 % to 0.035 % at tt without these edges, so the grid is kept
+vclock_edges clock_edges 0 pulse(0 1 0.5u 5n 5n 0.495u 1u)
+rclock_edges clock_edges 0 1k
+
 vmeas re load 0
 rload load ae 3k
 xdut vdd 0 ae re 0 ithr ioff ibias thr0 thr1 thr2 thr3 thr4 off0 off1 off2 off3 off4
@@ -34,12 +39,18 @@ rcmpa cmpa 0 1g
 * steps failed at EN rising in 3 of 40 mismatch samples, and gear holds them
 .options gmin=1e-15 method=gear
 
+* S5 is open at t = 0, so HOLD has no DC path and the operating point failed gmin and source
+* stepping, then fell back to a transient op; the initial condition holds HOLD for the operating
+* point only, and sampling sets it before any figure is taken
+.ic v(xdut.hold)={vdd}
+
 * each unit of c1 has 55 mOhm in series, and the hold node creeps by an amount that follows the
 * time grid and not the circuit (0.7 mV per ms at ff_cold with 20 us steps); 0.2 us steps make it
 * smaller but do not remove it, and no tolerance setting did
 .control
 save vmeas#branch v(cat) v(ano)
-tran 2u 374u 0 0.2u
+* no figure reads SHT, so the transient ends just after the anodic window
+tran 2u 278u 0 0.2u
 
 meas tran cat_start when v(cat)=1.65 rise=1
 meas tran cat_end when v(cat)=1.65 fall=1

@@ -34,12 +34,18 @@ rcmpa cmpa 0 1g
 * steps failed at EN rising in 3 of 40 mismatch samples, and gear holds them
 .options gmin=1e-15 method=gear
 
+* S5 is open at t = 0, so HOLD has no DC path and the operating point failed gmin and source
+* stepping, then fell back to a transient op; the initial condition holds HOLD for the operating
+* point only, and sampling sets it before any figure is taken
+.ic v(xdut.hold)={vdd}
+
 * each unit of c1 has 55 mOhm in series, and the hold node creeps by an amount that follows the
 * time grid and not the circuit (0.7 mV per ms at ff_cold with 20 us steps); 0.2 us steps make it
 * smaller but do not remove it, and no tolerance setting did
 .control
 save vmeas#branch v(cat) v(ano)
-tran 20u 3002u 0 0.2u
+* no figure reads SHT, so the transient ends just after the anodic window
+tran 20u 2078u 0 0.2u
 
 meas tran cat_start when v(cat)=1.65 rise=1
 meas tran cat_end when v(cat)=1.65 fall=1
