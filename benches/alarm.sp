@@ -31,6 +31,11 @@ rcmpa cmpa 0 1g
 * the default gmin of 1 pS drains the hold node through the units of c1, as in the charge bench
 .options gmin=1e-15 method=gear
 
+* S5 is open at t = 0, so HOLD has no DC path and the operating point failed gmin and source
+* stepping, then fell back to a transient op; the initial condition holds HOLD for the operating
+* point only, and sampling sets it before any figure is taken
+.ic v(xdut.hold)={vdd}
+
 * one period up to the end of ANO for each load, with ABORT low so that both phases run; the
 * alarm latch reads CMPC and CMPA through d_cosim, and benches/alarm.py reads its flags, and the
 * comparator outputs beside them, from the raw files

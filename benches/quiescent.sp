@@ -34,6 +34,11 @@ rcmpa cmpa 0 1g
 * the default gmin of 1 pS drains the hold node through the units of c1, as in the charge bench
 .options gmin=1e-15 method=gear
 
+* S5 is open at t = 0, so HOLD has no DC path and the operating point failed gmin and source
+* stepping, then fell back to a transient op; the initial condition holds HOLD for the transient's
+* operating point only
+.ic v(xdut.hold)={vdd}
+
 .control
 * every phase source is low at t = 0, so the operating point is the channel with every control low
 op
@@ -41,7 +46,7 @@ let idd_low_ua = -vdut#branch * 1e6
 print idd_low_ua
 
 save vdut#branch v(smp) v(cat) v(ano) v(sht)
-tran 20u 3004u 0 0.2u
+tran 20u 3004u
 
 meas tran smp_start when v(smp)=1.65 rise=1
 meas tran smp_end when v(smp)=1.65 fall=1
