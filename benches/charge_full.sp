@@ -22,6 +22,11 @@ coff ioff 0 1p
 cbias ibias 0 1p
 .include sequencer_full.inc
 
+* a breakpoint on every clock edge. The mismatch follows the time grid (design review D1) and
+* moved from 0.400 % to 0.051 % at tt without these edges, so the grid is kept
+vclock_edges clock_edges 0 pulse(0 1 0.5u 5n 5n 0.495u 1u)
+rclock_edges clock_edges 0 1k
+
 vmeas re load 0
 rload load ae 3k
 xdut vdd 0 ae re 0 ithr ioff ibias thr0 thr1 thr2 thr3 thr4 off0 off1 off2 off3 off4

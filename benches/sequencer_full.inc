@@ -3,10 +3,11 @@ vsequencer_control sequencer_control 0 0
 asequencer_clock sequencer_control d_clk sequencer_clock
 .model sequencer_clock d_osc(cntl_array=[-1 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0)
 
-* a pulse source on the clock's rising edges and the bridges' 5 ns ramps, so the solver lands on
-* every edge as it does with pulse sources; without it 2 of 40 mismatch samples of charge stopped
-* with a time step too small at SMP falling
-vsequencer_edges sequencer_edges 0 pulse(0 1 0.5u 5n 5n 0.495u 1u)
+* a source with corners on the clock edges where the phase controls change, and at the end of the
+* bridges' 5 ns ramps, so the solver lands on each of them
+vsequencer_edges sequencer_edges 0 pwl(0 0 0.5u 0 0.505u 1 49.5u 1 49.505u 0 50.5u 0 50.505u 1
++ 60.5u 1 60.505u 0 1060.5u 0 1060.505u 1 1070.5u 1 1070.505u 0 2070.5u 0 2070.505u 1 2080.5u 1
++ 2080.505u 0)
 rsequencer_edges sequencer_edges 0 1k
 
 vsequencer_reset sequencer_reset 0 pwl(0 0 0.2u 0 0.3u {vdd})
