@@ -1,39 +1,261 @@
 CI time
 =======
 
-The project's CI must finish within 60 minutes on a machine with two cores (design review R5). The
-table gives one measured run of the whole ``.ci/run`` on a clean clone of commit 5700cde, pinned to
-two cores of the eight-core development machine with ``taskset -c 6,7``. Other simulations ran on
-the remaining six cores at the same time, but none on those two. Wall times are read from the file
-times of the run, and processor times per bench from the first and last file of each run folder.
+The requirements ask that CI ends within 60 minutes on a machine with two cores. The channel's
+layout will make every bench slower (design review M2 and Q4), so the schematic channel is held to
+35 minutes, and a run over that stands in signoff/pending as ``unmet:ci_time``.
+
+Whole run on two cores
+----------------------
+
+The whole ``.ci/run`` of a clean clone of commit 1528172, pinned with ``taskset -c 6,7`` to two
+cores of the eight-core development machine that nothing else used, took 39 min 50 s (2390 s). The
+other six cores ran other simulations at the time.
 
 .. list-table::
    :header-rows: 1
 
    * - part
      - wall time
-   * - the sequencer's Icarus bench, the unit sizing study, the cells, the Verilator models, the
-       Tcl and Python tests and the layout checks
-     - 7 min 26 s
-   * - ``signoff run signoff/stim_channel.toml``
-     - 71 min 16 s
+   * - the package checks, the sequencer's Icarus bench and flop check, the unit sizing study, the
+       cells, the Verilator models, the Tcl and Python tests and the layout checks
+     - 5 min 28 s
+   * - ``signoff run signoff/stim_channel.toml``, in which signoff's report gives 42 s for DRC, 53 s
+       each for extraction and LVS, 1401 s for the spec group and 661 s for the faults
+     - 34 min 22 s
    * - whole ``.ci/run``
-     - 78 min 42 s (4722 s)
+     - 39 min 50 s
 
-Signoff's own report gives 60 s for DRC, 88 s each for LVS and extraction, 3227 s for the spec
-group (every bench at the five corners, the hot row and the 40 mismatch samples of dac_dc and
-charge) and 1048 s for the faults (16 planted faults with their clean baselines). These add up to
-more than the run took, because the groups overlap.
+The 35-minute target is not met, and the 60-minute budget is.
 
-The 60-minute budget on two cores is not met. The largest parts, in processor time, are the 45
-runs of dac_dc (2115 s, whose 64 operating points each need gmin stepping since the source driver
-was added), the 40 samples of charge (1712 s, with their 0.2 us step), the six runs of charge_full
-(1309 s) and the five charge_full runs of the c1_cut fault (1030 s). The alarm bench through
-d_cosim took 452 s over its five corners.
+Solver counts
+-------------
 
-On the whole eight-core machine the clean-clone ``.ci/run`` of commit fc4a3da took 42 min 33 s. The
-clean-clone run of commit cba8768, pinned to six cores while other simulations shared them, took 50
-min 34 s.
+Every bench prints ngspice's Newton iterations and accepted time points as its last lines, and
+``python3 benches/solver_counts.py build/signoff/stim_channel`` sums them over a signoff run, for
+each bench and for each fault's runs. ``--rst`` prints one folder's counts as a table, and the table
+below sets two of them side by side. The counts do not depend on the machine or its load, so they
+are the measure of the budget, and the two-core wall time is the benchmark. Before is ``signoff run
+signoff/stim_channel.toml -j 4`` at commit 08792d7, which differs from the last landed commit only
+by the counts that the benches print. After is the two-core run above.
 
-An earlier run of ``signoff run`` alone, at commit f52a5dd before the monitor's benches, took
-55 min 30 s on two cores.
+.. list-table::
+   :header-rows: 1
+
+   * - bench or fault
+     - runs
+     - iterations per run, before and after
+     - accepted points per run, before and after
+   * - alarm
+     - 5
+     - 82,194, 28,910
+     - 29,212, 7,311
+   * - charge
+     - 40
+     - 35,006, 23,175
+     - 13,142, 9,604
+   * - charge_full
+     - 6
+     - 185,209, 124,004
+     - 88,267, 59,941
+   * - compliance
+     - 5
+     - 28,905, 28,905
+     - 1,856, 1,856
+   * - dac_dc
+     - 45
+     - 43,274, 5,157
+     - 0, 0
+   * - dac_step
+     - 5
+     - 8,542, 8,542
+     - 2,061, 2,061
+   * - quiescent
+     - 5
+     - 43,782, 11,106
+     - 16,087, 1,232
+   * - replica
+     - 5
+     - 10,604, 10,604
+     - 305, 305
+   * - settle
+     - 5
+     - 10,998, 10,998
+     - 632, 632
+   * - fault c1_cut: charge_full
+     - 5
+     - 185,819, 123,940
+     - 88,197, 59,880
+   * - fault c1_cut_hot: charge_full
+     - 1
+     - 183,653, 122,721
+     - 88,023, 59,781
+   * - fault cascode_cut: compliance
+     - 5
+     - 29,574, 29,574
+     - 1,831, 1,831
+   * - all runs
+     - 132
+     - 6,644,593 and 3,288,786 in all
+     - 1,844,243 and 1,179,156 in all
+
+Measured levers
+---------------
+
+Each lever was run alone on one corner (tt without mismatch unless the table says otherwise) with
+``signoff sim signoff/stim_channel.toml BENCH --schematic --corner tt --samples 0`` on a copy of the
+tree with the lever applied, and compared with the same command on the tree without it. A lever is
+kept where every figure of its bench moves by less than a tenth of its row's margin to the limit.
+The stretch row charge_mismatch_stretch (0.1 %) counts as a row here, so a change of the
+short-timing mismatch must stay under 0.0076 percentage points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 22 30 8
+
+   * - lever
+     - bench
+     - iterations, accepted points
+     - figures before and after
+     - kept
+   * - transient ends 2.5 us after the anodic window (2078 us, not 3002 us)
+     - charge_full
+     - 185,396 to 127,637; 88,311 to 60,029
+     - mismatch_pct 0.400089 and 0.400089, every figure identical
+     - yes
+   * - transient ends at 278 us, not 374 us
+     - charge
+     - 35,070 to 26,979; 13,142 to 9,699
+     - mismatch_pct 0.023587 and 0.023587, every figure identical
+     - yes
+   * - alarm ends at 276 us, one clock after its anodic window, already
+     - alarm
+     - none
+     - none
+     - (as it was)
+   * - one DC sweep of each DAC's code in eighth steps, the bits ramped between codes, in place of
+       64 operating points
+     - dac_dc
+     - 43,315 to 5,248 at tt; 1,947,341 to 232,097 over the 45 runs (five corners and 40 samples,
+       ``signoff sim ... dac_dc --schematic``)
+     - every DNL and INL within 1e-6 LSB, every LSB identical, every current within 2.7e-12 A, over
+       the 45 runs
+     - yes
+   * - a DC sweep of the load in four steps for each of the 12 cathodic loads, in place of 12
+       operating points
+     - compliance
+     - 28,574 to 10,790 at tt
+     - identical at tt, ss_hot, sf and fs; at ff_cold one point of the sweep converged to a false
+       solution (2.93 mA at 4.64 kOhm, AE at 4.24 V) and cath_err_pct read 1081 %
+     - no
+   * - no breakpoint source
+     - charge
+     - 26,979 to 17,376; 9,699 to 4,223
+     - mismatch_pct 0.0236 to 0.0353 (0.0376 with a 0.1 us cap, 0.0162 with 0.05 us)
+     - no
+   * - breakpoints only on the clock edges where a phase control changes
+     - charge
+     - 26,979 to 17,319; 9,699 to 4,242
+     - mismatch_pct 0.0236 to 0.0357
+     - no
+   * - no breakpoint source
+     - charge_full
+     - 127,637 to 31,980; 60,029 to 12,154
+     - mismatch_pct 0.400 to 0.051; at ff, 85 °C 0.415 to 0.163
+     - no
+   * - no breakpoint source, five corners
+     - alarm
+     - 
+     - stopped with a time step too small at SMP falling (50.5 us) at ff_cold
+     - no
+   * - breakpoints only on the clock edges where a phase control changes, five corners
+     - alarm
+     - 146,064 to 37,430 accepted points over the five runs
+     - every alarm and comparator flag identical at the five corners; the anodic margins
+       (vbp_o2_*) moved by 1.33 mV at most (ff_cold), the cathodic ones not at all
+     - yes
+   * - an initial condition on HOLD for the transient's operating point
+     - charge
+     - 26,979 to 24,068
+     - mismatch_pct 0.023587 to 0.022942, cat_first_pc 247.93 to 247.80
+     - yes
+   * - the same
+     - charge_full
+     - 127,637 to 124,728
+     - mismatch_pct 0.40009 to 0.40033; at ff, 85 °C 0.41473 to 0.41534
+     - yes
+   * - the same
+     - alarm
+     - 39,264 to 30,501
+     - identical
+     - yes
+   * - the same
+     - quiescent
+     - 14,827 to 11,810
+     - idd_ua 29.0302 to 29.0297
+     - yes
+   * - the same
+     - settle
+     - 11,579 to 5,905
+     - settle_us 0.741 to 0.785, and its bias reference 23.65 uA to 24.23 uA, because with both
+       codes at 0 MOP carries no current and HOLD keeps its starting value
+     - no
+   * - no 0.2 us cap on the time step
+     - quiescent
+     - 44,413 to 14,827; 16,089 to 1,260
+     - idd_ua 29.0328 to 29.0302
+     - yes
+   * - no 0.2 us cap on the time step
+     - compliance
+     - 28,574 to 27,395; 1,848 to 1,247
+     - an_err_pct 0.0127 to 0.0443
+     - no, the gain is small
+   * - reltol 1e-3 in the deck
+     - dac_dc
+     - 5,248 to 4,984
+     - thr_dnl_lsb 0.0029536 to 0.0029725
+     - no, the gain is small
+   * - reltol 1e-3 in the deck
+     - compliance
+     - 28,574 to 26,493
+     - an_err_pct 0.0127 to 0.0120
+     - no, the gain is small
+
+Operating points
+----------------
+
+dac_dc's 64 operating points each went through gmin stepping, and no node of the channel causes it
+(design review M3). In probes of the deck at tt (not committed), a ``.nodeset`` of every node at the
+solved operating point gave a direct solve in 10 iterations, while a ``.nodeset`` on the nodes of
+any one part (source driver, sink DAC and replicas, bias and OTA1, comparators) still needed gmin
+stepping, and removing the source driver with CMP2, S5 or the comparators, or replacing c1 or the
+rppd resistors, left 300 to 680 iterations per point. The kit's PSP devices converge slowly from a
+cold start: ``PDK=ihp-sg13g2 SPICE_USERINIT_DIR=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice ngspice -b
+benches/cold_start.sp`` needs 60, 100, 134, 63 and 131 Newton iterations for one diode-connected
+sg13_hv_nmos at 1 uA, 2 uA, 4 uA, 20 uA and 200 uA, and gmin stepping at 4 uA and 200 uA. The sweep
+lets each point start from the last one. In probes of dac_dc's deck at tt (scratch decks, not
+committed), one DAC's sweep in whole-code steps needed gmin stepping at 16 of its 32 points (13,136
+iterations), in half and quarter steps as often (12,596 and 13,604), and in eighth steps only at its
+first point and one other (2,624; tenth steps gave 2,096).
+
+The charge benches' operating point failed gmin and source stepping and fell back to a transient
+operating point, because S5 is open at t = 0 and HOLD has no DC path (a .nodeset gives it none). In
+a probe of the charge deck at tt (not committed), a 1 TOhm resistor from HOLD to ground let gmin
+stepping converge in 1,748 iterations, where one on O2 or VY did not and the transient fallback took
+4,495. The initial condition on HOLD in charge, charge_full, alarm and quiescent gives the same
+result without a resistor. At ff_cold the operating points of charge_full and alarm still fall back,
+and initial conditions on O1, O2, VY, VX, AE and RE as well did not change that. The compliance,
+settle and replica benches also fall back (signoff prints a note for each), and were left as they
+are.
+
+Remaining work
+--------------
+
+charge_full with its two faults (c1_cut at the five corners, c1_cut_hot) takes about half of the
+simulation, and charge's 40 samples a quarter. Both follow the time grid of the breakpoint on every
+clock edge, which stays (Measured levers, design review D1). The extracted channel adds 12 to 16 %
+per time point with C-only extraction and about 40 % with "rc" on sinkdac (design review M2 and M8),
+so the two-core run is expected to pass 60 minutes with the layout unless the switches are drawn
+with fewer, wider fingers or the full-timing bench gets a grid that holds its figures. The replica
+bench is to be replaced by a closed-loop response on the extracted channel (design review M9), so
+its six AC sweeps were not shortened.

@@ -470,22 +470,9 @@ codes at 0. Its full-scale supply current rose by 2.03 uA, the current of the tw
 its reading with the codes at 0 rose by only 1.05 uA, so one follower carries no current when the
 codes are 0, and the difference shows as 1 uA more copied current.
 
-The replica bench no longer reaches its operating points at two corners. In ``signoff run
-signoff/stim_channel.toml -j 2 --out build/signoff/full_run`` every operating point of the bench
-failed at ff_cold (Newton, gmin and source stepping, then the transient fallback with a time step
-too small), and those of the OTA1 loop failed at sf, so the three replica margins are not measured
-there. Before the monitor the bench ran at every corner with 73 degrees and 84 degrees worst at
-ff_cold. At tt, ss_hot and fs the bench ran, with 75.1 degrees (replica loops) and 85.0 degrees (OTA1) worst, both at tt. The cause has not
-been isolated. A hand run at ff_cold with VBN pulled to VDD and VBP to VSS while EN is low passed
-the first operating point and measured the offset loop (72.6 degrees), but the threshold loop's
-operating point still failed, so that change was not taken.
-
-The dac_dc bench has the same trouble at ff_cold. In the full run one of its operating points
-failed there, so the LSB rows are not measured at ff_cold. The bench with ``itl1=500``, as the
-compliance bench now has, fell back to the transient operating point three times instead of 47 and
-still failed once (``signoff sim signoff/stim_channel.toml dac_dc --schematic --samples 0 --corner
-ff_cold --out build/signoff/dac_dc_ff``), so that option was not kept in dac_dc.
-
-tests/python/test_dac_benches.py, which holds the LSB of the transient steps within 0.2 % of the
-DC sweep's on a copy of sinkdac with 14 MSB units, gave 0.199 % before the monitor and 0.203 %
-after it. It stays in as an expected failure.
+The replica and dac_dc benches reach their operating points at every corner, with 1 TOhm from
+every node to ground (``rshunt``) because S5 is open in both. In ``signoff run
+signoff/stim_channel.toml -j 4`` at 08792d7 the replica margins were 72.6 degrees (replica loops)
+and 84.5 degrees (OTA1) worst, both at ff_cold. dac_dc sweeps each DAC's code in one DC analysis
+(CI time document, Measured levers). tests/python/test_dac_benches.py holds the LSB of the
+transient steps within 0.2 % of the DC sweep's on a copy of sinkdac with 14 MSB units, and passes.

@@ -10,7 +10,9 @@ findings are C1 to C5. The review of the first landing gave L1 to L6, and the re
 changes that followed gave P1 to P5. The sink DAC's reference replica, the new VREFN and the
 resized unit were reviewed in the same way, given only the requirements and that change, with
 ngspice probes at the corners and crossings. Those findings are S1 onwards. Findings of the source
-driver's own runs are D1 onwards.
+driver's own runs are D1 onwards. The review of the schematic channel before its layout gave M1 to
+M10, and the review of the plan's changes that followed, by a reviewer given only the requirements
+and the change, gave Q1 to Q6.
 No limit of the specification was eased for any finding.
 
 Each row names the test or run that covers it. Where that test or run does not exist yet, the row
@@ -64,9 +66,10 @@ says so, and the part it belongs to stands in signoff/pending.
        gate capacitance (0.15 pF to 0.19 pF) stays on the hold node and the hold lasts only 110 us.
      - The fault is aimed at the full-timing row charge_mismatch_full. N2 moves it further, to ff at
        85 °C.
-     - The c1_cut fault on the schematic: charge_full 0.030 % at tt and 0.593 % at ss_hot, so it
+     - The c1_cut fault on the schematic: charge_full 0.112 % at tt and 0.692 % at ss_hot, so it
        stays a listed miss on charge_mismatch_full; the c1_cut_hot entry is caught by
-       charge_mismatch_full_hot with 3.27 % (Source driver, Planted fault).
+       charge_mismatch_full_hot with 3.36 % (signoff's fault runs in the whole run of the CI time
+       document).
    * - R5
      - high
      - Two cores do not hold the CI budget: about 44 ms of transistor-level transient per run plus the
@@ -74,9 +77,8 @@ says so, and the part it belongs to stands in signoff/pending.
      - The sequencer's clock is an event-driven ``d_osc`` (1.6 to 1.8 time points per us, against
        28.6 from a pulse source), benches set no small time step, extraction is C only, and the budget
        is measured again on the first extracted channel.
-     - The CI time document: the whole .ci/run of commit 5700cde on two cores took 78 min 42 s, so
-       the 60-minute budget is not met. The charge benches cap their step at 0.2 us (D1), and the
-       40 samples of dac_dc need gmin stepping at every code since the source driver was added.
+     - The CI time document, which gives the solver counts of every bench and the whole .ci/run on two
+       cores (M2, Q4).
    * - R6
      - medium
      - In the full timing, O2 floats to VDD while C1 holds, and S5's PMOS leaks 13.1 pA at ff and
@@ -87,7 +89,8 @@ says so, and the part it belongs to stands in signoff/pending.
      - S5's own leakage by the S5 study, 1.57 pA at ff and 85 °C with O2 at VDD (1.52 pA extracted),
        in the S5 hold switch document. In the channel at ff and 85 °C the hold node rose by 356 uV
        over CAT, 1.50 pA, and the row charge_mismatch_full_hot of the project's configuration holds
-       charge_full there (0.180 %) (Source driver, Leakage over the hold).
+       charge_full there (0.429 % in the whole run of the CI time document, of which about 0.2
+       points are the simulator error of D1) (Source driver, Leakage over the hold).
    * - R7
      - medium
      - At a hold voltage of 2.4 V the NMOS half of S5 is off, so the PMOS alone injects 1.7 fC to
@@ -153,7 +156,7 @@ says so, and the part it belongs to stands in signoff/pending.
      - charge_full is run at ff and 85 °C as a gated row of the project's own configuration, and c1_cut
        is aimed at it: 1.6 pA into about 0.27 pF gives over 3 %. The S5 leakage limit is unchanged.
      - The row charge_mismatch_full_hot (ff, 85 °C, bcs) and the c1_cut_hot fault, caught there with
-       3.27 % against 0.180 % clean. c1_cut on charge_mismatch_full is missed (0.593 % worst) and
+       3.36 % against 0.429 % clean. c1_cut on charge_mismatch_full is missed (0.692 % worst) and
        listed in signoff/pending.
    * - N3
      - medium
@@ -313,7 +316,8 @@ says so, and the part it belongs to stands in signoff/pending.
      - The call as typed draws the channel's S5, whose defaults (0.6 um by 1.2 um) the S5 study chose
        from leakage and injection alone: 1.57 pA at ff, 85 °C with O2 at VDD.
      - The S5 study and the injection bench, in the S5 hold switch document, and the row
-       charge_mismatch_full_hot: 0.180 % at ff, 85 °C on the schematic.
+       charge_mismatch_full_hot: 0.429 % at ff, 85 °C on the schematic (whole run of the CI time
+       document), with the simulator error of D1.
    * - P2
      - high
      - c1_cut breaks charge_full at ff, 85 °C only while the clean S5 leaks between about 0.45 pA and
@@ -322,7 +326,7 @@ says so, and the part it belongs to stands in signoff/pending.
        a switch that leaks 1.57 pA there, inside the band. Below the band the fault would run on every
        charge row and stay as a listed miss with its figures.
      - The clean s5 leaks 1.50 pA in the channel at ff and 85 °C, and c1_cut_hot is caught there
-       (3.27 %). c1_cut on the five corners is missed and listed.
+       (3.36 %). c1_cut on the five corners is missed and listed.
    * - D1
      - medium
      - Each cap_cmim unit of c1 has 55 mOhm in series, and with the time step capped only by the print
@@ -340,8 +344,12 @@ says so, and the part it belongs to stands in signoff/pending.
        moved the five full-timing figures to 0.29 % to 0.43 %. The paired run with c1 as one
        capacitor of the corner's value gives 0.012 % to 0.047 % at the five corners and 0.224 % at
        the hot row, so the drawn network adds 0.21 to 0.40 percentage points, far beyond the
-       0.05 points the pair would have to hold. Not fixed: the full-timing rows stand in
-       signoff/pending with this error.
+       0.05 points the pair would have to hold. With breakpoints only on the clock edges where a
+       phase control changes, charge_full gave 0.024 % to 0.392 % at the five corners and the
+       paired run 0.012 % to 0.047 %, so the error is not the breakpoints alone (0.38 points at
+       ss_hot; ``signoff sim signoff/stim_channel.toml charge_full --schematic --samples 0`` and the
+       same with signoff/paired.toml, on a copy of b26b890 without the clock-edge source of
+       charge_full). Not fixed: the full-timing rows stand in signoff/pending with this error.
      - The runs in the Source driver document, section Time step, and the paired run
        (signoff/paired.toml, by hand outside CI, build/signoff/paired_one_cap at cba8768).
    * - D2
@@ -352,7 +360,8 @@ says so, and the part it belongs to stands in signoff/pending.
        the controls.
      - Each reference input of the transient benches carries 1 pF to ground, as its wiring will, and
        each sequencer output reaches its pin through 2 kOhm into 1 pF, as from a logic output through
-       its wiring. A pulse source puts a breakpoint on every clock edge of the sequencer.
+       its wiring. The sequencer includes put a breakpoint on every clock edge where a phase control
+       changes, and the charge decks one on every clock edge (D1).
      - charge_full at the five corners and charge over 40 samples, all of which ran.
    * - D3
      - medium
@@ -378,3 +387,132 @@ says so, and the part it belongs to stands in signoff/pending.
        d_cosim edges with the pulse include, the flop check tests/rtl/flop_outputs.py with
        test_flop_outputs, and the seq_sg_decode fault, which the Icarus bench passes and the flop
        check catches.
+   * - M1
+     - high
+     - The extracted s5 has 3.98 fF between A (O2) and Z (HOLD). Swapped into the channel's schematic,
+       it moved charge_mismatch at tt from 0.024 % to 1.047 %, because O2 falls from the hold voltage
+       (2.41 V) to about 0.75 V in ANO, about 0.25 percentage points per fF, and no dummy cancels a
+       step that depends on the load.
+     - ``coalt::tgate`` keeps A and Z apart (at most 0.2 fF extracted), HOLD is shielded inside the
+       source sub-block, and S5 becomes a T-switch if the layout cannot reach that.
+     - Not built yet. The project's row hold_feedthrough and the charge rows on the extracted channel
+       will cover it, and the channel's rows stand in signoff/pending.
+   * - M2
+     - high
+     - The whole .ci/run took 78 min 42 s on two cores with the channel as a schematic, and the
+       extracted channel was estimated at 110 to 130 minutes (1.12 to 1.16 times per time point, 287
+       fingers becoming about 445 devices).
+     - The simulation that no figure reads is cut, and each lever is measured alone on one corner
+       and kept only where every figure of its bench moves by under a tenth of its row's margin.
+     - The CI time document, with the solver counts of every bench and fault before and after, and
+       the row unmet:ci_time in signoff/pending while the two-core figure is over 35 minutes.
+   * - M3
+     - medium
+     - Every one of dac_dc's 65 operating points went through gmin stepping, about 665 iterations
+       each, also with the source driver and CMP2 removed, with S5 removed, with c1 ideal or with a
+       .nodeset on HOLD. The charge bench's operating point failed gmin and source stepping in all
+       40 samples and fell back to a transient operating point.
+     - No node of dac_dc stops the direct solve. The kit's PSP devices converge slowly from a cold
+       start, and 64 cold starts repeated it. dac_dc is now one DC sweep of each DAC's code, each
+       point starting from the last. In the charge, alarm and quiescent benches S5 is open at t = 0
+       and HOLD has no DC path, and an initial condition on HOLD for the transient's operating point
+       lets gmin stepping converge.
+     - The cold-start counts of benches/cold_start.sp and the dac_dc and HOLD measurements in the
+       CI time document; test_dac_benches, which holds the DC sweep against the transient steps on a
+       sinkdac with 14 MSB units.
+   * - M4
+     - medium
+     - OTA2's XP2 sits +4 mV from saturation at tt and −50 mV at fs, and OTA2's loop gain falls to
+       9.4 dB at fs from 21 dB at tt. XP2's VDS is about VGS(XP1) − VSG(MC2), which VDD does not
+       change.
+     - XP1 and XP2 are resized, and the benches print VDS − VDS,sat of the current path and of the
+       OTA inputs.
+     - Not built yet. The project's rows saturation_sink and saturation_source (at least 50 mV at
+       every corner) will cover it.
+   * - M5
+     - medium
+     - A corner dummy removed from lib_row passed ``make check-layout`` and LVS, because row cells got
+       only the ring check and LVS drops shorted dummies. c1 has no layout check.
+     - The neighbour rule on every cell drawn with dummies, whatever its pattern.
+     - Not built yet. The dummy_removed_row fault will cover it.
+   * - M6
+     - medium
+     - ``coalt::block blk2 -netlist blk2_xm1.spice`` wrote the device cell of instance XM1 over its
+       own input netlist.
+     - Every output name is checked against the files that exist before anything is drawn, and a
+       clash stops the call.
+     - Not built yet. A block test with that netlist will cover it.
+   * - M7
+     - medium
+     - ``coalt::check ring`` stops with "unreadable device line" on a capacitor bank's MIM line, and
+       on s5 or a block it needs ``-psub VSS -nwell VDD``, so ``coalt::check ring stim_channel`` as
+       typed cannot pass.
+     - Rails from the cell's subcircuit (Q5), and every device line read, an unreadable one failing
+       the check with that line.
+     - Not built yet. Ring tests on c1, s5 and a block without options will cover it.
+   * - M8
+     - low
+     - A C-only extraction hides wire resistance. An "rc" extraction of sinkdac has 494 resistors,
+       325 of them on the source net, whose drop is a systematic error of the far units.
+     - sinkdac and stim_channel are extracted with ``parasitics = "rc"``, and the 248 uA nets are at
+       least 1 um wide.
+     - Not built yet. The signoff configuration and the DAC rows on the extracted channel will cover
+       it.
+   * - M9
+     - low
+     - The replica bench breaks its loops at named devices, which the flat extracted netlist
+       renumbers.
+     - Loop margins from a closed-loop step response, compared once with the broken-loop margin on
+       the schematic.
+     - Not built yet. The replica rows on the extracted channel will cover it.
+   * - M10
+     - low
+     - dac_dc's LSB at the 1 kOhm point includes MC1's drain-to-bulk current above about 2.5 V. Two
+       documents gave different settling figures, and parts of the Source driver and Compliance
+       monitor documents read as a log of changes.
+     - The LSB rows keep the delivered current, and each figure is given once, with the command that
+       makes it.
+     - Not done in full. The paragraphs of the Source driver and Compliance monitor documents on the
+       benches that the CI time work changed were rewritten.
+   * - Q1
+     - high
+     - The block router cannot keep HOLD apart. The source sub-block drawn with it gave HOLD 14.1 fF
+       to SG, 6.7 fF to O2 and 21.8 fF to VY, and a 13 fF SG wire moved HOLD by 10.5 mV at SG's
+       edge.
+     - HOLD is joined without the router, the SG inverter sits at S5, and a hold_step bench on the
+       extracted source sub-block is held at most 0.15 mV.
+     - Not built yet. The project's row on hold_step will cover it.
+   * - Q2
+     - high
+     - msb_14_units cannot break a DNL row on the extracted channel, because signoff writes no
+       extracted netlist for a cell that fails LVS, and a crash is no catch.
+     - A 'tool:' row in signoff/pending, and the project's own check on Magic's extraction of the
+       patched cell as the fault's command.
+     - Not built yet. The unbuilt:fault:msb_14_units row stands in signoff/pending.
+   * - Q3
+     - medium
+     - The saturation rows read device parameters by name, and the extracted netlist renumbers the
+       devices and splits fingers.
+     - Command benches that find each device by its terminal nets and size, with tests.
+     - Not built yet. The saturation rows on the extracted channel will cover it.
+   * - Q4
+     - high
+     - At the gains that the review measured, every lever together removes about 4000 of 9000
+       processor seconds, which leaves the extracted channel at about 63 to 75 minutes on two cores
+       before "rc" and the new benches.
+     - More levers, each measured. The layout is not landed while CI on two cores passes 100
+       minutes, and a C-only fallback with a by-hand "rc" run and a listed row stays open.
+     - The CI time document, and unmet:ci_time in signoff/pending.
+   * - Q5
+     - medium
+     - Rails taken from a cell's own ring taps can never show a ring on a wrong net, because the
+       bodies inside it are on that net by construction.
+     - Rails from the subcircuit (B, or the block's VSS and VDD ports).
+     - Not built yet. A ring test of a block whose n-well ring is on a wrong net will cover it.
+   * - Q6
+     - low
+     - A loop's overshoot depends on where the step enters. In a two-pole model a step into the
+       non-dominant node peaks at 38 to 74 times the settled value at every margin.
+     - The step enters the OTA's output, and the figure is the swing past the settled value as a
+       share of the first excursion.
+     - Not built yet. The replica rows on the extracted channel will cover it.

@@ -235,13 +235,16 @@ Benches
 The charge benches and the alarm bench run the Verilator model of the sequencer and alarm latch
 (build/cosim/, built by ``make``) on a 1 MHz d_osc clock, with START held high and both code inputs
 at 31. Its outputs leave the bridges with 5 ns edges and reach the channel's pins through 2 kOhm
-into 1 pF each, as from a logic output through its wiring. A pulse source in the include, which
-drives only a resistor, puts a breakpoint on every clock edge and at the end of every 5 ns ramp, as
-the pulse includes do. Straight from the bridges, the charge bench stopped with a time step too
+into 1 pF each, as from a logic output through its wiring. A piecewise-linear source in each
+include, which drives only a resistor, puts a breakpoint on every clock edge where a phase control
+changes and at the end of its 5 ns ramp. Without it the alarm bench stopped with a time step too
+small at SMP falling at ff_cold. The charge decks add a pulse source with a breakpoint on every
+clock edge, because their mismatch follows the time grid (Time step below). Without those edges
+charge gave 0.0353 % instead of 0.0236 % at tt, and charge_full 0.051 % instead of 0.400 % (CI time
+document, Measured levers). Straight from the bridges, the charge bench stopped with a time step too
 small at 0.5 us with 1 ns edges, at ANO rising with 5 ns edges and in 1 of 40 mismatch samples with
-20 ns edges, through 2 kOhm alone at sf and fs at SMP falling, and without the breakpoints in 2 of
-40 mismatch samples at SMP falling. The pulse includes ``benches/phases_short.inc`` and
-``benches/phases_full.inc`` give the same period with 5 ns edges for the settle bench, the skew runs
+20 ns edges, and through 2 kOhm alone at sf and fs at SMP falling. The pulse includes
+``benches/phases_short.inc`` and ``benches/phases_full.inc`` give the same period with 5 ns edges for the settle bench, the skew runs
 and the tests: SMP from 2 us for 50 us, SG falling 1 us before SMP, DN in the gap after SMP, CAT, DP
 in the gap after CAT, ANO, and SHT after the third gap. EN is high from the start of SMP to the end
 of ANO. tests/python/test_cosim.py holds every edge of the sequencer's short timing to within 5 ns
@@ -256,7 +259,9 @@ from the post script only, because ``integ`` does not interpolate inside a time 
 script also reads the deck's mismatch_pct from run.log and prints mismatch_gap_pp, the difference
 of the two in percentage points, which the project's rows charge_agreement and
 charge_full_agreement hold under 0.01. Both charge decks cap the time step at 0.2 us (see Time step
-below).
+below) and end 2.5 us after the anodic window, because no figure reads SHT. S5 is open at t = 0, so
+HOLD has no DC path there, and an initial condition holds it at VDD for the transient's operating
+point only.
 
 The settle bench gives the channel its own supply and takes the copied current as that supply's
 current less the same current with both codes at 0 (22.5 uA to 22.7 uA of bias). settle_us is the
@@ -505,9 +510,9 @@ Planted fault
 -------------
 
 The c1_cut fault (tests/faults/c1_cut.patch) netlists C1 as one 8 um by 8 um unit, 97 fF. On the
-schematic it gave charge_full of 0.030 % at tt, 0.593 % at ss_hot, 0.113 % at ff_cold, 0.056 % at sf
-and 0.075 % at fs, so it does not break charge_mismatch_full and is a listed miss. At ff and 85 °C it
-gave 3.27 %, and the c1_cut_hot entry, aimed at charge_mismatch_full_hot, is caught there. The clean
+schematic, in signoff's fault runs of the whole run in the CI time document, it gave charge_full of
+0.112 % at tt, 0.692 % at ss_hot, 0.315 % at ff_cold, 0.112 % at sf and 0.070 % at fs, so it does not
+break charge_mismatch_full and is a listed miss. At ff and 85 °C it gave 3.36 %, and the c1_cut_hot entry, aimed at charge_mismatch_full_hot, is caught there. The clean
 S5 leaks 1.50 pA at that point, inside the band of design review P2 in which the fault breaks that
 row.
 

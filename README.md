@@ -82,8 +82,8 @@ crossings). Everything not built or not met yet stands in signoff/pending, one r
 The phase sequencer and alarm latch are written in Verilog (see Phase sequencer and alarm latch).
 Icarus runs them alone in `make test`, and `make` builds their Verilator models for ngspice's
 d_cosim. The charge and alarm benches drive the channel from the sequencer through d_cosim. The whole
-CI run takes about 79 minutes on two cores (see CI time), so the 60-minute CI budget on two cores
-is not met.
+CI run takes about 40 minutes on two cores (see CI time). That is within the 60-minute budget but
+over the 35 minutes kept for the extracted channel, so `unmet:ci_time` stands in signoff/pending.
 
 ## Folders
 
@@ -95,7 +95,7 @@ is not met.
 | design/library/ | library cells that the channel does not use yet, drawn and signed off |
 | design/checks.tcl | the layout checks that `make check-layout` runs |
 | signoff/ | sign-off configuration, the locked specification and the pending list |
-| benches/ | ngspice testbenches and their post scripts |
+| benches/ | ngspice testbenches, their post scripts, and the count of their solver work for the CI time document |
 | rtl/ | the phase sequencer and alarm latch |
 | tests/rtl/ | the sequencer's Icarus bench and the flop check of its outputs |
 | tests/tcl/ | the library's tests, run in Magic |
