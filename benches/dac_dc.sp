@@ -18,7 +18,7 @@ ven en 0 {vdd}
 vcat cat 0 {vdd}
 * each bit follows its DAC's code source, and between two whole codes the bits that differ ramp
 * linearly, so every step of the sweep moves the switch gates a little and starts from the last
-* point. Whole codes of 5-bit steps each needed gmin stepping from a cold start.
+* point. A cold operating point at each whole code needed gmin stepping.
 .func bit(code, weight) {floor(code / weight) - 2 * floor(code / (2 * weight))}
 .func ramp(code, weight) {bit(floor(code), weight) + (code - floor(code)) * (bit(floor(code) + 1, weight) - bit(floor(code), weight))}
 vthr_code thr_code 0 0

@@ -8,9 +8,9 @@ layout will make every bench slower (design review M2 and Q4), so the schematic 
 Whole run on two cores
 ----------------------
 
-The whole ``.ci/run`` of a clean clone of commit 1528172, pinned with ``taskset -c 6,7`` to two
-cores of the eight-core development machine that nothing else used, took 39 min 50 s (2390 s). The
-other six cores ran other simulations at the time.
+The whole ``.ci/run`` of a clean clone of commit 736aec0, pinned with ``taskset -c 6,7`` to two
+cores of the eight-core development machine that nothing else used, took 43 min 8 s (2588 s). No
+other simulation ran on the machine at the time.
 
 .. list-table::
    :header-rows: 1
@@ -19,14 +19,17 @@ other six cores ran other simulations at the time.
      - wall time
    * - the package checks, the sequencer's Icarus bench and flop check, the unit sizing study, the
        cells, the Verilator models, the Tcl and Python tests and the layout checks
-     - 5 min 28 s
-   * - ``signoff run signoff/stim_channel.toml``, in which signoff's report gives 42 s for DRC, 53 s
-       each for extraction and LVS, 1401 s for the spec group and 661 s for the faults
-     - 34 min 22 s
+     - 5 min 54 s
+   * - ``signoff run signoff/stim_channel.toml``, in which signoff's report gives 64 s for DRC, 65 s
+       each for extraction and LVS, 1530 s for the spec group and 704 s for the faults
+     - 37 min 14 s
    * - whole ``.ci/run``
-     - 39 min 50 s
+     - 43 min 8 s
 
-The 35-minute target is not met, and the 60-minute budget is.
+The same run of commit 1528172, whose benches differ only in where charge_full's breakpoint source
+sits, took 39 min 50 s with solver counts within 15 iterations of these in every group, while other
+simulations ran on the other six cores, so the wall time varies by about 10 % from run to run. The
+35-minute target is not met, and the 60-minute budget is.
 
 Solver counts
 -------------
@@ -44,60 +47,60 @@ by the counts that the benches print. After is the two-core run above.
 
    * - bench or fault
      - runs
-     - iterations per run, before and after
-     - accepted points per run, before and after
+     - iterations per run, before and after (in all)
+     - accepted points per run, before and after (in all)
    * - alarm
      - 5
-     - 82,194, 28,910
-     - 29,212, 7,311
+     - 82,194, 28,910 (410,974, 144,554 in all)
+     - 29,212, 7,311 (146,064, 36,558 in all)
    * - charge
      - 40
-     - 35,006, 23,175
-     - 13,142, 9,604
+     - 35,006, 23,175 (1,400,245, 927,031 in all)
+     - 13,142, 9,604 (525,694, 384,176 in all)
    * - charge_full
      - 6
-     - 185,209, 124,004
-     - 88,267, 59,941
+     - 185,209, 124,007 (1,111,255, 744,044 in all)
+     - 88,267, 59,941 (529,607, 359,651 in all)
    * - compliance
      - 5
-     - 28,905, 28,905
-     - 1,856, 1,856
+     - 28,905, 28,905 (144,525, 144,525 in all)
+     - 1,856, 1,856 (9,283, 9,283 in all)
    * - dac_dc
      - 45
-     - 43,274, 5,157
-     - 0, 0
+     - 43,274, 5,157 (1,947,341, 232,097 in all)
+     - 0, 0 (0, 0 in all)
    * - dac_step
      - 5
-     - 8,542, 8,542
-     - 2,061, 2,061
+     - 8,542, 8,542 (42,711, 42,711 in all)
+     - 2,061, 2,061 (10,305, 10,305 in all)
    * - quiescent
      - 5
-     - 43,782, 11,106
-     - 16,087, 1,232
+     - 43,782, 11,106 (218,910, 55,533 in all)
+     - 16,087, 1,232 (80,437, 6,160 in all)
    * - replica
      - 5
-     - 10,604, 10,604
-     - 305, 305
+     - 10,604, 10,604 (53,020, 53,020 in all)
+     - 305, 305 (1,525, 1,525 in all)
    * - settle
      - 5
-     - 10,998, 10,998
-     - 632, 632
+     - 10,998, 10,998 (54,993, 54,993 in all)
+     - 632, 632 (3,162, 3,162 in all)
    * - fault c1_cut: charge_full
      - 5
-     - 185,819, 123,940
-     - 88,197, 59,880
+     - 185,819, 123,939 (929,096, 619,696 in all)
+     - 88,197, 59,880 (440,985, 299,402 in all)
    * - fault c1_cut_hot: charge_full
      - 1
-     - 183,653, 122,721
-     - 88,023, 59,781
+     - 183,653, 122,717 (183,653, 122,717 in all)
+     - 88,023, 59,781 (88,023, 59,781 in all)
    * - fault cascode_cut: compliance
      - 5
-     - 29,574, 29,574
-     - 1,831, 1,831
+     - 29,574, 29,574 (147,870, 147,870 in all)
+     - 1,831, 1,831 (9,158, 9,158 in all)
    * - all runs
      - 132
-     - 6,644,593 and 3,288,786 in all
-     - 1,844,243 and 1,179,156 in all
+     - 6,644,593, 3,288,791 in all
+     - 1,844,243, 1,179,161 in all
 
 Measured levers
 ---------------
@@ -165,7 +168,7 @@ short-timing mismatch must stay under 0.0076 percentage points.
      - no
    * - no breakpoint source, five corners
      - alarm
-     - 
+     - none, the run stopped
      - stopped with a time step too small at SMP falling (50.5 us) at ff_cold
      - no
    * - breakpoints only on the clock edges where a phase control changes, five corners

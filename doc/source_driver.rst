@@ -511,7 +511,7 @@ Planted fault
 
 The c1_cut fault (tests/faults/c1_cut.patch) netlists C1 as one 8 um by 8 um unit, 97 fF. On the
 schematic, in signoff's fault runs of the whole run in the CI time document, it gave charge_full of
-0.112 % at tt, 0.692 % at ss_hot, 0.315 % at ff_cold, 0.112 % at sf and 0.070 % at fs, so it does not
+0.112 % at tt, 0.692 % at ss_hot, 0.314 % at ff_cold, 0.112 % at sf and 0.069 % at fs, so it does not
 break charge_mismatch_full and is a listed miss. At ff and 85 °C it gave 3.36 %, and the c1_cut_hot entry, aimed at charge_mismatch_full_hot, is caught there. The clean
 S5 leaks 1.50 pA at that point, inside the band of design review P2 in which the fault breaks that
 row.
