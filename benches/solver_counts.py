@@ -1,9 +1,10 @@
 """Newton iterations and accepted time points of every ngspice run under a signoff folder.
 
-Usage: solver_counts.py FOLDER [--rst]
+Usage: solver_counts.py FOLDER [--rst] [--before FOLDER]
 
 Each bench prints ngspice's rusage counts as its last lines. Runs are grouped by bench, and
-a fault's runs by the fault and its bench. The seconds are the gap between a run's command
+a fault's runs by the fault and its bench. With --before, each group's counts per run and in
+all are set beside those of an earlier run, as a table for the CI time document. The seconds are the gap between a run's command
 file and its log, so they are only as good as the file times.
 """
 
@@ -47,9 +48,8 @@ def read_log(path):
     return found["iterations"], found["points"]
 
 
-def group(relative):
-    """Bench, or fault and bench, of a run folder (spec/BENCH/RUN) relative to the signoff folder."""
-    parts = relative.split(os.sep)
+def group(parts):
+    """Bench, or fault and bench, of a run folder's path parts (.../spec/BENCH/RUN)."""
     bench = parts[-2]
     if "faults" in parts[:-3]:
         fault = parts[parts.index("faults") + 1]
@@ -64,14 +64,14 @@ def collect(folder):
     table = {}
     errors = []
     for top, _, files in os.walk(folder):
-        # signoff's own logs of a fault's run are also called run.log; only spec/BENCH/RUN holds ngspice's
+        # a fault's own signoff log is called run.log too; only spec/BENCH/RUN holds ngspice's
         parts = os.path.relpath(top, folder).split(os.sep)
         if "run.log" not in files or len(parts) < 3 or parts[-3] != "spec":
             continue
         path = os.path.join(top, "run.log")
         try:
             iterations, points = read_log(path)
-            name = group(os.path.relpath(top, folder))
+            name = group(parts)
         except CountError as error:
             errors.append(str(error))
             continue
@@ -91,11 +91,15 @@ def collect(folder):
     return table
 
 
+def order(names):
+    return sorted(names, key=lambda key: (key.startswith("fault"), key))
+
+
 def lines(table, rst=False):
     header = ["group", "runs", "iterations", "per run", "points", "per run", "seconds"]
     rows = []
     total = [0, 0, 0, 0.0]
-    for name in sorted(table, key=lambda key: (key.startswith("fault"), key)):
+    for name in order(table):
         runs, iterations, points, seconds = table[name]
         rows.append([name, runs, iterations, iterations // runs, points, points // runs,
                      round(seconds)])
@@ -110,16 +114,50 @@ def lines(table, rst=False):
     return text
 
 
+def beside(before, after):
+    """An rst table of each group's counts per run and in all, before and after."""
+    text = [".. list-table::", "   :header-rows: 1", "", "   * - bench or fault", "     - runs",
+            "     - iterations per run, before and after (in all)",
+            "     - accepted points per run, before and after (in all)"]
+    totals = {"before": [0, 0, 0], "after": [0, 0, 0]}
+    for name in order(set(before) | set(after)):
+        if name not in before or name not in after:
+            raise CountError(f"{name} ran only {'after' if name in after else 'before'}")
+        old, new = before[name], after[name]
+        runs = f"{old[0]}" if old[0] == new[0] else f"{old[0]}, {new[0]}"
+        text += [f"   * - {name}", f"     - {runs}"]
+        for index in (1, 2):
+            text.append(f"     - {old[index] // old[0]:,}, {new[index] // new[0]:,} "
+                        f"({old[index]:,}, {new[index]:,} in all)")
+        for key, row in (("before", old), ("after", new)):
+            totals[key] = [total + value for total, value in zip(totals[key], row)]
+    old, new = totals["before"], totals["after"]
+    runs = f"{old[0]}" if old[0] == new[0] else f"{old[0]}, {new[0]}"
+    text += ["   * - all runs", f"     - {runs}", f"     - {old[1]:,}, {new[1]:,} in all",
+             f"     - {old[2]:,}, {new[2]:,} in all"]
+    return text
+
+
 def main(argv):
-    if len(argv) not in (2, 3) or (len(argv) == 3 and argv[2] != "--rst"):
-        print("usage: solver_counts.py FOLDER [--rst]", file=sys.stderr)
+    arguments = argv[1:]
+    rst = "--rst" in arguments
+    if rst:
+        arguments.remove("--rst")
+    before = None
+    if "--before" in arguments:
+        index = arguments.index("--before")
+        before = arguments[index + 1:index + 2]
+        del arguments[index:index + 2]
+    if len(arguments) != 1 or before == []:
+        print("usage: solver_counts.py FOLDER [--rst] [--before FOLDER]", file=sys.stderr)
         return 2
     try:
-        table = collect(argv[1])
+        table = collect(arguments[0])
+        result = beside(collect(before[0]), table) if before else lines(table, rst)
     except CountError as error:
         print(f"solver_counts.py: {error}", file=sys.stderr)
         return 1
-    print("\n".join(lines(table, rst=len(argv) == 3)))
+    print("\n".join(result))
     return 0
 
 

@@ -36,11 +36,11 @@ Solver counts
 
 Every bench prints ngspice's Newton iterations and accepted time points as its last lines, and
 ``python3 benches/solver_counts.py build/signoff/stim_channel`` sums them over a signoff run, for
-each bench and for each fault's runs. ``--rst`` prints one folder's counts as a table, and the table
-below sets two of them side by side. The counts do not depend on the machine or its load, so they
-are the measure of the budget, and the two-core wall time is the benchmark. Before is ``signoff run
-signoff/stim_channel.toml -j 4`` at commit 08792d7, which differs from the last landed commit only
-by the counts that the benches print. After is the two-core run above.
+each bench and for each fault's runs. ``--rst`` prints one folder's counts as a table, and
+``--before FOLDER`` prints the table below from two folders. The counts do not depend on the machine
+or its load, so they are the measure of the budget, and the two-core wall time is the benchmark.
+Before is ``signoff run signoff/stim_channel.toml -j 4`` at commit 08792d7, which differs from the
+last landed commit only by the counts that the benches print. After is the two-core run above.
 
 .. list-table::
    :header-rows: 1
@@ -109,8 +109,10 @@ Each lever was run alone on one corner (tt without mismatch unless the table say
 ``signoff sim signoff/stim_channel.toml BENCH --schematic --corner tt --samples 0`` on a copy of the
 tree with the lever applied, and compared with the same command on the tree without it. A lever is
 kept where every figure of its bench moves by less than a tenth of its row's margin to the limit.
-The stretch row charge_mismatch_stretch (0.1 %) counts as a row here, so a change of the
-short-timing mismatch must stay under 0.0076 percentage points.
+The trees were copies of 08792d7 and of the commits after it, each with the levers kept before it.
+Where a row names five corners, the run before is the whole run at 08792d7 of Solver counts. The
+stretch row charge_mismatch_stretch (0.1 %) counts as a row here, so a change of the short-timing
+mismatch must stay under 0.0076 percentage points.
 
 .. list-table::
    :header-rows: 1

@@ -80,11 +80,36 @@ def test_a_log_outside_a_bench_run_is_not_counted(tmp_path):
         solver_counts.collect(str(tmp_path / "other"))
 
 
+def test_counts_beside_an_earlier_run(tmp_path):
+    write_run(tmp_path / "old" / "spec" / "dac_dc" / "tt", "400", "0")
+    write_run(tmp_path / "old" / "spec" / "dac_dc" / "ff_cold", "600", "0")
+    write_run(tmp_path / "new" / "spec" / "dac_dc" / "tt", "50", "0")
+    write_run(tmp_path / "new" / "spec" / "dac_dc" / "ff_cold", "70", "0")
+    result = run(tmp_path / "new", "--before", tmp_path / "old")
+    assert result.returncode == 0, result.stderr
+    assert "     - 500, 60 (1,000, 120 in all)" in result.stdout.splitlines()
+    assert result.stdout.splitlines()[-2] == "     - 1,000, 120 in all"
+
+
+def test_a_group_in_one_run_only_fails_beside_the_other(tmp_path):
+    write_run(tmp_path / "old" / "spec" / "dac_dc" / "tt")
+    write_run(tmp_path / "new" / "spec" / "dac_dc" / "tt")
+    write_run(tmp_path / "new" / "spec" / "settle" / "tt")
+    result = run(tmp_path / "new", "--before", tmp_path / "old")
+    assert result.returncode == 1
+    assert "settle ran only after" in result.stderr
+    result = run(tmp_path / "old", "--before", tmp_path / "new")
+    assert "settle ran only before" in result.stderr
+
+
 def test_missing_or_empty_folder_fails(tmp_path):
     assert run(tmp_path / "nothing").returncode == 1
     assert run(tmp_path).returncode == 1
     assert run().returncode == 2
     assert run(tmp_path, "--table").returncode == 2
+    assert run(tmp_path, "--before").returncode == 2
+    write_run(tmp_path / "new" / "spec" / "settle" / "tt")
+    assert run(tmp_path / "new", "--before", tmp_path / "nothing").returncode == 1
 
 
 def test_rst_table(tmp_path):
