@@ -42,6 +42,7 @@ namespace eval coalt::kit {
         channel_margin 1.00
         strap_width 1.00
         strap_pitch 1.60
+        wide_width 1.00
     }
 
     # a unit carries one row of contacts along W
