@@ -655,8 +655,9 @@ Routing
 ~~~~~~~
 
 Every pin of a coalt cell is a Metal2 pin on the cell's top edge, and after ``FS`` or ``S`` on its
-bottom edge. A pin faces the channel above or below its row, and a Metal2 stub runs straight from
-each pin into that channel.
+bottom edge. A pin faces the channel above or below its row, and a Metal2 stub as wide as the pin
+runs straight from each pin into that channel. A port with several pins (the two ends of a DAC's
+source rail) gets a stub from each of them.
 
 The supplies are the nets on a B, VDD or VSS pin of any cell. Each supply whose pins face a channel
 from one side gets a 1 um Metal5 strap in a band along that side of the channel, one strap every
@@ -669,13 +670,30 @@ row below are lowest, and tracks of nets whose pins all come down from the row a
 Each stub meets its track with a Via2.
 
 Every supply, every port and every signal in more than one channel gets a vertical Metal4 spine
-right of the rows, two routing-grid steps (0.96 um) apart, with a Via3 on each of its tracks or a
-Via4 on each of its straps. Each port's spine reaches the top edge of the block, and half-way
+right of the rows, two routing-grid steps (0.96 um) apart, or three between two wide spines, with a
+Via3 on each of its tracks or a Via4 on each of its straps. Each port's spine reaches the top edge of the block, and half-way
 between the top channel and the edge a stack of Via3 and Via2 brings the port down to a Metal2 pin
 at the top edge, on the routing grid, in the order of the subcircuit's ports. A block's pins are
 therefore those of a library cell, and a block is placed and wired as an instance of another block
 as any cell of the output folder is: it must be drawn first, and the parent's stubs reach its pins.
 An instance of the block itself stops the call.
+
+Wide nets
+~~~~~~~~~
+
+Nets that carry a driver's current are named on a comment line inside the subcircuit::
+
+    * coalt::block wide VX O1 VSS
+
+Every wire of a wide net that the block draws is 1 um wide: its Metal3 tracks, its Metal4 spine and,
+for a port, the Metal2 pin at the top edge. Its tracks keep the 0.3 um space of the others, spines
+stay on the routing grid with at least 0.3 um between them, and where a 1 um stub meets a 1 um track
+or strap the via fills their overlap less 50 nm on each side. A transistor drawn by the block gets
+``-wide`` on its drain or source when that terminal is on a wide net, so its pin and its bus are 1 um
+wide too. A cell from the output folder keeps its own pins, and the stub into a narrow pin (a gate,
+or OTA1's VX input in sink_bias) is as narrow as the pin. A comment line that starts with
+``coalt::block`` and is not a ``wide`` line, or that names a net of no port or instance, stops the
+call with its line.
 
 Rings and taps of the cells are tied to the rails of the block through the cells' B pins. Each B pin
 is wired to the net that the netlist gives it, so two NMOS cells whose sources and bodies are on VSS
@@ -715,8 +733,8 @@ leaves the output folder as it was. Its message names the file and line, or the 
    * - a port that no instance connects to, or two stubs of different nets that meet in a channel
      - the net
 
-Subcircuits of the same file instantiated inside the block (blocks inside blocks) and kit devices
-other than the two transistors and ``rppd`` are not drawn yet, and stop the call as unknown cells.
+Kit devices other than the two transistors, ``rppd`` and ``cap_cmim`` are not drawn, and stop the
+call as unknown cells.
 
 Examples
 ~~~~~~~~

@@ -20,10 +20,10 @@ proc hold::draw {} {
 
     # placement, in nm
     lassign [dict get $c1 box] -> -> -> c1top
-    set xtop [lindex [dict get $c1 pins TOP] 0]
-    set xbot [lindex [dict get $c1 pins BOT] 0]
+    set xtop [lindex [dict get $c1 pins TOP] 0 0]
+    set xbot [lindex [dict get $c1 pins BOT] 0 0]
     lassign [dict get $s5 box] s5left -> -> s5height
-    set s5x [expr {$xtop - [lindex [dict get $s5 pins Z] 0]}]
+    set s5x [expr {$xtop - [lindex [dict get $s5 pins Z] 0 0]}]
     set s5top [expr {$c1top + $s5height}]
     lassign [dict get $mop box] mopleft mopbottom mopright moptop
     set gap 1000
@@ -38,10 +38,10 @@ proc hold::draw {} {
 
     set um [list {value} {expr {$value / 1000.0}}]
     foreach port {D G S B} {
-        dict set xmop $port [expr {$mopx + [lindex [dict get $mop pins $port] 0]}]
+        dict set xmop $port [expr {$mopx + [lindex [dict get $mop pins $port] 0 0]}]
     }
     foreach port {A EN ENB VDD VSS} {
-        dict set xs5 $port [expr {$s5x + [lindex [dict get $s5 pins $port] 0]}]
+        dict set xs5 $port [expr {$s5x + [lindex [dict get $s5 pins $port] 0 0]}]
     }
 
     # the hold strap: down from MOP's gate pin and along c1's top edge to TOP

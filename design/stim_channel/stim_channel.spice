@@ -58,6 +58,9 @@ XPO CO EN VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 XCT CT VSS cap_cmim w=7u l=7u
 XCO CO VSS cap_cmim w=7u l=7u
 
+* the sink's current runs through VX, O1 and VSS
+* coalt::block wide VX O1 VSS
+
 * sink cascode
 XMC1 O1 NG VX VSS sg13_hv_nmos w=200u l=2u ng=20
 

@@ -20,7 +20,7 @@ proc coalt::block {name args} {
     # every input is read and checked before anything is drawn
     set circuit [coalt::block::subcircuit $command $netlist $name]
     set instances [dict get $circuit instances]
-    set parts [coalt::block::resolve $command $netlist $name $instances]
+    set parts [coalt::block::resolve $command $netlist $name $instances [dict get $circuit wide]]
     if {$placefile ne ""} {
         set rows [coalt::block::placement $command $placefile [dict keys $instances]]
     }
@@ -92,7 +92,7 @@ proc coalt::block::outputs {name parts folder keep} {
             continue
         }
         set cell [dict get $part cell]
-        set owner [list [dict get $part model] {*}[dict get $part sizes]]
+        set owner [list [dict get $part model] {*}[dict get $part sizes] [dict get $part wide]]
         foreach extension {mag spice} {
             lappend result [file join $folder $cell.$extension] "the cell of instance $instance" $owner
         }
@@ -242,7 +242,7 @@ proc coalt::block::subcircuit {command path name} {
     if {![file isfile $path] || ![file readable $path]} {
         return -code error "$command: -netlist $path: no such file"
     }
-    lassign [cards $path] cards
+    lassign [cards $path] cards lines
     set start [lsearch -nocase -regexp -index 1 $cards "^\\.subckt\\s+${name}(\\s|$)"]
     if {$start < 0} {
         set held [lmap card [lsearch -all -inline -nocase -regexp -index 1 $cards {^\.subckt\s}] {
@@ -308,13 +308,43 @@ proc coalt::block::subcircuit {command path name} {
     if {![dict size $instances]} {
         return -code error "$command: $path line $first: subcircuit $name holds no instances"
     }
-    return [dict create ports $ports instances $instances first $first last $last]
+    set wide [widenets $command $path $lines $first $last $ports $instances]
+    return [dict create ports $ports instances $instances first $first last $last wide $wide]
+}
+
+# Nets that a comment line "* coalt::block wide NET ..." inside the
+# subcircuit names: they carry a driver's current, and are wired wide_width wide
+proc coalt::block::widenets {command path lines first last ports instances} {
+    set known $ports
+    dict for {instance entry} $instances {
+        lappend known {*}[dict get $entry nets]
+    }
+    set wide {}
+    for {set number [expr {$first + 1}]} {$number < $last} {incr number} {
+        set line [lindex $lines $number-1]
+        if {![regexp {^\s*\*\s*coalt::block\s+(\S+)(.*)$} $line -> word rest]} {
+            continue
+        }
+        if {$word ne "wide" || [catch {llength $rest}] || ![llength $rest]} {
+            return -code error "$command: $path line $number: cannot read \"[string trim $line]\";\
+                coalt::block reads \"* coalt::block wide NET ...\""
+        }
+        foreach net $rest {
+            if {$net ni $known} {
+                return -code error "$command: $path line $number: wide net $net is on no port or instance"
+            }
+            if {$net ni $wide} {
+                lappend wide $net
+            }
+        }
+    }
+    return $wide
 }
 
 # what each instance is drawn as: a kit transistor by coalt::device, a kit
 # resistor by the kit's generator, or a cell already in the output folder.
 # Equal devices share one cell, named after the first instance.
-proc coalt::block::resolve {command path name instances} {
+proc coalt::block::resolve {command path name instances {wide {}}} {
     variable resistors
     variable parameters
     set parts {}
@@ -365,11 +395,18 @@ proc coalt::block::resolve {command path name instances} {
             }
             dict set sizes $key [coalt::spice::number [expr {$value * 1e6}]]
         }
+        set widened {}
         if {$kind eq "transistor"} {
             set fingers [expr {[dict exists $values ng] ? [dict get $values ng] : 1}]
             dict set sizes ng $fingers
+            foreach port {D S} net [lmap index {0 2} {lindex $nets $index}] {
+                if {$net in $wide} {
+                    lappend widened $port
+                }
+            }
         }
-        set key [list $model {*}$sizes]
+        dict set part wide $widened
+        set key [list $model {*}$sizes $widened]
         if {![dict exists $shared $key]} {
             dict set shared $key ${name}_[string tolower $instance]
         }
@@ -458,6 +495,9 @@ proc coalt::block::draw {command path parts folder} {
             transistor {
                 set options [list -dev $model -w [dict get $sizes w] -l [dict get $sizes l] \
                     -nf [dict get $sizes ng]]
+                if {[llength $wide]} {
+                    lappend options -wide $wide
+                }
                 if {[catch {coalt::device $cell {*}$options} message]} {
                     return -code error "$command: $path line $line: instance $instance: $message"
                 }
@@ -479,7 +519,7 @@ proc coalt::block::draw {command path parts folder} {
     return $geometry
 }
 
-# outline and port pins of a saved cell, in nm
+# outline and port pins of a saved cell, in nm; a port may have several pins
 proc coalt::block::outline {where path ports} {
     lassign [coalt::layout::header $path] unit stamp box
     set channel [open $path]
@@ -488,7 +528,7 @@ proc coalt::block::outline {where path ports} {
     set pins {}
     foreach {-> a b c d label} [regexp -all -inline -line \
             {^rlabel metal2 (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
-        dict set pins $label [list $a $b $c $d]
+        dict lappend pins $label [list $a $b $c $d]
     }
     if {![llength $box]} {
         return -code error "$where: [file tail $path] holds no layout"
@@ -500,17 +540,18 @@ proc coalt::block::outline {where path ports} {
         if {![dict exists $pins $port]} {
             return -code error "$where: [file tail $path] has no Metal2 pin $port"
         }
-        set pin [lmap value [dict get $pins $port] {expr {round($value * $unit)}}]
-        lassign $pin a b c d
-        if {$d == $top} {
-            set side top
-        } elseif {$b == $bottom} {
-            set side bottom
-        } else {
-            return -code error "$where: pin $port of [file tail $path] is on neither its top nor its\
-                bottom edge"
+        foreach pin [dict get $pins $port] {
+            lassign [lmap value $pin {expr {round($value * $unit)}}] a b c d
+            if {$d == $top} {
+                set side top
+            } elseif {$b == $bottom} {
+                set side bottom
+            } else {
+                return -code error "$where: pin $port of [file tail $path] is on neither its top nor its\
+                    bottom edge"
+            }
+            dict lappend result $port [list [expr {($a + $c) / 2}] $b $d $side [expr {$c - $a}]]
         }
-        dict set result $port [list [expr {($a + $c) / 2}] $b $d $side]
     }
     return [dict create box $box pins $result]
 }
@@ -752,7 +793,8 @@ proc coalt::block::place {} {
     }
 }
 
-# a step of coalt::block::build: the stubs of every pin, by the channel it faces; runs in build's frame
+# a step of coalt::block::build: the stubs of every pin, by the channel it faces, each as wide as its
+# pin; runs in build's frame
 proc coalt::block::stubs {} {
     uplevel 1 {
         # stubs by channel: net, x, side and the instance's row
@@ -761,16 +803,19 @@ proc coalt::block::stubs {} {
             set part [dict get $parts $instance]
             set cell [dict get $geometry [dict get $part cell]]
             foreach port [dict get $part ports] net [dict get $part nets] {
-                lassign [dict get $cell pins $port] px py1 py2 side
-                set x [expr {$a * $px + $c}]
-                if {($side eq "top") == ($e > 0)} {
-                    set channelindex [expr {$index + 1}]
-                    set direction up
-                } else {
-                    set channelindex $index
-                    set direction down
+                foreach pin [dict get $cell pins $port] {
+                    lassign $pin px py1 py2 side pinwidth
+                    set x [expr {$a * $px + $c}]
+                    if {($side eq "top") == ($e > 0)} {
+                        set channelindex [expr {$index + 1}]
+                        set direction up
+                    } else {
+                        set channelindex $index
+                        set direction down
+                    }
+                    dict lappend stubs $channelindex [list $net $x $direction $instance $port $py1 $py2 \
+                        [expr {max($pinwidth, 2 * $half)}]]
                 }
-                dict lappend stubs $channelindex [list $net $x $direction $instance $port]
             }
         }
     }
@@ -840,7 +885,10 @@ proc coalt::block::stack {} {
             set high [dict get $bands $k down]
             set size [expr {([llength $low] + [llength $high]) * $strappitch}]
             if {$used} {
-                incr size [expr {2 * $margin + $used * $pitch}]
+                incr size [expr {2 * $margin}]
+                foreach net [dict get $tracks $k] {
+                    incr size [expr {[trackwidth $net] + $pitch - $width}]
+                }
             } elseif {$k > 0 && $k < $count || $size} {
                 incr size [expr {2 * $margin}]
             }
@@ -850,10 +898,12 @@ proc coalt::block::stack {} {
             foreach net $high position [lsearch -all $high *] {
                 dict set levels $net $k down [expr {$y + $size - $strappitch / 2 - $position * $strappitch}]
             }
-            set base [expr {$y + [llength $low] * $strappitch + $margin + $width / 2}]
-            foreach net [dict get $tracks $k] position [lsearch -all [dict get $tracks $k] *] {
-                dict set levels $net $k up [expr {$base + $position * $pitch}]
-                dict set levels $net $k down [expr {$base + $position * $pitch}]
+            set level [expr {$y + [llength $low] * $strappitch + $margin}]
+            foreach net [dict get $tracks $k] {
+                set level [expr {$level + [trackwidth $net] / 2}]
+                dict set levels $net $k up $level
+                dict set levels $net $k down $level
+                set level [expr {$level + [trackwidth $net] / 2 + $pitch - $width}]
             }
             dict set channels $k $y
             set y [expr {10 * int(ceil(($y + $size) / 10.0))}]
@@ -873,14 +923,19 @@ proc coalt::block::spines {} {
         set spines {}
         set nets [lsort -unique [concat $ports [dict keys $crossing]]]
         set spinex [expr {$grid * int(ceil(double($right + 2 * $margin) / $grid))}]
+        set previous ""
         foreach net [concat $ports [lsort [lmap net $nets {expr {$net in $ports ? [continue] : $net}}]]] {
             if {![dict exists $crossing $net]} {
                 return -code error "$command: net $net cannot be routed: it is a port of $name and no\
                     instance connects to it"
             }
             if {$net in $ports || [dict size [dict get $crossing $net]] > 1 || $net in $supplies} {
+                if {$previous ne ""} {
+                    set step [expr {([spinewidth $previous] + [spinewidth $net]) / 2 + $pitch - $width}]
+                    set spinex [expr {$spinex + $grid * max(2, int(ceil(double($step) / $grid)))}]
+                }
                 dict set spines $net $spinex
-                set spinex [expr {$spinex + 2 * $grid}]
+                set previous $net
             }
         }
     }
@@ -890,8 +945,6 @@ proc coalt::block::spines {} {
 proc coalt::block::draw_cells {} {
     uplevel 1 {
         coalt::layout::reset
-        set half [expr {round([coalt::kit::rule metal2_width] * 500)}]
-        set via [coalt::kit::rule via]
         foreach instance [dict keys $placed] {
             lassign [dict get $placed $instance] index orientation a d e c
             set part [dict get $parts $instance]
@@ -911,47 +964,48 @@ proc coalt::block::draw_stubs {} {
         # Metal2 stubs from the pins to the signal tracks and the supply straps
         set spans {}
         set vertical {}
+        set space [expr {round([coalt::kit::rule metal2_space] * 1000)}]
         for {set k 0} {$k <= $count} {incr k} {
             if {![dict exists $stubs $k]} {
                 continue
             }
             foreach stub [dict get $stubs $k] {
-                lassign $stub net x direction instance port
+                lassign $stub net x direction instance port py1 py2 stubwidth
                 lassign [dict get $placed $instance] index orientation a d e c x1 f
-                set part [dict get $parts $instance]
-                lassign [dict get $geometry [dict get $part cell] pins $port] px py1 py2
                 set ty [dict get $levels $net $k $direction]
+                set cut [cutsize $stubwidth [expr {$net in $supplies ? $strap : [trackwidth $net]}]]
+                set over [expr {$cut / 2 + 50}]
                 if {$direction eq "up"} {
                     set from [expr {min($e * $py1 + $f, $e * $py2 + $f)}]
-                    set to [expr {$ty + 150}]
+                    set to [expr {$ty + $over}]
                 } else {
-                    set from [expr {$ty - 150}]
+                    set from [expr {$ty - $over}]
                     set to [expr {max($e * $py1 + $f, $e * $py2 + $f)}]
                 }
                 foreach other $vertical {
-                    lassign $other otherk othernet otherx otherfrom otherto
-                    if {$otherk == $k && $otherx == $x && $othernet ne $net &&
+                    lassign $other otherk othernet otherx otherfrom otherto otherdirection otherwidth
+                    if {$otherk == $k && $othernet ne $net &&
+                            abs($otherx - $x) < ($stubwidth + $otherwidth) / 2 + $space &&
                             $from < $otherto + 300 && $otherfrom < $to + 300} {
                         return -code error "$command: net $net cannot be routed: its stub at x =\
                             [coalt::layout::um $x] in the channel below row $k crosses the stub of net $othernet"
                     }
                 }
-                lappend vertical [list $k $net $x $from $to $direction]
-                dict lappend spans $net [list $k $direction $x]
+                lappend vertical [list $k $net $x $from $to $direction $stubwidth $cut]
+                dict lappend spans $net [list $k $direction $x $cut]
             }
         }
         foreach item $vertical {
-            lassign $item k net x from to direction
+            lassign $item k net x from to direction stubwidth cut
             if {[llength [dict get $spans $net]] < 2 && ![dict exists $spines $net]} {
                 continue
             }
             set ty [dict get $levels $net $k $direction]
-            coalt::layout::rect metal2 [expr {($x - $half) / 1000.0}] [expr {$from / 1000.0}] \
-                [expr {($x + $half) / 1000.0}] [expr {$to / 1000.0}]
-            coalt::layout::patch via2 [expr {$x / 1000.0}] [expr {$ty / 1000.0}] $via
-            if {$net in $supplies} {
-                coalt::layout::patch via3 [expr {$x / 1000.0}] [expr {$ty / 1000.0}] $via
-                coalt::layout::patch via4 [expr {$x / 1000.0}] [expr {$ty / 1000.0}] $via
+            coalt::layout::rect metal2 [expr {($x - $stubwidth / 2) / 1000.0}] [expr {$from / 1000.0}] \
+                [expr {($x + $stubwidth / 2) / 1000.0}] [expr {$to / 1000.0}]
+            set cuts [expr {$net in $supplies ? {via2 via3 via4} : {via2}}]
+            foreach layer $cuts {
+                coalt::layout::patch $layer [expr {$x / 1000.0}] [expr {$ty / 1000.0}] [expr {$cut / 1000.0}]
             }
         }
     }
@@ -961,49 +1015,60 @@ proc coalt::block::draw_stubs {} {
 proc coalt::block::draw_trunks {} {
     uplevel 1 {
         # signal trunks in Metal3 and supply straps in Metal5, each reaching its spine.
-        # The Metal3 and Metal4 pads of a supply's via stacks join where two stacks
-        # are closer than two grid steps.
+        # The Metal3 and Metal4 pads of a supply's via stacks join where two pads
+        # are closer than two grid steps less a pad.
         dict for {net places} $spans {
             set keys [lmap place $places {
                 list [lindex $place 0] [expr {$net in $supplies ? [lindex $place 1] : "up"}]
             }]
             foreach key [lsort -unique $keys] {
                 lassign $key k direction
-                set xs [lsort -integer [lmap place $places {
-                    expr {[lindex $place 0] == $k && ($net ni $supplies || [lindex $place 1] eq $direction) ?
-                        [lindex $place 2] : [continue]}
-                }]]
-                set ty [dict get $levels $net $k $direction]
-                set ends $xs
-                if {[dict exists $spines $net]} {
-                    lappend ends [dict get $spines $net]
+                set ends {}
+                foreach place $places {
+                    lassign $place placek placedirection x cut
+                    if {$placek == $k && ($net ni $supplies || $placedirection eq $direction)} {
+                        lappend ends [list $x [expr {$cut / 2 + 50}]]
+                    }
                 }
-                if {[llength $ends] < 2} {
+                set ends [lsort -integer -index 0 $ends]
+                set xs [lmap end $ends {lindex $end 0}]
+                set ty [dict get $levels $net $k $direction]
+                set reach $ends
+                if {[dict exists $spines $net]} {
+                    set spinecut [cutsize [spinewidth $net] [expr {$net in $supplies ? $strap : [trackwidth $net]}]]
+                    lappend reach [list [dict get $spines $net] [expr {$spinecut / 2 + 50}]]
+                }
+                if {[llength $reach] < 2} {
                     continue
                 }
+                set low [tcl::mathfunc::min {*}[lmap end $reach {expr {[lindex $end 0] - [lindex $end 1]}}]]
+                set high [tcl::mathfunc::max {*}[lmap end $reach {expr {[lindex $end 0] + [lindex $end 1]}}]]
                 if {$net ni $supplies} {
-                    coalt::layout::rect metal3 [expr {([tcl::mathfunc::min {*}$ends] - 150) / 1000.0}] \
-                        [expr {($ty - $width / 2) / 1000.0}] [expr {([tcl::mathfunc::max {*}$ends] + 150) / 1000.0}] \
-                        [expr {($ty + $width / 2) / 1000.0}]
+                    set trackhalf [expr {[trackwidth $net] / 2}]
+                    coalt::layout::rect metal3 [expr {$low / 1000.0}] [expr {($ty - $trackhalf) / 1000.0}] \
+                        [expr {$high / 1000.0}] [expr {($ty + $trackhalf) / 1000.0}]
                     continue
                 }
                 coalt::layout::rect metal5 [expr {([lindex $xs 0] - $strap / 2) / 1000.0}] \
                     [expr {($ty - $strap / 2) / 1000.0}] \
-                    [expr {max([lindex $xs end] + $strap / 2, [tcl::mathfunc::max {*}$ends] + 150) / 1000.0}] \
+                    [expr {max([lindex $xs end] + $strap / 2, $high) / 1000.0}] \
                     [expr {($ty + $strap / 2) / 1000.0}]
-                set runs [list [list [lindex $xs 0] [lindex $xs 0]]]
-                foreach x [lrange $xs 1 end] {
-                    if {$x - [lindex $runs end 1] <= 2 * $grid} {
-                        lset runs end 1 $x
+                set runs {}
+                foreach end $ends {
+                    lassign $end x reachx
+                    set pad [expr {max(200, $reachx + 50)}]
+                    if {[llength $runs] && $x - $pad - [lindex $runs end 1] <= 2 * $grid - 400} {
+                        lset runs end 1 [expr {max([lindex $runs end 1], $x + $pad)}]
+                        lset runs end 2 [expr {max([lindex $runs end 2], $pad)}]
                     } else {
-                        lappend runs [list $x $x]
+                        lappend runs [list [expr {$x - $pad}] [expr {$x + $pad}] $pad]
                     }
                 }
                 foreach run $runs {
-                    lassign $run first last
+                    lassign $run first last pad
                     foreach layer {metal3 metal4} {
-                        coalt::layout::rect $layer [expr {($first - 200) / 1000.0}] [expr {($ty - 200) / 1000.0}] \
-                            [expr {($last + 200) / 1000.0}] [expr {($ty + 200) / 1000.0}]
+                        coalt::layout::rect $layer [expr {$first / 1000.0}] [expr {($ty - $pad) / 1000.0}] \
+                            [expr {$last / 1000.0}] [expr {($ty + $pad) / 1000.0}]
                     }
                 }
             }
@@ -1022,31 +1087,56 @@ proc coalt::block::draw_spines {} {
             dict for {k sides} [dict get $levels $net] {
                 lappend ys {*}[lsort -unique [dict values $sides]]
             }
-            set cut [expr {$net in $supplies ? "via4" : "via3"}]
+            set layer [expr {$net in $supplies ? "via4" : "via3"}]
+            set spine [spinewidth $net]
+            set cut [cutsize $spine [expr {$net in $supplies ? $strap : [trackwidth $net]}]]
             foreach ty $ys {
-                coalt::layout::patch $cut [expr {$x / 1000.0}] [expr {$ty / 1000.0}] $via
+                coalt::layout::patch $layer [expr {$x / 1000.0}] [expr {$ty / 1000.0}] [expr {$cut / 1000.0}]
             }
-            set low [expr {[tcl::mathfunc::min {*}$ys] - 150}]
-            set high [expr {$net in $ports ? $top : [tcl::mathfunc::max {*}$ys] + 150}]
-            coalt::layout::rect metal4 [expr {($x - 150) / 1000.0}] [expr {$low / 1000.0}] \
-                [expr {($x + 150) / 1000.0}] [expr {$high / 1000.0}]
+            set over [expr {max($spine / 2, $cut / 2 + 50)}]
+            set low [expr {[tcl::mathfunc::min {*}$ys] - $over}]
+            set high [expr {$net in $ports ? $top : [tcl::mathfunc::max {*}$ys] + $over}]
+            coalt::layout::rect metal4 [expr {($x - $spine / 2) / 1000.0}] [expr {$low / 1000.0}] \
+                [expr {($x + $spine / 2) / 1000.0}] [expr {$high / 1000.0}]
         }
+
         # each port comes down from its spine to a Metal2 pin at the top edge, on
         # the routing grid, as a library cell's pins are, so that a parent block
-        # reaches it the same way
+        # reaches it the same way; a wide net's pin is as wide as its wires
         set index 1
         foreach net $ports {
             set x [expr {[dict get $spines $net] / 1000.0}]
             set y [expr {($blocktop + $margin / 2) / 1000.0}]
-            coalt::layout::patch via3 $x $y $via
-            coalt::layout::rect metal3 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
-            coalt::layout::patch via2 $x $y $via
-            coalt::layout::rect metal2 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$top / 1000.0}]
-            coalt::layout::pin $net metal2 $index [expr {$x - 0.1}] [expr {($top - 200) / 1000.0}] \
-                [expr {$x + 0.1}] [expr {$top / 1000.0}]
+            set pinwidth [expr {$net in $wide ? $widewidth : 2 * $half}]
+            set cut [expr {[cutsize $pinwidth $pinwidth] / 1000.0}]
+            set side [expr {$pinwidth / 2000.0}]
+            set reach [expr {max(0.36, $cut / 2 + 0.05)}]
+            coalt::layout::patch via3 $x $y $cut
+            coalt::layout::rect metal3 [expr {$x - $side}] [expr {$y - $reach}] [expr {$x + $side}] [expr {$y + $reach}]
+            coalt::layout::patch via2 $x $y $cut
+            coalt::layout::rect metal2 [expr {$x - $side}] [expr {$y - $reach}] [expr {$x + $side}] [expr {$top / 1000.0}]
+            coalt::layout::pin $net metal2 $index [expr {$x - $side}] [expr {($top - 200) / 1000.0}] \
+                [expr {$x + $side}] [expr {$top / 1000.0}]
             incr index
         }
     }
+}
+
+# width in nm of the Metal3 track of a net, and of its Metal4 spine; run from build's frame
+proc coalt::block::trackwidth {net} {
+    upvar 1 wide wide widewidth widewidth width width
+    expr {$net in $wide ? $widewidth : $width}
+}
+
+proc coalt::block::spinewidth {net} {
+    upvar 1 wide wide widewidth widewidth width width
+    expr {$net in $wide ? $widewidth : $width}
+}
+
+# side in nm of the via patch where wires of widths ONE and TWO nm cross
+proc coalt::block::cutsize {one two} {
+    set via [expr {round([coalt::kit::rule via] * 1000)}]
+    expr {max($via, min($one, $two) - 100)}
 }
 
 proc coalt::block::build {command name circuit parts geometry rows folder output} {
@@ -1057,6 +1147,9 @@ proc coalt::block::build {command name circuit parts geometry rows folder output
     set pitch [expr {round([coalt::kit::rule bus_pitch] * 1000)}]
     set width [expr {round([coalt::kit::rule bus_width] * 1000)}]
     set ports [dict get $circuit ports]
+    set wide [dict get $circuit wide]
+    set widewidth [expr {round([coalt::kit::rule wide_width] * 1000)}]
+    set half [expr {round([coalt::kit::rule metal2_width] * 500)}]
 
     # the steps below run in this frame and share its variables
     place

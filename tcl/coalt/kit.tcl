@@ -29,6 +29,7 @@ namespace eval coalt::kit {
         via 0.20
         via_endcap 0.06
         metal2_width 0.20
+        metal2_space 0.21
         track_pitch 0.42
         bus_width 0.30
         bus_pitch 0.60

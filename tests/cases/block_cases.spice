@@ -56,3 +56,26 @@ X1 P Q VSS pair_of_devices
 X2 Q R VSS pair_of_devices
 XN R P VSS VSS sg13_hv_nmos w=1u l=0.45u
 .ends two_level
+
+* P and VSS carry the pair's current and are wired wide
+.subckt wide_pair P Q VSS
+* coalt::block wide P VSS
+X1 P Q VSS VSS sg13_hv_nmos w=4u l=0.45u ng=2
+X2 Q P VSS VSS sg13_hv_nmos w=1u l=0.45u
+XG Q Q P VSS sg13_hv_nmos w=1u l=0.45u
+.ends wide_pair
+
+.subckt wide_misspelt P Q VSS
+* coalt::block wider P
+X1 P Q VSS VSS sg13_hv_nmos w=1u l=0.45u
+.ends wide_misspelt
+
+.subckt wide_stranger P Q VSS
+* coalt::block wide P NOPE
+X1 P Q VSS VSS sg13_hv_nmos w=1u l=0.45u
+.ends wide_stranger
+
+.subckt wide_empty P Q VSS
+* coalt::block wide
+X1 P Q VSS VSS sg13_hv_nmos w=1u l=0.45u
+.ends wide_empty

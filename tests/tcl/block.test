@@ -272,6 +272,60 @@ test block-supply-straps {a supply runs in Metal5 with Via4 to its spine, a sign
     list $layers $pins
 } -result {{metal3 1 metal4 1 metal5 1 via2 1 via3 1 via4 1} {P Q VSS}}
 
+# nets wired wide
+
+# widths in um of the rectangles of one layer, and of the Metal2 pins by name
+proc widths {path layer} {
+    set text [readfile $path]
+    set scale 1
+    regexp {magscale 1 (\d+)} $text -> scale
+    set section [lindex [regexp -inline "<< $layer >>\n((?:rect\[^\n\]*\n)+)" $text] 1]
+    set result {}
+    foreach {-> x1 y1 x2 y2} [regexp -all -inline -line {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $section] {
+        lappend result [list [expr {($x2 - $x1) * 0.01 / $scale}] [expr {($y2 - $y1) * 0.01 / $scale}]]
+    }
+    return $result
+}
+
+proc pinwidths {path} {
+    set text [readfile $path]
+    set scale 1
+    regexp {magscale 1 (\d+)} $text -> scale
+    set result {}
+    foreach {-> x1 x2 name} [regexp -all -inline -line {^rlabel metal2 (-?\d+) -?\d+ (-?\d+) -?\d+ \d+ (\S+)$} $text] {
+        lappend result $name [format %.2f [expr {($x2 - $x1) * 0.01 / $scale}]]
+    }
+    return $result
+}
+
+test block-wide-nets {a wide net's track, spine and port pin are 1 um wide, the others stay narrow} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::block wide_pair -netlist [file join $cases block_cases.spice]
+    set ring [coalt::check ring wide_pair]
+    coalt::outdir ""
+    set path [file join $folder wide_pair.mag]
+    set tracks [lsort -unique [lmap box [widths $path metal3] {
+        expr {[lindex $box 0] > [lindex $box 1] ? [format %.2f [lindex $box 1]] : [continue]}
+    }]]
+    set spines [lsort -unique [lmap box [widths $path metal4] {
+        expr {[lindex $box 1] > 2 * [lindex $box 0] ? [format %.2f [lindex $box 0]] : [continue]}
+    }]]
+    list $ring [pinwidths $path] $tracks $spines
+} -result {PASS {P 1.00 Q 0.20 VSS 1.00} {0.30 0.72 1.00} {0.30 1.00}} -output {*ring wide_pair: PASS*} -match glob
+
+test block-wide-misspelt {a coalt::block comment that is not "wide" names its line} -body {
+    badblock wide_misspelt -netlist [file join $cases block_cases.spice]
+} -match glob -result {1 1 {coalt::block: */block_cases.spice line *: cannot read "\* coalt::block wider P"; coalt::block reads "\* coalt::block wide NET ..."}}
+
+test block-wide-stranger {a wide net that no port or instance carries} -body {
+    badblock wide_stranger -netlist [file join $cases block_cases.spice]
+} -match glob -result {1 1 {coalt::block: */block_cases.spice line *: wide net NOPE is on no port or instance}}
+
+test block-wide-empty {a wide line without nets} -body {
+    badblock wide_empty -netlist [file join $cases block_cases.spice]
+} -match glob -result {1 1 {coalt::block: */block_cases.spice line *: cannot read "\* coalt::block wide"*}}
+
 # blocks inside blocks
 
 test block-two-levels {a block of blocks: the child's ports are Metal2 pins on the routing grid, the parent places two and passes the ring check as typed} -body {
