@@ -46,6 +46,8 @@ foreach {check cell} {
     ring sink_bias
     ring lib_btied
     ring lib_nested
+    ring lib_wide
+    ring lib_pwide
 } {
     if {[catch {coalt::check $check {*}$cell}]} {
         incr failed

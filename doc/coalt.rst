@@ -242,7 +242,7 @@ coalt::device
 
 ::
 
-    coalt::device NAME -dev D -w W -l L ?-nf N? ?-ring R?
+    coalt::device NAME -dev D -w W -l L ?-nf N? ?-ring R? ?-wide PORTS?
 
 draws one transistor of total width W and length L, split into N fingers of W/N each. The fingers
 share their diffusion, so source and drain contacts alternate between the gates (S D S D ...) and
@@ -269,6 +269,9 @@ the outer columns are source. ``-w 60 -nf 6`` makes six fingers of 10 um.
    * - ``-ring``
      - ``psub`` (NMOS), ``nwell`` (PMOS) or ``none``
      - ``psub`` for NMOS, ``nwell`` for PMOS
+   * - ``-wide``
+     - list of the ports drawn wide, ``D``, ``S`` or both
+     - none
 
 Each finger must be on the 5 nm grid and at least 0.30 um wide, because it carries a full column
 of contacts. A W that does not divide into such fingers stops the call with an error that names
@@ -311,6 +314,15 @@ right of the diffusion. Each pin is centred on the 0.48 um routing grid measured
 lower left corner. D, G and S rise from the right ends of their buses, and B rises from the top
 side of the ring.
 
+The ports listed in ``-wide`` are meant for a driver's current. Their buses, risers and pins are
+drawn 1.00 um wide instead of 0.30 um for a bus and 0.20 um for a riser or pin, and each of their
+contact columns reaches the bus through a Via1 of 0.20 by 0.88 um, which holds two cuts. The buses
+keep their 0.30 um gaps, and each wide bus adds 0.70 um to the height of the cell. A wide pin stays
+centred on the 0.48 um grid and keeps at least 0.28 um of Metal2 to its neighbours, which places it
+two slots from each of them instead of one. The S bus still reaches furthest right, and no riser
+crosses another net's bus. G and B are never drawn wide, and a list that names any other port, or
+a port twice, stops the call.
+
 ``-ring`` draws the same ring as ``coalt::mirror``. ``psub`` is a 0.36 um p+ tap ring 0.6 um
 outside the device and its buses, and ``nwell`` is an n+ tap ring inside an n-well that encloses it
 by 0.62 um. ``none`` draws only the tap bar along the top, so B still ties the body. Because the
@@ -327,6 +339,10 @@ The sink cascode MC1 of the stimulator channel, twenty fingers of 10 um::
 A PMOS input device of OTA1 in one finger, in its n-well ring by default::
 
     coalt::device ota_p -dev sg13_hv_pmos -w 4 -l 2
+
+The library cell lib_wide, an NMOS whose drain and source both carry a driver's current::
+
+    coalt::device lib_wide -dev sg13_hv_nmos -w 20 -l 0.45 -nf 4 -wide {D S}
 
 coalt::tgate
 ------------

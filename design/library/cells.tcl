@@ -15,6 +15,10 @@ coalt::mirror lib_m33 -dev sg13_hv_pmos -w 0.875 -l 3.39 -ratio {7 7} -ref 1 -pa
 coalt::mirror lib_m30 -dev sg13_hv_nmos -w 3.655 -l 0.68 -ratio {7 3 1} -ref 1 -pattern abab -dummy 2 -ring psub
 coalt::mirror lib_m39 -dev sg13_hv_nmos -w 0.865 -l 0.995 -ratio {7 2 1 4} -ref 1 -pattern row -dummy 1 -ring psub
 
+# single devices whose D and S carry a driver's current on wide Metal2
+coalt::device lib_wide -dev sg13_hv_nmos -w 20 -l 0.45 -nf 4 -wide {D S}
+coalt::device lib_pwide -dev sg13_hv_pmos -w 16 -l 1 -nf 4 -wide S
+
 # two NMOS mirrors whose S and B are tied in the block, one of them flipped onto the channel between the rows
 set here [file dirname [info script]]
 coalt::block lib_btied -netlist [file join $here lib_btied.spice] -place [file join $here lib_btied.place]

@@ -3,7 +3,7 @@ proc coalt::device {name args} {
     set call [concat [list $command $name] $args]
     coalt::options::cellname $command $name
     set options [coalt::options::parse $command {
-        -dev "" -w "" -l "" -nf 1 -ring ""
+        -dev "" -w "" -l "" -nf 1 -ring "" -wide ""
     } {-dev -w -l} $args]
     dict with options {}
 
@@ -20,6 +20,7 @@ proc coalt::device {name args} {
         set ring [dict get $device ring]
     }
     coalt::options::oneof $command -ring $ring [list [dict get $device ring] none]
+    set wide [coalt::options::subset $command -wide ${-wide} {D S}]
 
     set contact [coalt::kit::rule contact]
     set enclosure [coalt::kit::rule activ_contact]
@@ -31,6 +32,7 @@ proc coalt::device {name args} {
     set width [coalt::kit::rule bus_width]
     set buspitch [coalt::kit::rule bus_pitch]
     set half [expr {[coalt::kit::rule metal2_width] / 2.0}]
+    set viaend [coalt::kit::rule via_endcap]
     set tap [coalt::kit::rule tap_width]
     set clearance [coalt::kit::rule ring_clearance]
     set pinpitch [coalt::kit::rule pin_pitch]
@@ -54,21 +56,46 @@ proc coalt::device {name args} {
     set y0 [coalt::kit::snap [expr {$ymargin + $endcap}]]
     set y1 [expr {$y0 + $finger}]
 
+    # bus and pin widths by net
+    set widths {}
+    set halves {}
+    foreach net {D G S B} {
+        if {$net in $wide} {
+            dict set widths $net [coalt::kit::rule wide_width]
+            dict set halves $net [expr {[coalt::kit::rule wide_width] / 2.0}]
+        } else {
+            dict set widths $net $width
+            dict set halves $net $half
+        }
+    }
+
     # poly bar above the diffusion, then the S, G and D buses
     set contactbottom [expr {$y1 + [coalt::kit::rule polycontact_activ]}]
     set barbottom [expr {$contactbottom - [coalt::kit::rule poly_contact]}]
     set bartop [expr {$contactbottom + $contact + [coalt::kit::rule poly_contact]}]
-    set buses [dict create S [expr {$bartop + $width / 2.0}]]
-    dict set buses G [expr {[dict get $buses S] + $buspitch}]
-    dict set buses D [expr {[dict get $buses G] + $buspitch}]
+    set buses {}
+    set y $bartop
+    foreach net {S G D} {
+        set y [expr {$y + [dict get $widths $net] / 2.0}]
+        dict set buses $net $y
+        set y [expr {$y + [dict get $widths $net] / 2.0 + $buspitch - $width}]
+    }
 
     # pins right of the diffusion. The lowest bus reaches furthest right, so
-    # that no riser crosses a bus of another net.
+    # that no riser crosses a bus of another net. A wide pin keeps the gap of
+    # two narrow neighbours (0.28 um, above the 0.24 um that wide Metal2 needs)
+    # on both sides, and moves on by whole slots to stay on the grid.
+    set gap [expr {$pinpitch - 2 * $half}]
     set slot [expr {ceil(($x0 + $length + [coalt::kit::rule pin_margin]) / $pinpitch)}]
     set pins {}
+    set previous ""
     foreach net {D G S B} {
+        if {$previous ne ""} {
+            set reach [expr {[dict get $halves $previous] + [dict get $halves $net] + $gap}]
+            set slot [expr {$slot + ceil($reach / $pinpitch - 1e-6)}]
+        }
         dict set pins $net [coalt::kit::snap [expr {$slot * $pinpitch}]]
-        set slot [expr {$slot + 1}]
+        set previous $net
     }
 
     coalt::layout::reset
@@ -82,12 +109,16 @@ proc coalt::device {name args} {
         set left [expr {$x0 + $enclosure + $k * $pitch}]
         set centre [expr {$left + $contact / 2.0}]
         set bus [dict get $buses $net]
+        set buswidth [dict get $widths $net]
         dict lappend columns $net $centre
         coalt::layout::rect [dict get $device contact] $left [expr {$y0 + $inset}] \
             [expr {$left + $contact}] [expr {$y1 - $inset}]
         coalt::layout::rect metal1 $left [expr {$y0 + $inset - $metalend}] [expr {$left + $contact}] $bus
-        coalt::layout::patch metal1 $centre $bus $pad $width
-        coalt::layout::patch via1 $centre $bus $via
+        coalt::layout::patch metal1 $centre $bus $pad $buswidth
+
+        # a wide bus takes a via as tall as it can hold, two cuts
+        set cut [expr {$net in $wide ? $buswidth - 2 * $viaend : $via}]
+        coalt::layout::patch via1 $centre $bus $via $cut
         if {$k == $fingers} {
             break
         }
@@ -116,8 +147,8 @@ proc coalt::device {name args} {
     dict set columns G $gates
 
     # ring or tap bar
-    set array [list $x0 [expr {$y0 - $endcap}] [expr {[dict get $pins S] + $half}] \
-        [expr {[dict get $buses D] + $width / 2.0}]]
+    set array [list $x0 [expr {$y0 - $endcap}] [expr {[dict get $pins S] + [dict get $halves S]}] \
+        [expr {[dict get $buses D] + [dict get $widths D] / 2.0}]]
     lassign $array left bottom right top
     if {$ring ne "none"} {
         set inner [list [expr {$left - $clearance}] [expr {$bottom - $clearance}] \
@@ -142,10 +173,11 @@ proc coalt::device {name args} {
     foreach net {D G S} {
         set y [dict get $buses $net]
         set pin [dict get $pins $net]
+        set low [expr {$y - [dict get $widths $net] / 2.0}]
+        set pinhalf [dict get $halves $net]
         coalt::layout::rect metal2 [expr {[lindex [dict get $columns $net] 0] - $width / 2.0}] \
-            [expr {$y - $width / 2.0}] [expr {$pin + $half}] [expr {$y + $width / 2.0}]
-        coalt::layout::rect metal2 [expr {$pin - $half}] [expr {$y - $width / 2.0}] \
-            [expr {$pin + $half}] $top
+            $low [expr {$pin + $pinhalf}] [expr {$y + [dict get $widths $net] / 2.0}]
+        coalt::layout::rect metal2 [expr {$pin - $pinhalf}] $low [expr {$pin + $pinhalf}] $top
     }
 
     # body pin, from the top side of the ring
@@ -159,7 +191,9 @@ proc coalt::device {name args} {
     set index 1
     foreach net $ports {
         set x [dict get $pins $net]
-        coalt::layout::pin $net metal2 $index [expr {$x - $half}] [expr {$top - 0.2}] [expr {$x + $half}] $top
+        set pinhalf [dict get $halves $net]
+        coalt::layout::pin $net metal2 $index [expr {$x - $pinhalf}] [expr {$top - 0.2}] \
+            [expr {$x + $pinhalf}] $top
         incr index
     }
 

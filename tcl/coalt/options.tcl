@@ -66,6 +66,24 @@ proc coalt::options::oneof {command option value choices} {
     return $value
 }
 
+# a list of distinct choices, possibly empty
+proc coalt::options::subset {command option value choices} {
+    if {[catch {llength $value}]} {
+        return -code error "$command: $option \"$value\" is not a Tcl list"
+    }
+    set seen {}
+    foreach item $value {
+        if {$item ni $choices} {
+            return -code error "$command: $option $item is not one of [join $choices {, }]"
+        }
+        if {$item in $seen} {
+            return -code error "$command: $option names $item more than once"
+        }
+        lappend seen $item
+    }
+    return $seen
+}
+
 # W split into COUNT equal pieces (fingers or units, as NOUN), each on the kit
 # grid and wide enough for one contact; returns the width of one piece
 proc coalt::options::pieces {command w count noun} {

@@ -96,6 +96,26 @@ test device-ring-wrong {a p+ ring around PMOS} -body {
     badcall -dev sg13_hv_pmos -w 4 -l 2 -ring psub
 } -match glob -result {1 1 {*-ring psub is not one of nwell, none}}
 
+test device-wide-gate {G is never drawn wide} -body {
+    badcall -dev sg13_hv_nmos -w 4 -l 2 -wide {D G}
+} -match glob -result {1 1 {coalt::device: -wide G is not one of D, S}}
+
+test device-wide-body {nor is B} -body {
+    badcall -dev sg13_hv_nmos -w 4 -l 2 -wide B
+} -match glob -result {1 1 {coalt::device: -wide B is not one of D, S}}
+
+test device-wide-unknown {a name that is no port} -body {
+    badcall -dev sg13_hv_pmos -w 4 -l 2 -wide {S drain}
+} -match glob -result {1 1 {coalt::device: -wide drain is not one of D, S}}
+
+test device-wide-repeated {a port named twice} -body {
+    badcall -dev sg13_hv_nmos -w 4 -l 2 -wide {S D S}
+} -match glob -result {1 1 {coalt::device: -wide names S more than once}}
+
+test device-wide-garbled {a value that is not a list} -body {
+    badcall -dev sg13_hv_nmos -w 4 -l 2 -wide {{D}S}
+} -match glob -result {1 1 {coalt::device: -wide "{D}S" is not a Tcl list}}
+
 test device-option-unknown {an option the command does not have} -body {
     badcall -dev sg13_hv_nmos -w 4 -l 2 -fingers 2
 } -match glob -result {1 1 {*unknown option -fingers*}}
@@ -171,6 +191,83 @@ test device-pins {pins D G S B in order on Metal2, on the 0.48 um grid at the to
     list $left $bottom $names $bad
 } -result {0 0 {D G S B} {}}
 
+# each pin of a written cell from left to right: name, width, whether it is
+# centred on the 0.48 um grid at the top edge, and its gap to the pin on its left
+proc pinrow {folder cell} {
+    set text [readfile [file join $folder $cell.mag]]
+    set scale 1
+    regexp {magscale 1 (\d+)} $text -> scale
+    set unit [expr {0.01 / $scale}]
+    set top -1e9
+    set layer ""
+    foreach line [split $text \n] {
+        regexp {^<< (\S+) >>$} $line -> layer
+        if {$layer ne "checkpaint" && [regexp {^rect -?\d+ -?\d+ -?\d+ (-?\d+)$} $line -> y]} {
+            set top [expr {max($top, $y)}]
+        }
+    }
+    set pins {}
+    foreach {-> layer x1 y1 x2 y2 name} [regexp -all -inline -line \
+            {^rlabel (\S+) (-?\d+) (-?\d+) (-?\d+) (-?\d+) \d+ (\S+)$} $text] {
+        lappend pins [list $x1 $x2 $y2 $name $layer]
+    }
+    set row {}
+    set previous ""
+    foreach pin [lsort -integer -index 0 $pins] {
+        lassign $pin x1 x2 y2 name layer
+        set steps [expr {($x1 + $x2) / 2.0 * $unit / 0.48}]
+        set placed [expr {$layer eq "metal2" && abs($steps - round($steps)) < 1e-6 && $y2 == $top}]
+        set gap -
+        if {$previous ne ""} {
+            set gap [format %.2f [expr {($x1 - $previous) * $unit}]]
+        }
+        lappend row [list $name [format %.2f [expr {($x2 - $x1) * $unit}]] $placed $gap]
+        set previous $x2
+    }
+    return $row
+}
+
+# via rects of a written cell as tall as a wide bus holds
+proc tallvias {folder cell} {
+    set text [readfile [file join $folder $cell.mag]]
+    set scale 1
+    regexp {magscale 1 (\d+)} $text -> scale
+    set count 0
+    set rects ""
+    regexp {<< via1 >>\n((?:rect[^\n]*\n)*)} $text -> rects
+    foreach {-> a b c d} [regexp -all -inline -line {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $rects] {
+        if {abs(($d - $b) * 0.01 / $scale - 0.88) < 1e-6} {
+            incr count
+        }
+    }
+    return $count
+}
+
+test device-wide-both {D and S wide: both 1 um pins a slot apart from their neighbours} -body {
+    set folder [drawn both -dev sg13_hv_nmos -w 20 -l 0.45 -nf 4 -wide {D S}]
+    list [pinrow $folder both] [tallvias $folder both]
+} -result {{{D 1.00 1 -} {G 0.20 1 0.36} {S 1.00 1 0.36} {B 0.20 1 0.36}} 5}
+
+test device-wide-drain {D alone wide} -body {
+    set folder [drawn drain -dev sg13_hv_nmos -w 20 -l 0.45 -nf 4 -wide D]
+    list [pinrow $folder drain] [tallvias $folder drain]
+} -result {{{D 1.00 1 -} {G 0.20 1 0.36} {S 0.20 1 0.28} {B 0.20 1 0.28}} 2}
+
+test device-wide-source {S alone wide, between two narrow pins} -body {
+    set folder [drawn source -dev sg13_hv_pmos -w 16 -l 1 -nf 4 -wide S]
+    list [pinrow $folder source] [tallvias $folder source]
+} -result {{{D 0.20 1 -} {G 0.20 1 0.28} {S 1.00 1 0.36} {B 0.20 1 0.36}} 3}
+
+test device-wide-narrow {without -wide every pin is 0.2 um on consecutive slots} -body {
+    set folder [drawn narrow -dev sg13_hv_nmos -w 20 -l 0.45 -nf 4]
+    list [pinrow $folder narrow] [tallvias $folder narrow]
+} -result {{{D 0.20 1 -} {G 0.20 1 0.28} {S 0.20 1 0.28} {B 0.20 1 0.28}} 0}
+
+test device-wide-extracted {wide buses reach every finger} -body {
+    list [extracted [drawn wide -dev sg13_hv_nmos -w 20 -l 0.45 -nf 4 -wide {S D}] wide] \
+        [extracted [drawn odd -dev sg13_hv_pmos -w 0.9 -l 0.45 -nf 3 -wide D -ring none] odd]
+} -result {{4 20 0.45 {{G D S B sg13_hv_nmos}}} {3 0.9 0.45 {{G D S B sg13_hv_pmos}}}}
+
 test device-odd-length {an L of an odd number of grid steps keeps every gate contact 0.16 um square} -body {
     set folder [drawn odd -dev sg13_hv_pmos -w 2.5 -l 0.455 -nf 5]
     set text [readfile [file join $folder odd.mag]]
@@ -195,6 +292,8 @@ foreach {case call} {
     nmos-odd {-dev sg13_hv_nmos -w 0.9 -l 0.45 -nf 3}
     pmos-one {-dev sg13_hv_pmos -w 4 -l 2 -nf 1}
     pmos-many {-dev sg13_hv_pmos -w 8 -l 1 -nf 4 -ring nwell}
+    nmos-wide {-dev sg13_hv_nmos -w 20 -l 0.45 -nf 4 -wide {D S}}
+    pmos-wide {-dev sg13_hv_pmos -w 16 -l 1 -nf 4 -wide S}
 } {
     test device-ring-$case "the ring check passes on $call" -body {
         coalt::outdir [scratch]

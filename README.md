@@ -63,7 +63,8 @@ to point symmetry, and 40 calls drawn with a fixed seed are built and checked by
 unit is sized by a Monte Carlo study of a unit pair with a saturation rule (see Unit sizing of the sink DAC),
 which `make` runs first. The sink DAC array, the comparator input pair cmp1_in, three single devices at the
 channel's sizes, the hold switch s5 with s5_bare (the same switch without dummies, for its
-injection bench), the hold capacitor c1 and nine library cells drawn with the mirror pass DRC, LVS
+injection bench), the hold capacitor c1, nine library cells drawn with the mirror and two single
+devices with wide Metal2 on D and S (lib_wide, lib_pwide, from coalt::device's `-wide`) pass DRC, LVS
 and extraction in signoff, and the transistor cells pass the layout checks. coalt::block places and
 wires a block from its netlist. It draws sink_bias (the sink's bias network and OTA1, from
 design/stim_channel/sink_bias.spice, which the channel's netlist instantiates) by its default rows,
