@@ -274,15 +274,15 @@ test block-supply-straps {a supply runs in Metal5 with Via4 to its spine, a sign
 
 # nets wired wide
 
-# widths in um of the rectangles of one layer, and of the Metal2 pins by name
-proc widths {path layer} {
+# rectangles of one layer in um, each {x1 y1 x2 y2}
+proc boxes {path layer} {
     set text [readfile $path]
     set scale 1
     regexp {magscale 1 (\d+)} $text -> scale
     set section [lindex [regexp -inline "<< $layer >>\n((?:rect\[^\n\]*\n)+)" $text] 1]
     set result {}
     foreach {-> x1 y1 x2 y2} [regexp -all -inline -line {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} $section] {
-        lappend result [list [expr {($x2 - $x1) * 0.01 / $scale}] [expr {($y2 - $y1) * 0.01 / $scale}]]
+        lappend result [lmap value [list $x1 $y1 $x2 $y2] {expr {$value * 0.01 / $scale}}]
     }
     return $result
 }
@@ -298,6 +298,17 @@ proc pinwidths {path} {
     return $result
 }
 
+# whether a point in um lies on a rectangle of WIDTHS' form {x1 y1 x2 y2}
+proc covered {boxes x y} {
+    foreach box $boxes {
+        lassign $box x1 y1 x2 y2
+        if {$x >= $x1 && $x <= $x2 && $y >= $y1 && $y <= $y2} {
+            return 1
+        }
+    }
+    return 0
+}
+
 test block-wide-nets {a wide net's track, spine and port pin are 1 um wide, the others stay narrow} -body {
     set folder [scratch]
     coalt::outdir $folder
@@ -305,14 +316,31 @@ test block-wide-nets {a wide net's track, spine and port pin are 1 um wide, the 
     set ring [coalt::check ring wide_pair]
     coalt::outdir ""
     set path [file join $folder wide_pair.mag]
-    set tracks [lsort -unique [lmap box [widths $path metal3] {
-        expr {[lindex $box 0] > [lindex $box 1] ? [format %.2f [lindex $box 1]] : [continue]}
+
+    # square Via2 patches, and the Metal3 round each wide one, which Magic
+    # keeps in metal3, via2 and via3 tiles
+    set cuts {}
+    set metal3 [concat [boxes $path metal3] [boxes $path via2] [boxes $path via3]]
+    set enclosed 1
+    foreach box [boxes $path via2] {
+        lassign $box x1 y1 x2 y2
+        if {abs(($x2 - $x1) - ($y2 - $y1)) < 1e-6} {
+            lappend cuts [format %.2f [expr {$x2 - $x1}]]
+        }
+        if {$x2 - $x1 > 0.5} {
+            set x [expr {($x1 + $x2) / 2}]
+            set y [expr {($y1 + $y2) / 2}]
+            foreach dy {-0.49 0.49} {
+                set enclosed [expr {$enclosed && [covered $metal3 $x [expr {$y + $dy}]]}]
+            }
+        }
+    }
+    set spines [lsort -unique [lmap box [boxes $path metal4] {
+        lassign $box x1 y1 x2 y2
+        expr {$y2 - $y1 > 5 && $x2 - $x1 > 0.2 ? [format %.2f [expr {$x2 - $x1}]] : [continue]}
     }]]
-    set spines [lsort -unique [lmap box [widths $path metal4] {
-        expr {[lindex $box 1] > 2 * [lindex $box 0] ? [format %.2f [lindex $box 0]] : [continue]}
-    }]]
-    list $ring [pinwidths $path] $tracks $spines
-} -result {PASS {P 1.00 Q 0.20 VSS 1.00} {0.30 0.72 1.00} {0.30 1.00}} -output {*ring wide_pair: PASS*} -match glob
+    list $ring [pinwidths $path] [lsort -unique $cuts] $enclosed $spines
+} -result {PASS {P 1.00 Q 0.20 VSS 1.00} {0.20 0.90} 1 {0.3 1.0}} -output {*ring wide_pair: PASS*} -match glob
 
 test block-wide-misspelt {a coalt::block comment that is not "wide" names its line} -body {
     badblock wide_misspelt -netlist [file join $cases block_cases.spice]
