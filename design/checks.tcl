@@ -46,6 +46,7 @@ foreach {check cell} {
     ring sink_bias
     ring lib_btied
     ring lib_nested
+    ring lib_cap
 } {
     if {[catch {coalt::check $check {*}$cell}]} {
         incr failed

@@ -595,6 +595,10 @@ name, then ``key=value`` parameters. Comment lines and ``+`` continuations are r
      - ``w``, ``l``
      - the kit's Magic generator, with square end contacts (``bar 0``)
      - ``NAME_x``, with the device in ``NAME_x_device``
+   * - ``cap_cmim``
+     - ``w``, ``l``
+     - ``coalt::block``, as one MIM of w by l
+     - ``NAME_x``, after the first instance x of that size
    * - a cell in the output folder
      - none
      - the library call that built it (``coalt::mirror``, ``pair``, ``tgate``, ``capbank``)
@@ -611,6 +615,22 @@ and 2. Magic writes no EXTBlock (GDS layer 111/0) over an rppd, and without it t
 no resistor, so the device is written to GDS, its EXTBlock is added there (the poly of the device
 grown by 0.18 um), and the device is read back with ``gds readonly true``. Magic then writes those
 GDS shapes unchanged, and ``NAME_x_device.gds`` must stay beside the cells.
+
+A capacitor cell holds one MIM with the bottom plate, Vmim and TopMetal1 frame of a unit of
+``coalt::capbank`` (see its Layout). The TopMetal1 is one rectangle that reaches up past the bottom
+plate to a TopVia1 on a Metal5 island, because a narrower tab would leave a step that Magic counts
+under TM1.a. The bottom plate leaves through a Metal5 tab at its upper right end. Via4, Via3 and
+Via2 are stacked under the island and at the end of the tab, and both plates come up to Metal2 pins
+on the top edge, on the routing grid, in the order ``PLUS``, ``MINUS`` of the kit's terminals (top
+plate, then bottom plate). ``PLUS`` lies at least two grid steps left of ``MINUS``. Unlike the bank's island,
+this one keeps the spacing from the Vmim that Magic's own deck asks of a TopVia1, so the cell is
+clean in Magic's DRC as well as in the kit's deck that signoff runs. The subcircuit holds one line::
+
+    XC PLUS MINUS cap_cmim w=7u l=7u
+
+``w`` and ``l`` are the only parameters, and both are needed. They are held to the grid and to the
+limits of a bank's unit before anything is drawn, and a size outside them stops the call with the
+rule it breaks (MIM.a, MIM.f or MIM.g).
 
 Placement
 ~~~~~~~~~
@@ -716,7 +736,8 @@ leaves the output folder as it was. Its message names the file and line, or the 
      - the net
 
 Subcircuits of the same file instantiated inside the block (blocks inside blocks) and kit devices
-other than the two transistors and ``rppd`` are not drawn yet, and stop the call as unknown cells.
+other than the two transistors, ``rppd`` and ``cap_cmim`` are not drawn yet, and stop the call as
+unknown cells.
 
 Examples
 ~~~~~~~~

@@ -21,3 +21,6 @@ coalt::block lib_btied -netlist [file join $here lib_btied.spice] -place [file j
 
 # a block of blocks: lib_btied placed and wired as an instance
 coalt::block lib_nested -netlist [file join $here lib_nested.spice]
+
+# kit MIM capacitors beside a transistor, two of them of one size
+coalt::block lib_cap -netlist [file join $here lib_cap.spice]

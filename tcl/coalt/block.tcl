@@ -6,7 +6,7 @@ namespace eval coalt::block {
     variable resistors {rppd {PLUS MINUS B}}
 
     # options a kit device line may carry
-    variable parameters {transistor {w l ng} resistor {w l}}
+    variable parameters {transistor {w l ng} resistor {w l} capacitor {w l}}
 }
 
 proc coalt::block {name args} {
@@ -312,7 +312,8 @@ proc coalt::block::subcircuit {command path name} {
 }
 
 # what each instance is drawn as: a kit transistor by coalt::device, a kit
-# resistor by the kit's generator, or a cell already in the output folder.
+# resistor by the kit's generator, a kit MIM capacitor by coalt::block::capacitor,
+# or a cell already in the output folder.
 # Equal devices share one cell, named after the first instance.
 proc coalt::block::resolve {command path name instances} {
     variable resistors
@@ -328,6 +329,9 @@ proc coalt::block::resolve {command path name instances} {
         } elseif {[dict exists $resistors $model]} {
             set kind resistor
             set ports [dict get $resistors $model]
+        } elseif {[dict exists $coalt::kit::capacitors $model]} {
+            set kind capacitor
+            set ports [dict get $coalt::kit::capacitors $model terminals]
         } elseif {[string equal -nocase $model $name]} {
             return -code error "$where is of $model, the block itself"
         } else {
@@ -368,6 +372,17 @@ proc coalt::block::resolve {command path name instances} {
         if {$kind eq "transistor"} {
             set fingers [expr {[dict exists $values ng] ? [dict get $values ng] : 1}]
             dict set sizes ng $fingers
+        }
+
+        # the MIM limits are held on the sides as written, before rounding
+        if {$kind eq "capacitor"} {
+            set sides [lmap key {w l} {
+                set side [format %.6f [expr {[coalt::spice::value [dict get $values $key]] * 1e6}]]
+                string trimright [string trimright $side 0] .
+            }]
+            if {[catch {coalt::capbank::limits {*}$sides [dict get $coalt::kit::capacitors $model]} message]} {
+                return -code error "$where: w=[dict get $values w] l=[dict get $values l]: $message"
+            }
         }
         set key [list $model {*}$sizes]
         if {![dict exists $shared $key]} {
@@ -463,8 +478,8 @@ proc coalt::block::draw {command path parts folder} {
                 }
                 set source [file join [coalt::outdir] $cell.mag]
             }
-            resistor {
-                if {[catch {resistor $cell $model [dict get $sizes w] [dict get $sizes l]} message]} {
+            resistor - capacitor {
+                if {[catch {$kind $cell $model [dict get $sizes w] [dict get $sizes l]} message]} {
                     return -code error "$command: $path line $line: instance $instance: $message"
                 }
                 set source [file join [coalt::outdir] $cell.mag]
@@ -632,6 +647,64 @@ proc coalt::block::resistor {cell model w l} {
     coalt::layout::write $cell $folder [dict create coalt_command block coalt_device $model]
     coalt::spice::write $cell $folder "coalt::block resistor $model w=${w}u l=${l}u" $ports \
         [list "XR [join $ports] $model w=[coalt::spice::number $w]u l=[coalt::spice::number $l]u"]
+    return $cell
+}
+
+# A kit MIM capacitor as a cell of one MIM, with both plates brought down to
+# Metal2 pins on the top edge
+proc coalt::block::capacitor {cell model w l} {
+    set folder [coalt::outdir]
+    set plate [coalt::kit::mim_rule plate]
+    set frame [coalt::capbank::frame $w $l]
+    set bridge [coalt::kit::mim_rule topmetal_width]
+    set pad [coalt::kit::mim_rule topvia_pad]
+    set reach [expr {[coalt::kit::mim_rule topvia_cut] / 2.0 + [coalt::kit::mim_rule topvia_enclosure]}]
+    set metalpad [coalt::kit::mim_rule metal_pad]
+    set via [coalt::kit::rule via]
+    set pitch [coalt::kit::rule pin_pitch]
+    set half [expr {[coalt::kit::rule metal2_width] / 2.0}]
+
+    # the plates, as in a capacitor bank
+    coalt::layout::reset
+    set right [expr {$w + 2 * $plate}]
+    set ymim [expr {$plate + $l}]
+    coalt::layout::rect metal5 0 0 $right [expr {$l + 2 * $plate}]
+    coalt::layout::rect mimcap $plate $plate [expr {$plate + $w}] $ymim
+    coalt::layout::rect mimcc $plate $plate [expr {$plate + $w}] $ymim
+
+    # MINUS from a Metal5 tab at the right end of the bottom plate
+    set xminus [coalt::kit::snap [expr {$pitch * floor(($right - $metalpad / 2.0) / $pitch + 1e-9)}]]
+    set y [expr {$ymim + [coalt::kit::mim_rule stack_offset]}]
+    coalt::layout::rect metal5 [expr {$xminus - $metalpad / 2.0}] [expr {$ymim + $plate / 2.0}] \
+        [expr {$xminus + $metalpad / 2.0}] [expr {$y + $metalpad / 2.0}]
+    coalt::capbank::stack $xminus $y $via $metalpad
+
+    # PLUS from the top plate's TopMetal1, drawn as one rectangle up over a
+    # Metal5 island left of MINUS, since a tab narrower than the frame leaves a
+    # step that Magic counts under TM1.a. The island keeps the spacing that
+    # Magic's deck asks of a TopVia1 from the Vmim.
+    set xplus [coalt::kit::snap [expr {min($pitch * ceil(($plate - $frame + $bridge / 2.0) / $pitch - 1e-9),
+        $xminus - 2 * $pitch)}]]
+    set yplus [coalt::kit::snap [expr {$ymim + [coalt::kit::mim_rule topvia_mim] + $pad / 2.0}]]
+    coalt::layout::rect metal6 [expr {min($plate - $frame, $xplus - $bridge / 2.0)}] [expr {$plate - $frame}] \
+        [expr {max($plate + $w + $frame, $xplus + $bridge / 2.0)}] [expr {$yplus + $reach}]
+    coalt::layout::patch metal5 $xplus $yplus $pad
+    coalt::layout::patch via5 $xplus $yplus $pad
+    coalt::capbank::stack $xplus $yplus $via $metalpad
+
+    set top [expr {[lindex [coalt::layout::bbox] 3] / 1000.0 + [coalt::kit::rule pin_margin]}]
+    set ports [dict get $coalt::kit::capacitors $model terminals]
+    set index 1
+    foreach port $ports x [list $xplus $xminus] from [list $yplus $y] {
+        coalt::layout::rect metal2 [expr {$x - $half}] $from [expr {$x + $half}] $top
+        coalt::layout::pin $port metal2 $index [expr {$x - $half}] [expr {$top - 0.2}] [expr {$x + $half}] $top
+        incr index
+    }
+
+    set value "w=[coalt::spice::number $w]u l=[coalt::spice::number $l]u"
+    coalt::layout::write $cell $folder [dict create coalt_command block coalt_device $model]
+    coalt::spice::write $cell $folder "coalt::block capacitor $model $value" $ports \
+        [list "XC [join $ports] $model $value"]
     return $cell
 }
 

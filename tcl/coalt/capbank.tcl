@@ -54,8 +54,7 @@ proc coalt::capbank {name args} {
     set pinpitch [coalt::kit::rule pin_pitch]
     set margin [coalt::kit::rule pin_margin]
 
-    # TopMetal1 covers each MIM with a frame, wider on a narrow MIM to keep TopMetal1 1.64 um wide
-    set frame [expr {max([coalt::kit::mim_rule frame], 0.005 * ceil(($bridge - min($w, $l)) / 0.01 - 1e-9))}]
+    set frame [coalt::capbank::frame $w $l]
 
     # the gap holds TOP's Metal5 island between two plates, and keeps TOP and BOT apart in TopMetal1
     set gap [expr {max(2 * $plate + $pad + 2 * [coalt::kit::mim_rule metal5_space],
@@ -197,14 +196,21 @@ proc coalt::capbank::unit {command text capacitor} {
             ![string is double -strict $w] || ![string is double -strict $l]} {
         return -code error "$command: -unit $text is not WxL in um (such as 8x8)"
     }
+    if {[catch {limits $w $l $capacitor} sides]} {
+        return -code error "$command: -unit $text: $sides"
+    }
+    return $sides
+}
+
+# W and L of one MIM in um, held to the kit's grid, side and area; returns them snapped
+proc coalt::capbank::limits {w l capacitor} {
     set minimum [dict get $capacitor side_min]
     foreach side [list $w $l] {
         if {![coalt::kit::ongrid $side]} {
-            return -code error "$command: -unit $text: $side um is off the kit's 0.005 um grid"
+            return -code error "$side um is off the kit's 0.005 um grid"
         }
         if {$side < $minimum - 1e-9} {
-            return -code error "$command: -unit $text: $side um is under the kit's minimum MIM width\
-                of $minimum um (MIM.a)"
+            return -code error "$side um is under the kit's minimum MIM width of $minimum um (MIM.a)"
         }
     }
     set w [coalt::kit::snap $w]
@@ -212,14 +218,20 @@ proc coalt::capbank::unit {command text capacitor} {
     set area [expr {$w * $l}]
     set shown [string trimright [string trimright [format %.4f $area] 0] .]
     if {$area < [dict get $capacitor area_min] - 1e-9} {
-        return -code error "$command: -unit $text: $shown um2 is under the kit's minimum MIM area\
-            of [dict get $capacitor area_min] um2 (MIM.f)"
+        return -code error "$shown um2 is under the kit's minimum MIM area of\
+            [dict get $capacitor area_min] um2 (MIM.f)"
     }
     if {$area > [dict get $capacitor area_max] + 1e-9} {
-        return -code error "$command: -unit $text: $shown um2 is over the kit's maximum MIM area\
-            of [dict get $capacitor area_max] um2 (MIM.g)"
+        return -code error "$shown um2 is over the kit's maximum MIM area of\
+            [dict get $capacitor area_max] um2 (MIM.g)"
     }
     return [list $w $l]
+}
+
+# TopMetal1 covers a MIM with a frame, wider on a narrow MIM to keep TopMetal1 1.64 um wide
+proc coalt::capbank::frame {w l} {
+    set bridge [coalt::kit::mim_rule topmetal_width]
+    return [expr {max([coalt::kit::mim_rule frame], 0.005 * ceil(($bridge - min($w, $l)) / 0.01 - 1e-9))}]
 }
 
 # capacitance of one unit in F, as the model's C element computes it

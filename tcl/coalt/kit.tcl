@@ -48,10 +48,10 @@ namespace eval coalt::kit {
     # a unit carries one row of contacts along W
     variable unit_wmin 0.30
 
-    # MIM capacitors: the kit's model files, and its MIM rules in um
+    # MIM capacitors: the kit's model files and terminals, and its MIM rules in um
     variable capacitors {
         cap_cmim {
-            models capacitors_mod.lib corners cornerCAP.lib typical cap_typ
+            models capacitors_mod.lib corners cornerCAP.lib typical cap_typ terminals {PLUS MINUS}
             side_min 1.14 area_min 1.3 area_max 5625 chip_area_max 174800
         }
     }
@@ -67,6 +67,7 @@ namespace eval coalt::kit {
         link_width 1.00
         metal_pad 0.40
         stack_offset 1.20
+        topvia_mim 1.17
     }
 }
 

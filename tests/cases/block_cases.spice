@@ -56,3 +56,40 @@ X1 P Q VSS pair_of_devices
 X2 Q R VSS pair_of_devices
 XN R P VSS VSS sg13_hv_nmos w=1u l=0.45u
 .ends two_level
+
+* two MIM capacitors of one size beside a device, and one of the smallest
+* size the kit allows (1.14 by 1.145 um, 1.3053 um2)
+.subckt caps P Q VSS
+XC1 P VSS cap_cmim w=7u l=7u
+XN P Q VSS VSS sg13_hv_nmos w=1u l=0.45u
+XC2 Q VSS cap_cmim w=7u l=7u
+XC3 P Q cap_cmim w=1.14u l=1.145u
+.ends caps
+
+.subckt cap_narrow A VSS
+XC1 A VSS cap_cmim w=1.135u l=8u
+.ends cap_narrow
+
+.subckt cap_short A VSS
+XC1 A VSS cap_cmim w=8u l=1.135u
+.ends cap_short
+
+.subckt cap_small A VSS
+XC1 A VSS cap_cmim w=1.14u l=1.14u
+.ends cap_small
+
+.subckt cap_large A VSS
+XC1 A VSS cap_cmim w=75u l=75.005u
+.ends cap_large
+
+.subckt cap_offgrid A VSS
+XC1 A VSS cap_cmim w=7.001u l=7u
+.ends cap_offgrid
+
+.subckt cap_third A VSS
+XC1 A VSS cap_cmim w=7u l=7u m=2
+.ends cap_third
+
+.subckt cap_no_length A VSS
+XC1 A VSS cap_cmim w=7u
+.ends cap_no_length

@@ -22,3 +22,14 @@ XR1_DEVICE A B VSS VSS sg13_hv_nmos w=1u l=0.45u
 XM1 A B VSS VSS sg13_hv_nmos w=1u l=0.45u
 xm1 B A VSS VSS sg13_hv_nmos w=2u l=0.45u
 .ends blk5
+
+* XC1 and xc1 are both drawn as blk6_xc1, with different sizes
+.subckt blk6 A B VSS
+XC1 A VSS cap_cmim w=7u l=7u
+xc1 B VSS cap_cmim w=4u l=3u
+.ends blk6
+
+* XC1 is drawn as blk7_xc1
+.subckt blk7 A VSS
+XC1 A VSS cap_cmim w=7u l=7u
+.ends blk7

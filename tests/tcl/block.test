@@ -272,6 +272,88 @@ test block-supply-straps {a supply runs in Metal5 with Via4 to its spine, a sign
     list $layers $pins
 } -result {{metal3 1 metal4 1 metal5 1 via2 1 via3 1 via4 1} {P Q VSS}}
 
+# kit MIM capacitors
+
+test block-capacitor-pins {a MIM cell has PLUS and MINUS as Metal2 pins on its top edge, on the routing grid} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::block caps -netlist [file join $cases block_cases.spice]
+    set ring [coalt::check ring caps]
+    coalt::outdir ""
+    set result [list $ring]
+    foreach cell {caps_xc1 caps_xc3} {
+        set pins [dict get [coalt::block::outline $cell [file join $folder $cell.mag] {PLUS MINUS}] pins]
+        lassign [dict get $pins PLUS] plus
+        lassign [dict get $pins MINUS] minus
+        lappend result [lmap port {PLUS MINUS} {lindex [dict get $pins $port] 3}] \
+            [expr {$plus % 480 == 0 && $minus % 480 == 0 && $plus < $minus}] \
+            [lindex [split [readfile [file join $folder $cell.spice]] \n] 3]
+    }
+    set result
+} -result {PASS {top top} 1 {XC PLUS MINUS cap_cmim w=7u l=7u} {top top} 1 {XC PLUS MINUS cap_cmim w=1.14u l=1.145u}}
+
+test block-capacitor-shared {equal capacitors share one cell named after the first} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::block caps -netlist [file join $cases block_cases.spice]
+    coalt::outdir ""
+    set uses [lmap {-> cell instance} [regexp -all -inline -line {^use (\S+) (\S+)} \
+        [readfile [file join $folder caps.mag]]] {list $instance $cell}]
+    list [lsort -index 0 $uses] \
+        [lsort [lmap name [files $folder] {expr {[file extension $name] eq ".mag" ? $name : [continue]}}]]
+} -result {{{XC1 caps_xc1} {XC2 caps_xc1} {XC3 caps_xc3} {XN caps_xn}} {caps.mag caps_xc1.mag caps_xc3.mag caps_xn.mag}}
+
+test block-capacitor-outputs {the files that the check covers are the files that a block with capacitors writes} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::block caps -netlist [file join $cases block_cases.spice]
+    set circuit [coalt::block::subcircuit coalt::block [file join $cases block_cases.spice] caps]
+    set parts [coalt::block::resolve coalt::block [file join $cases block_cases.spice] caps \
+        [dict get $circuit instances]]
+    set outputs [coalt::block::outputs caps $parts $folder 0]
+    coalt::outdir ""
+    set names [lsort -unique [lmap {path what owner} $outputs {file tail $path}]]
+    list [expr {$names eq [files $folder]}] $names
+} -result {1 {caps.mag caps.spice caps_xc1.mag caps_xc1.spice caps_xc3.mag caps_xc3.spice caps_xn.mag caps_xn.spice}}
+
+test block-capacitor-netlist-clobber {a netlist named as the cell of a capacitor is refused} -body {
+    set folder [scratch]
+    file copy [file join $cases block_clobber.spice] [file join $folder blk7_xc1.spice]
+    inplace $folder blk7 -netlist blk7_xc1.spice
+} -match glob -result {1 1 {coalt::block: the cell of instance XC1 would be written to */blk7_xc1.spice, which is the input netlist}}
+
+test block-capacitor-case-clobber {capacitors whose names differ only in case and whose sizes differ are refused} -body {
+    badblock blk6 -netlist [file join $cases block_clobber.spice]
+} -match glob -result {1 1 {coalt::block: the cell of instance xc1 would be written to */blk6_xc1.mag, which is also the file of the cell of instance XC1}}
+
+test block-capacitor-narrow {a width just under the kit's 1.14 um} -body {
+    badblock cap_narrow -netlist [file join $cases block_cases.spice]
+} -match glob -result {1 1 {coalt::block: */block_cases.spice line 70: instance XC1: w=1.135u l=8u: 1.135 um is under the kit's minimum MIM width of 1.14 um (MIM.a)}}
+
+test block-capacitor-short {a length just under the kit's 1.14 um} -body {
+    badblock cap_short -netlist [file join $cases block_cases.spice]
+} -match glob -result {1 1 {coalt::block: */block_cases.spice line 74: instance XC1: w=8u l=1.135u: 1.135 um is under the kit's minimum MIM width of 1.14 um (MIM.a)}}
+
+test block-capacitor-small {the smallest sides, just under the kit's 1.3 um2} -body {
+    badblock cap_small -netlist [file join $cases block_cases.spice]
+} -match glob -result {1 1 {coalt::block: */block_cases.spice line 78: instance XC1: w=1.14u l=1.14u: 1.2996 um2 is under the kit's minimum MIM area of 1.3 um2 (MIM.f)}}
+
+test block-capacitor-large {an area just over the kit's 5625 um2} -body {
+    badblock cap_large -netlist [file join $cases block_cases.spice]
+} -match glob -result {1 1 {coalt::block: */block_cases.spice line 82: instance XC1: w=75u l=75.005u: 5625.375 um2 is over the kit's maximum MIM area of 5625 um2 (MIM.g)}}
+
+test block-capacitor-offgrid {a side off the 5 nm grid is refused, not rounded} -body {
+    badblock cap_offgrid -netlist [file join $cases block_cases.spice]
+} -match glob -result {1 1 {coalt::block: */block_cases.spice line 86: instance XC1: w=7.001u l=7u: 7.001 um is off the kit's 0.005 um grid}}
+
+test block-capacitor-third {a parameter other than w and l} -body {
+    badblock cap_third -netlist [file join $cases block_cases.spice]
+} -match glob -result {1 1 {coalt::block: */block_cases.spice line 90: instance XC1: cap_cmim takes w, l, not m}}
+
+test block-capacitor-no-length {a capacitor without l} -body {
+    badblock cap_no_length -netlist [file join $cases block_cases.spice]
+} -match glob -result {1 1 {coalt::block: */block_cases.spice line 94: instance XC1: cap_cmim needs l}}
+
 # blocks inside blocks
 
 test block-two-levels {a block of blocks: the child's ports are Metal2 pins on the routing grid, the parent places two and passes the ring check as typed} -body {

@@ -68,8 +68,9 @@ and extraction in signoff, and the transistor cells pass the layout checks. coal
 wires a block from its netlist. It draws sink_bias (the sink's bias network and OTA1, from
 design/stim_channel/sink_bias.spice, which the channel's netlist instantiates) by its default rows,
 and lib_btied (two NMOS mirrors with their sources and bodies on one rail) from a placement file.
-Both pass DRC, LVS and extraction in signoff and the ring check, as does lib_nested, a block with
-lib_btied as an instance. The channel's netlist is four sub-blocks (sink, source, switches and
+Both pass DRC, LVS and extraction in signoff and the ring check, as do lib_nested, a block with
+lib_btied as an instance, and lib_cap, an NMOS with three kit MIM capacitors, two of them of one
+size. The channel's netlist is four sub-blocks (sink, source, switches and
 monitor); of these the source is drawn and signed off, with the row hold_step on its extraction.
 The channel itself is not laid out.
 S5's sizes come from a study of its leakage against its charge injection, run by `make s5-sizing`
