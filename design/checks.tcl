@@ -48,6 +48,7 @@ foreach {check cell} {
     ring lib_nested
     ring lib_wide
     ring lib_pwide
+    ring lib_cap
 } {
     if {[catch {coalt::check $check {*}$cell}]} {
         incr failed
