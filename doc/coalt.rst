@@ -131,7 +131,9 @@ the diffusion, the drain contacts along the top, and the gate contact sits right
 the poly. Vertical Metal2 tracks over each column carry the source, every drain net and the gate, and
 connect to the units by Via1. Above the array, one Metal3 bus per net joins the columns. Every port
 leaves the cell as a Metal2 pin at the top edge, centred on the 0.48 um routing grid measured from the
-cell's lower left corner.
+cell's lower left corner. The source bus is 1 um wide and has a 1 um pin at each end, both labelled
+S. The right one stands two grid steps from its neighbours, and without dummy columns the array
+moves right until the left one clears the first column's tracks.
 
 Dummy units tie their gate, source and drain to S. Columns of dummies carry only the source track.
 

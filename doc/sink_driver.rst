@@ -129,6 +129,89 @@ Full scale is 248.2 uA to 248.4 uA, within 0.2 % of 31 times the 4 uA references
 read from the PSP model's ``vdss`` on the LSB unit, and the MSB and reference units give the same
 figure within 0.2 mV.
 
+Source rail
+-----------
+
+Every unit of a DAC sinks its current into S, which the channel ties to VSS. In sinkdac each column
+of units has a 0.2 um Metal2 source track, reached from each unit's source strap by one Via1. The
+tracks meet a Metal3 bus 1 um wide above the array, two Via2 cuts on each track, and the bus leaves
+the cell through two 1 um Metal2 pins at the top edge, one at each end, so the rail is fed from both
+ends. The right pin stands two grid steps from G and B, which keeps the wide-metal spacing of
+0.24 um. The subcircuit lists S once. At full scale 124 uA of one DAC flows in the rail.
+
+The resistance from each unit's source to S is read from sinkdac's rc extraction by
+``benches/rail_resistance.py``, which joins the nodes named S, solves the resistor network of the
+net, and prints the farthest unit. For signoff's extraction, after
+``signoff run signoff/stim_channel.toml --only drc,lvs,pex``::
+
+    python3 benches/rail_resistance.py build/signoff/stim_channel/netlists/sinkdac.spice
+
+.. list-table::
+   :header-rows: 1
+
+   * - extraction
+     - pins seen
+     - nearest unit (Ohm)
+     - farthest unit (Ohm)
+   * - signoff's pex with ``parasitics = "rc"``
+     - right only
+     - 24.0
+     - 31.6
+   * - Magic's extresist of build/mag/sinkdac.mag with both port labels
+     - both
+     - 22.4
+     - 27.9
+
+Signoff writes one label for each port into the GDS it extracts, so its netlist drives S from the
+right pin alone and gives the upper figure. The lower row came from the same extraction commands
+run on the cell as drawn, where both labels are ports. An ngspice operating point of the same
+resistor network with 1 A into the farthest unit's source (the deck that ``--deck`` writes) gave
+the same 31.6016 Ohm.
+
+About 9 Ohm of every unit's figure is its own Via1, which carries only that unit's current. The
+spread between units comes from the Metal2 tracks, 1.75 Ohm for each row of 3.98 um. Along the bus
+the units of one row differ by 0.26 Ohm.
+
+The error that the rail gives is estimated by hand. A unit whose source sits ΔV above that of the
+reference unit loses gm/I × ΔV of its current. The shared part of the path is at most the spread
+between the farthest and the nearest unit, and at most the DAC's whole current flows in it, so at
+full scale ΔV is at most 124 uA × 7.6 Ohm = 0.94 mV with signoff's figures. At the unit's gm/I of
+6.42 /V at tt and 7.43 /V at ff_cold (Unit sizing of the sink DAC, the table of the chosen unit)
+that is 0.60 % and 0.70 % of a unit. The error adds over the units that a code turns on, and is
+largest for the 16 MSB units at full scale, 16 × 0.70 % = 0.11 LSB. The INL that the rail can give
+is therefore under 0.11 LSB, against the limit of 1 LSB.
+
+The dac_dc bench at tt, with no mismatch, on the channel's schematic with sinkdac replaced by its
+extraction, from ``signoff sim signoff/extracted_sinkdac.toml dac_dc --corner tt --samples 0 -j 1``
+after the pex run above (the row with ``"c"`` from the same configuration pointed at the
+extraction of a pex run without the rc setting):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sinkdac
+     - DNL (LSB)
+     - INL (LSB)
+     - LSB (uA)
+     - run time (s)
+   * - schematic
+     - 0.0030
+     - 0.0175
+     - 4.0101
+     - 7.0
+   * - extraction with ``parasitics = "c"``
+     - 0.0030
+     - 0.0175
+     - 4.0101
+     - 7.0
+   * - extraction with ``parasitics = "rc"``
+     - 0.0135
+     - 0.0221
+     - 4.0098
+     - 8.3
+
+Both DACs give the same figures.
+
 Benches
 -------
 

@@ -43,6 +43,7 @@ namespace eval coalt::kit {
         strap_width 1.00
         strap_pitch 1.60
         wide_width 1.00
+        wide_space 0.24
     }
 
     # a unit carries one row of contacts along W

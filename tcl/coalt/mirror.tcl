@@ -187,6 +187,27 @@ proc coalt::mirror {name args} {
     return $name
 }
 
+# x of the left S pin for the array at X0, or "" when the pin's riser would
+# come too close to a track of FIRST, the nets and offsets of the tracks of
+# the first two columns
+proc coalt::unit::leftpin {x0 first wide space half pitch} {
+    set source [expr {$x0 + [lindex $first 1]}]
+    set pin [expr {$pitch * max(ceil($wide / 2.0 / $pitch - 1e-9), floor($source / $pitch + 1e-9))}]
+    set pin [coalt::kit::snap $pin]
+    set left [expr {$pin - $wide / 2.0}]
+    set right [expr {$pin + $wide / 2.0}]
+    foreach {net offset} $first {
+        set x [expr {$x0 + $offset}]
+        if {$net eq "S" && $x + $half > $left && $x - $half < $right} {
+            continue
+        }
+        if {$x - $half < $right + $space - 1e-9 && $x + $half > $left - $space + 1e-9} {
+            return ""
+        }
+    }
+    return $pin
+}
+
 # x and y pitch of units with SLOTS nets over their straps and GATES gate nets
 proc coalt::unit::pitch {w l slots gates} {
     set frame [frame $w $l $slots $gates]
@@ -229,6 +250,31 @@ proc coalt::unit::array {name call dev w l rows columns places dummy ring ports 
     }
     set x0 [coalt::kit::snap [expr {$xmargin - [dict get $frame xmin]}]]
     set y0 [coalt::kit::snap $ymargin]
+
+    # the left S pin stands over the first source track or clear of every
+    # track, and the array moves right until it does
+    set wide [coalt::kit::rule wide_width]
+    set widespace [coalt::kit::rule wide_space]
+    set pinpitch [coalt::kit::rule pin_pitch]
+    set half [expr {[coalt::kit::rule metal2_width] / 2.0}]
+    set grid [coalt::kit::rule grid]
+    set first {}
+    for {set c 0} {$c < min(2, $allcolumns)} {incr c} {
+        set active [expr {$c >= $dummy && $c < $dummy + $columns}]
+        foreach net $nets offset [dict get $frame tracks] {
+            if {$active || $net eq "S"} {
+                lappend first $net [expr {$c * $xpitch + $offset}]
+            }
+        }
+        if {$active} {
+            foreach offset [dict get $frame gatetracks] {
+                lappend first G [expr {$c * $xpitch + $offset}]
+            }
+        }
+    }
+    while {[set leftpin [leftpin $x0 $first $wide $widespace $half $pinpitch]] eq ""} {
+        set x0 [coalt::kit::snap [expr {$x0 + $grid}]]
+    }
 
     coalt::layout::reset
     set lines {}
@@ -295,27 +341,49 @@ proc coalt::unit::array {name call dev w l rows columns places dummy ring ports 
         coalt::layout::rect nwell {*}$outer
     }
 
-    # buses over the array, one Metal3 line per net, and Metal2 pins above
+    # buses over the array, one Metal3 line per net, and Metal2 pins above.
+    # The source bus is wide and has a pin at each end, and the right one keeps
+    # the wide spacing to the pins beside it.
     set bustop [expr {[lindex $outer 3] + [coalt::kit::rule pin_margin]}]
     set busnets [concat S $gatenets $drains]
-    set pinpitch [coalt::kit::rule pin_pitch]
     set firstpin [expr {ceil(([lindex $outer 2] + [coalt::kit::rule pin_margin]) / $pinpitch)}]
     set width [coalt::kit::rule bus_width]
+    set gap [expr {[coalt::kit::rule bus_pitch] - $width}]
     set via [coalt::kit::rule via]
-    set half [expr {[coalt::kit::rule metal2_width] / 2.0}]
+    set apart [expr {int(ceil(($wide / 2.0 + $widespace + $half) / $pinpitch - 1e-9))}]
     set trackbottom $y0
     set pins {}
     set slot $firstpin
     foreach net $ports {
+        if {$net eq "S"} {
+            set slot [expr {$slot + $apart - 1}]
+        }
         dict set pins $net [coalt::kit::snap [expr {$slot * $pinpitch}]]
-        set slot [expr {$slot + 1}]
+        set slot [expr {$slot + ($net eq "S" ? $apart : 1)}]
     }
-    set top [expr {$bustop + [llength $busnets] * [coalt::kit::rule bus_pitch] + [coalt::kit::rule pin_margin]}]
+    set top [expr {$bustop + [llength $busnets] * [coalt::kit::rule bus_pitch] + $wide - $width + \
+        [coalt::kit::rule pin_margin]}]
     foreach net $busnets {
-        set y [expr {$bustop + $width / 2.0}]
-        set bustop [expr {$bustop + [coalt::kit::rule bus_pitch]}]
         set xs [dict get $tracks $net]
         set pin [dict get $pins $net]
+        if {$net eq "S"} {
+            set y [expr {$bustop + $wide / 2.0}]
+            set bustop [expr {$bustop + $wide + $gap}]
+            set reach [expr {$wide / 2.0 - 0.05}]
+            foreach x $xs {
+                coalt::layout::rect metal2 [expr {$x - $half}] $trackbottom [expr {$x + $half}] [expr {$y + $wide / 2.0}]
+                coalt::layout::rect via2 [expr {$x - $via / 2.0}] [expr {$y - $reach}] [expr {$x + $via / 2.0}] [expr {$y + $reach}]
+            }
+            coalt::layout::rect metal3 [expr {$leftpin - $wide / 2.0}] [expr {$y - $wide / 2.0}] \
+                [expr {$pin + $wide / 2.0}] [expr {$y + $wide / 2.0}]
+            foreach x [list $leftpin $pin] {
+                coalt::layout::rect via2 [expr {$x - $reach}] [expr {$y - $reach}] [expr {$x + $reach}] [expr {$y + $reach}]
+                coalt::layout::rect metal2 [expr {$x - $wide / 2.0}] [expr {$y - $wide / 2.0}] [expr {$x + $wide / 2.0}] $top
+            }
+            continue
+        }
+        set y [expr {$bustop + $width / 2.0}]
+        set bustop [expr {$bustop + [coalt::kit::rule bus_pitch]}]
         foreach x $xs {
             coalt::layout::rect metal2 [expr {$x - $half}] $trackbottom [expr {$x + $half}] [expr {$y + 0.15}]
             coalt::layout::patch via2 $x $y $via
@@ -335,7 +403,14 @@ proc coalt::unit::array {name call dev w l rows columns places dummy ring ports 
     set index 1
     foreach net $ports {
         set x [dict get $pins $net]
-        coalt::layout::pin $net metal2 $index [expr {$x - $half}] [expr {$top - 0.2}] [expr {$x + $half}] $top
+        if {$net eq "S"} {
+            foreach x [list $leftpin $x] {
+                coalt::layout::pin S metal2 $index [expr {$x - $wide / 2.0}] [expr {$top - 0.2}] \
+                    [expr {$x + $wide / 2.0}] $top
+            }
+        } else {
+            coalt::layout::pin $net metal2 $index [expr {$x - $half}] [expr {$top - 0.2}] [expr {$x + $half}] $top
+        }
         incr index
     }
 

@@ -45,7 +45,7 @@ test mirror-ring-none-grid {without a ring the cell still starts at 0 0 and its 
     }
     close $channel
     list [format %.3f [tcl::mathfunc::min {*}$xs]] [format %.3f [tcl::mathfunc::min {*}$ys]] [lsort -unique $steps] [llength $steps]
-} -result {0.000 0.000 1 6}
+} -result {0.000 0.000 1 7}
 
 # bad calls: each names its option and writes nothing
 
@@ -195,6 +195,81 @@ test mirror-pins-grid {every pin sits on the 0.48 um routing grid at the top edg
     }
     set bad
 } -result {}
+
+# the source rail: a 1 um Metal3 bus with a 1 um Metal2 pin at each end
+
+proc rail {name args} {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::mirror $name {*}$args
+    coalt::outdir ""
+    set text [read [set channel [open [file join $folder $name.mag]]]]
+    close $channel
+    set pins {}
+    foreach {-> x1 x2 label} [regexp -all -inline -line \
+            {^rlabel metal2 (-?\d+) -?\d+ (-?\d+) -?\d+ \d+ (\S+)$} $text] {
+        dict lappend pins $label [list [expr {$x1 * 10}] [expr {$x2 * 10}]]
+    }
+    return [list $folder $pins]
+}
+
+# Metal2 shapes closer than the wide spacing to a 1 um riser, other than those it overlaps
+proc crowding {} {
+    set shapes [coalt::layout::shapes metal2]
+    set crowded {}
+    foreach riser $shapes {
+        lassign $riser -> a b c d
+        if {$c - $a != 1000} {
+            continue
+        }
+        foreach shape $shapes {
+            lassign $shape -> e f g h
+            set dx [expr {max($e - $c, $a - $g)}]
+            set dy [expr {max($f - $d, $b - $h)}]
+            if {($dx < 0 && $dy < 0) || $shape eq $riser} {
+                continue
+            }
+            if {max($dx, $dy) < 240} {
+                lappend crowded [list $a $e $dx $dy]
+            }
+        }
+    }
+    return $crowded
+}
+
+test mirror-rail-pins {S leaves the cell twice, 1 um wide at both ends of its bus, and once in the subcircuit} -body {
+    lassign [rail sinkdac {*}$good] folder pins
+    set text [read [set channel [open [file join $folder sinkdac.spice]]]]
+    close $channel
+    set widths [lmap pin [dict get $pins S] {expr {[lindex $pin 1] - [lindex $pin 0]}}]
+    set bus [lsearch -all -inline -index 0 [coalt::layout::shapes metal3] metal3]
+    set tall [lmap shape $bus {expr {[lindex $shape 4] - [lindex $shape 2] == 1000 ? [lrange $shape 1 3] : [continue]}}]
+    lassign [lsort -integer -index 0 [dict get $pins S]] left right
+    list $widths [llength $tall] [expr {[lindex $tall 0 0] == [lindex $left 0]}] \
+        [expr {[lindex $tall 0 2] == [lindex $right 1]}] \
+        [regexp -line {^\.subckt sinkdac D0 D1 D2 D3 D4 DREF G S B$} $text] [llength [crowding]]
+} -result {{1000 1000} 1 1 1 1 0}
+
+test mirror-rail-neighbours {the right S pin keeps 0.24 um from the G and B pins beside it} -body {
+    lassign [rail sinkdac {*}$good] folder pins
+    set right [lindex [lsort -integer -index 0 [dict get $pins S]] 1]
+    list [expr {[lindex $right 0] - [lindex [dict get $pins G] 0 1]}] \
+        [expr {[lindex [dict get $pins B] 0 0] - [lindex $right 1]}]
+} -result {360 360}
+
+test mirror-rail-no-dummies {without dummy columns the array moves right of the left S riser, and no drain touches S} -body {
+    lassign [rail bare0 -dev sg13_hv_nmos -w 1 -l 0.5 -ratio {2 2} -pattern interdigit -dummy 0 -ring psub] folder pins
+    set crowded [crowding]
+    list [llength $crowded] [sorted [drawn_units $folder bare0]]
+} -result {0 {D0 2 D1 2 DREF 1}}
+
+test mirror-rail-pmos-pair {a PMOS pair in its n-well keeps the rail's spacing} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::pair railpair -dev sg13_hv_pmos -w 8 -l 1 -pattern abba -ring nwell
+    coalt::outdir ""
+    llength [crowding]
+} -result 0
 
 scratch_cleanup
 cleanupTests
