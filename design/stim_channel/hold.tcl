@@ -2,7 +2,8 @@
 # c1's TOP pin, and MOP, turned over so that its pins face c1, stands beside
 # s5. A Metal2 strap along c1's top edge joins MOP's gate to TOP, so HOLD never
 # leaves this cell and no router reaches it. MOP's drain, source and body
-# leave upwards in Metal3 over MOP. Needs s5 and c1 in the output folder.
+# leave upwards in Metal3 over MOP, drain and source 1 um wide, because they
+# carry the source's current. Needs s5 and c1 in the output folder.
 
 namespace eval hold {
     variable here [file dirname [info script]]
@@ -11,7 +12,7 @@ namespace eval hold {
 proc hold::draw {} {
     variable here
     set folder [coalt::outdir]
-    coalt::device hold_mop -dev sg13_hv_pmos -w 90 -l 1 -nf 9
+    coalt::device hold_mop -dev sg13_hv_pmos -w 90 -l 1 -nf 9 -wide {D S}
 
     set c1 [coalt::block::outline hold [file join $folder c1.mag] {TOP BOT}]
     set s5 [coalt::block::outline hold [file join $folder s5.mag] {A Z EN ENB VDD VSS}]
@@ -38,7 +39,9 @@ proc hold::draw {} {
 
     set um [list {value} {expr {$value / 1000.0}}]
     foreach port {D G S B} {
-        dict set xmop $port [expr {$mopx + [lindex [dict get $mop pins $port] 0 0]}]
+        lassign [lindex [dict get $mop pins $port] 0] x -> -> -> width
+        dict set xmop $port [expr {$mopx + $x}]
+        dict set wmop $port $width
     }
     foreach port {A EN ENB VDD VSS} {
         dict set xs5 $port [expr {$s5x + [lindex [dict get $s5 pins $port] 0 0]}]
@@ -53,18 +56,26 @@ proc hold::draw {} {
     set vdd [expr {max($s5top, $mopupper) + 500}]
     set top [expr {$vdd + 1000}]
     set via [coalt::kit::rule via]
-    set pinlow [expr {$c1top + $gap + 250}]
 
-    # MOP's drain, source and body in Metal3 over MOP
+    # MOP's drain, source and body in Metal3 over MOP, each as wide as its pin;
+    # drain and source reach pins of their own at the top edge
     foreach port {D S B} {
         set x [dict get $xmop $port]
-        set end [expr {$port eq "D" ? $top - 500 : $vdd}]
-        coalt::layout::patch via2 [apply $um $x] [apply $um $pinlow] $via
-        coalt::layout::rect metal3 [apply $um [expr {$x - 100}]] [apply $um [expr {$pinlow - 150}]] [apply $um [expr {$x + 100}]] [apply $um [expr {$end + 150}]]
+        set half [expr {[dict get $wmop $port] / 2}]
+        set cut [expr {max(200, 2 * $half - 100)}]
+        set low [expr {$c1top + $gap + max(250, $cut / 2 + 100)}]
+        set end [expr {$port eq "B" ? $vdd : $top - 500}]
+        coalt::layout::patch via2 [apply $um $x] [apply $um $low] [apply $um $cut]
+        coalt::layout::rect metal3 [apply $um [expr {$x - $half}]] [apply $um [expr {$low - $cut / 2 - 50}]] \
+            [apply $um [expr {$x + $half}]] [apply $um [expr {$end + $cut / 2 + 50}]]
+        if {$port ne "B"} {
+            coalt::layout::patch via2 [apply $um $x] [apply $um $end] [apply $um $cut]
+            coalt::layout::rect metal2 [apply $um [expr {$x - $half}]] [apply $um [expr {$end - max(360, $cut / 2 + 50)}]] \
+                [apply $um [expr {$x + $half}]] [apply $um $top]
+        }
     }
     set xd [dict get $xmop D]
-    coalt::layout::patch via2 [apply $um $xd] [apply $um [expr {$top - 500}]] $via
-    coalt::layout::rect metal2 [apply $um [expr {$xd - 100}]] [apply $um [expr {$top - 860}]] [apply $um [expr {$xd + 100}]] [apply $um $top]
+    set xs [dict get $xmop S]
 
     # s5's pins up to the top edge, and c1's bottom plate up to the supply bus
     foreach port {A EN ENB VDD VSS} {
@@ -79,12 +90,15 @@ proc hold::draw {} {
     coalt::layout::rect metal3 [apply $um [expr {[tcl::mathfunc::min {*}$joins] - 150}]] [apply $um [expr {$vdd - 150}]] \
         [apply $um [expr {[tcl::mathfunc::max {*}$joins] + 150}]] [apply $um [expr {$vdd + 150}]]
 
-    # ports at the top edge, in the order of the subcircuit
+    # ports at the top edge, in the order of the subcircuit; VDD also at MOP's source
     set index 1
-    foreach {port x} [list O2 [dict get $xs5 A] SG [dict get $xs5 EN] SGB [dict get $xs5 ENB] VY $xd VDD [dict get $xs5 VDD] VSS [dict get $xs5 VSS]] {
-        coalt::layout::pin $port metal2 $index [apply $um [expr {$x - 100}]] [apply $um [expr {$top - 200}]] \
-            [apply $um [expr {$x + 100}]] [apply $um $top]
-        incr index
+    foreach {port x width} [list O2 [dict get $xs5 A] 200 SG [dict get $xs5 EN] 200 SGB [dict get $xs5 ENB] 200 \
+            VY $xd [dict get $wmop D] VDD [dict get $xs5 VDD] 200 VDD $xs [dict get $wmop S] VSS [dict get $xs5 VSS] 200] {
+        coalt::layout::pin $port metal2 $index [apply $um [expr {$x - $width / 2}]] [apply $um [expr {$top - 200}]] \
+            [apply $um [expr {$x + $width / 2}]] [apply $um $top]
+        if {$port ne "VDD" || $x == $xs} {
+            incr index
+        }
     }
     coalt::layout::write hold $folder [dict create coalt_command hold]
 

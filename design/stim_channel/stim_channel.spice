@@ -74,6 +74,9 @@ XBIAS VDD VSS IBIAS EN ENB BN BP VREFN VREFP VX NG sink_bias
 * cell hold, so that HOLD stays inside it
 XHOLD O2 SG SGB VY VDD VSS hold
 
+* the source's current runs through VDD, VY and O2
+* coalt::block wide VDD VY O2
+
 * source cascode
 XMC2 O2 PG VY VDD sg13_hv_pmos w=200u l=0.5u ng=20
 
