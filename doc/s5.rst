@@ -358,12 +358,14 @@ Joining the hold node
 HOLD joins S5's Z, C1's top plate and MOP's gate. The block router runs every net on Metal3 tracks
 beside other nets, so HOLD never reaches it: MOP, C1 and S5 are one cell, ``hold``, drawn by
 design/stim_channel/hold.tcl from the channel's own calls of s5 and c1 and MOP as ``coalt::device
-hold_mop -dev sg13_hv_pmos -w 90 -l 1 -nf 9``. s5 stands on c1's upper edge with its Z pin on c1's
+hold_mop -dev sg13_hv_pmos -w 90 -l 1 -nf 9 -wide {D S}``. s5 stands on c1's upper edge with its Z pin on c1's
 TOP pin, so that the two join by abutment. MOP stands beside s5, 1 um above c1 and turned over so
 that its pins face c1, and a Metal2 strap along c1's upper edge joins its gate pin to TOP inside the
-cell. MOP's drain and its source and body leave upwards in Metal3 over MOP, and a Metal3 bus above
-s5 and MOP joins MOP's source and body, c1's bottom plate and s5's VDD. The cell's pins, O2, SG,
-SGB, VY, VDD and VSS, are Metal2 pins on its upper edge, so the source sub-block wires it as any
+cell. MOP's drain and its source and body leave upwards in Metal3 over MOP, drain and source 1 um
+wide because they carry the source's current, and a Metal3 bus above s5 and MOP joins MOP's source
+and body, c1's bottom plate and s5's VDD. The cell's pins, O2, SG, SGB, VY, VDD and VSS, are Metal2
+pins on its upper edge, VY 1 um wide over MOP's drain and VDD twice, at s5 and 1 um wide over MOP's
+source, so the source sub-block wires it as any
 other cell, and HOLD is not one of them. SG and SGB reach S5's gates from the channel above the
 cell, on the far side of S5 from HOLD.
 
@@ -376,21 +378,21 @@ these couplings, in fF:
    * - net
      - coupling (fF)
    * - VDD
-     - 81.35
+     - 82.22
    * - VSS
-     - 15.91
+     - 15.93
    * - VY
-     - 5.76
+     - 6.28
    * - SG
      - 0.2924
    * - SGB
-     - 0.2920
+     - 0.2919
    * - O2
-     - 0.1369
+     - 0.1368
 
 SG and SGB couple equally and swing in opposite directions, and O2 couples 0.137 fF, the 0.132 fF
 of s5 and 0.005 fF more. MOP's cell (coalt::device) runs its gate bus between its source and drain
-buses, and its G pin stands between its D and S pins; the 5.76 fF to VY was not split further. VY stands at VREFP both when S5 opens and in the anodic phase, so only its
+buses, and its G pin stands between its D and S pins; the 6.28 fF to VY was not split further. VY stands at VREFP both when S5 opens and in the anodic phase, so only its
 difference between those two moments reaches HOLD. In c1, HOLD is the upper plate, tied to
 TopMetal1, and VDD the Metal5 plate under it, so VDD lies beside and below HOLD, where the plan's
 Hold node section has VDD beside and above it; nothing is drawn above c1's TopMetal1. The hold_step

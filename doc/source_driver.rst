@@ -603,7 +603,9 @@ Layout
 The source is the sub-block ``source`` of design/stim_channel/stim_channel.spice, drawn by
 ``coalt::block source -netlist stim_channel.spice`` with its rows by the default rule. MOP, C1 and
 S5 are the one cell ``hold`` (S5 hold switch, Joining the hold node), so HOLD stays inside that
-cell. source and hold are cells of signoff's library, compared in LVS with the channel's netlist.
+cell. VDD, VY and O2 carry the source's current and are wired 1 um wide (the netlist's
+``* coalt::block wide`` line), MC2's drain and source among them. source and hold are cells of
+signoff's library, compared in LVS with the channel's netlist.
 
 Splitting the channel's netlist into the sub-blocks sink, source (with hold), switches and monitor
 changed no device and no net. Between ``signoff run signoff/stim_channel.toml`` of the flat netlist
@@ -635,7 +637,7 @@ By hand at tt, from the couplings of HOLD in the S5 hold switch document: HOLD c
 (41 units of 97.28 fF), 0.30 pF of MOP's gate (its ``cgg`` at the operating point) and 0.10 pF of
 wiring, 4.39 pF in all. S5's injection with A at 2.4 V is −0.137 fC on the extracted s5 (S5 hold
 switch, Injection bench), O2's fall of 1.65 V through 0.137 fF adds −0.226 fC, SG and SGB cancel
-within 0.002 fC, and VY's 0.054 mV through 5.76 fF adds 0.0003 fC. The sum, −0.363 fC over 4.39 pF,
+within 0.002 fC, and VY's 0.054 mV through 6.28 fF adds 0.0003 fC. The sum, −0.363 fC over 4.39 pF,
 is a fall of 0.083 mV, 5 % more than the bench's 0.0789 mV. A doubled coupling or a swapped sense of
 O2's step would give 0.134 mV or 0.020 mV.
 
