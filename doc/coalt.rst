@@ -723,15 +723,20 @@ Nets that carry a driver's current are named on a comment line inside the subcir
 
     * coalt::block wide VX O1 VSS
 
-Every wire of a wide net that the block draws is 1 um wide: its Metal3 tracks, its Metal4 spine and,
-for a port, the Metal2 pin at the top edge. Its tracks keep the 0.3 um space of the others, spines
-stay on the routing grid with at least 0.3 um between them, and where a 1 um stub meets a 1 um track
-or strap the via fills their overlap less 50 nm on each side. A transistor drawn by the block gets
-``-wide`` on its drain or source when that terminal is on a wide net, so its pin and its bus are 1 um
-wide too. A cell from the output folder keeps its own pins, and the stub into a narrow pin (a gate,
-or OTA1's VX input in sink_bias) is as narrow as the pin. A comment line that starts with
-``coalt::block`` and is not a ``wide`` line, or that names a net of no port or instance, stops the
-call with its line.
+A net that reaches a pin at least 1 um wide of a cell from the output folder (each end of a DAC's
+source rail) is wide as well, whether it is named or not. Every wire of a wide net that the block
+draws is 1 um wide: its Metal3 tracks, its Metal4 spine and, for a port, the Metal2 pin at the top
+edge. Its tracks keep the 0.3 um space of the others, spines stay on the routing grid with at least
+0.3 um between them, and where a 1 um stub meets a 1 um track or strap the via fills their overlap
+less 50 nm on each side. A transistor drawn by the block gets ``-wide`` on its drain or source when
+that terminal is on a wide net, so its pin and its bus are 1 um wide too, and this holds for a small
+device as well (the replica OTAs' tail switches on VSS in the sink). A cell from the output folder
+keeps its own pins, and the stub into a narrow pin is as narrow as the pin. That is right for a gate
+(OTA1's VX input in sink_bias), and it leaves narrow the pins of a cell that was drawn narrow where
+current does flow (a DAC's drain pins, or sink_bias's VSS). A ``;`` comment may follow the nets. A
+comment line inside the subcircuit that starts with ``coalt::block`` and is not a ``wide`` line, a
+wide line that names a net of no port or instance, and a wide line outside every subcircuit of the
+file stop the call with their line.
 
 Rings and taps of the cells are tied to the rails of the block through the cells' B pins. Each B pin
 is wired to the net that the netlist gives it, so two NMOS cells whose sources and bodies are on VSS

@@ -17,6 +17,15 @@ proc hold::draw {} {
     set c1 [coalt::block::outline hold [file join $folder c1.mag] {TOP BOT}]
     set s5 [coalt::block::outline hold [file join $folder s5.mag] {A Z EN ENB VDD VSS}]
     set mop [coalt::block::outline hold [file join $folder hold_mop.mag] {D G S B}]
+
+    # the joins below take one pin of each port
+    foreach {cell outline} [list c1 $c1 s5 $s5 hold_mop $mop] {
+        dict for {port pins} [dict get $outline pins] {
+            if {[llength $pins] != 1} {
+                error "hold.tcl: $cell has [llength $pins] pins $port, and the hold cell joins one"
+            }
+        }
+    }
     set grid 480
 
     # placement, in nm

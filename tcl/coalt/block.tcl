@@ -21,6 +21,13 @@ proc coalt::block {name args} {
     set circuit [coalt::block::subcircuit $command $netlist $name]
     set instances [dict get $circuit instances]
     set parts [coalt::block::resolve $command $netlist $name $instances [dict get $circuit wide]]
+
+    # a net on a wide pin of a placed cell is wide too, and its transistors are drawn for it
+    set wide [coalt::block::implied $command $netlist $parts [dict get $circuit wide]]
+    if {$wide ne [dict get $circuit wide]} {
+        dict set circuit wide $wide
+        set parts [coalt::block::resolve $command $netlist $name $instances $wide]
+    }
     if {$placefile ne ""} {
         set rows [coalt::block::placement $command $placefile [dict keys $instances]]
     }
@@ -308,21 +315,52 @@ proc coalt::block::subcircuit {command path name} {
     if {![dict size $instances]} {
         return -code error "$command: $path line $first: subcircuit $name holds no instances"
     }
-    set wide [widenets $command $path $lines $first $last $ports $instances]
+    set wide [widenets $command $path $cards $lines $first $last $ports $instances]
     return [dict create ports $ports instances $instances first $first last $last wide $wide]
 }
 
 # Nets that a comment line "* coalt::block wide NET ..." inside the
 # subcircuit names: they carry a driver's current, and are wired wide_width wide
-proc coalt::block::widenets {command path lines first last ports instances} {
+proc coalt::block::widenets {command path cards lines first last ports instances} {
     set known $ports
     dict for {instance entry} $instances {
         lappend known {*}[dict get $entry nets]
     }
+
+    # a wide line outside every subcircuit would be lost, so it stops the call
+    set inside {}
+    set open ""
+    foreach card $cards {
+        lassign $card number text
+        if {[regexp -nocase {^\.subckt\s} $text]} {
+            set open $number
+        } elseif {[regexp -nocase {^\.ends(\s|$)} $text] && $open ne ""} {
+            lappend inside [list $open $number]
+            set open ""
+        }
+    }
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![regexp {^\s*\*\s*coalt::block\s+wide(\s|;|$)} $line]} {
+            continue
+        }
+        set within 0
+        foreach range $inside {
+            if {$number > [lindex $range 0] && $number < [lindex $range 1]} {
+                set within 1
+            }
+        }
+        if {!$within} {
+            return -code error "$command: $path line $number: \"[string trim $line]\" stands outside\
+                every subcircuit; a wide line belongs between .subckt and .ends"
+        }
+    }
+
     set wide {}
     for {set number [expr {$first + 1}]} {$number < $last} {incr number} {
-        set line [lindex $lines $number-1]
-        if {![regexp {^\s*\*\s*coalt::block\s+(\S+)(.*)$} $line -> word rest]} {
+        set line [string trimright [regsub {;.*} [lindex $lines $number-1] ""]]
+        if {![regexp {^\s*\*\s*coalt::block(?:\s+(\S+)(.*))?$} $line -> word rest]} {
             continue
         }
         if {$word ne "wide" || [catch {llength $rest}] || ![llength $rest]} {
@@ -335,6 +373,28 @@ proc coalt::block::widenets {command path lines first last ports instances} {
             }
             if {$net ni $wide} {
                 lappend wide $net
+            }
+        }
+    }
+    return $wide
+}
+
+# WIDE with the nets that reach a pin at least wide_width wide of a cell
+# from the output folder (the two ends of a DAC's source rail)
+proc coalt::block::implied {command path parts wide} {
+    set least [expr {round([coalt::kit::rule wide_width] * 1000) - 1}]
+    dict for {instance part} $parts {
+        if {[dict get $part kind] ne "cell"} {
+            continue
+        }
+        set cell [dict get $part cell]
+        set where "$command: $path line [dict get $part line]: instance $instance"
+        set pins [dict get [outline $where [file join [coalt::outdir] $cell.mag] [dict get $part ports]] pins]
+        foreach port [dict get $part ports] net [dict get $part nets] {
+            foreach pin [dict get $pins $port] {
+                if {[lindex $pin 4] >= $least && $net ni $wide} {
+                    lappend wide $net
+                }
             }
         }
     }
@@ -1038,6 +1098,7 @@ proc coalt::block::draw_stubs {} {
         set spans {}
         set vertical {}
         set space [expr {round([coalt::kit::rule metal2_space] * 1000)}]
+        set widespace [expr {round([coalt::kit::rule wide_space] * 1000)}]
         for {set k 0} {$k <= $count} {incr k} {
             if {![dict exists $stubs $k]} {
                 continue
@@ -1057,8 +1118,9 @@ proc coalt::block::draw_stubs {} {
                 }
                 foreach other $vertical {
                     lassign $other otherk othernet otherx otherfrom otherto otherdirection otherwidth
+                    set clear [expr {max($stubwidth, $otherwidth) > 2 * $half ? $widespace : $space}]
                     if {$otherk == $k && $othernet ne $net &&
-                            abs($otherx - $x) < ($stubwidth + $otherwidth) / 2 + $space &&
+                            abs($otherx - $x) < ($stubwidth + $otherwidth) / 2 + $clear &&
                             $from < $otherto + 300 && $otherfrom < $to + 300} {
                         return -code error "$command: net $net cannot be routed: its stub at x =\
                             [coalt::layout::um $x] in the channel below row $k crosses the stub of net $othernet"

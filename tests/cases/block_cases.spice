@@ -116,3 +116,14 @@ XC1 A VSS cap_cmim w=7u l=7u m=2
 .subckt cap_no_length A VSS
 XC1 A VSS cap_cmim w=7u
 .ends cap_no_length
+
+* X is named nowhere, and is wide because the mirror's S pins are
+.subckt wide_implied D0 D1 DREF G X VSS
+XA D0 D1 DREF G X VSS lib_interdigit
+XN X G VSS VSS sg13_hv_nmos w=1u l=0.45u
+.ends wide_implied
+
+.subckt wide_comment P Q VSS
+* coalt::block wide P ; the pair's current
+X1 P Q VSS VSS sg13_hv_nmos w=1u l=0.45u
+.ends wide_comment

@@ -436,6 +436,36 @@ test block-capacitor-no-length {a capacitor without l} -body {
     badblock cap_no_length -netlist [file join $cases block_cases.spice]
 } -match glob -result {1 1 {coalt::block: */block_cases.spice line *: instance XC1: cap_cmim needs l}}
 
+test block-wide-implied {a net on wide pins of a placed cell is wide, each of the mirror's two S pins gets its stub} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::mirror lib_interdigit -dev sg13_hv_nmos -w 1 -l 0.5 -ratio {2 2} -ref 1 -pattern interdigit -dummy 1 -ring psub
+    coalt::block wide_implied -netlist [file join $cases block_cases.spice]
+    coalt::outdir ""
+    set path [file join $folder wide_implied.mag]
+    set wide [lmap box [boxes $path via2] {
+        lassign $box x1 y1 x2 y2
+        expr {$x2 - $x1 > 0.5 ? [format %.2f [expr {($x1 + $x2) / 2}]] : [continue]}
+    }]
+
+    # two wide stubs from the mirror's S pins, one from XN's drain, one at the port X
+    set mirror [dict get [coalt::block::outline test [file join $folder lib_interdigit.mag] {S}] pins]
+    set device [dict get [coalt::block::outline test [file join $folder wide_implied_xn.mag] {D}] pins]
+    list [llength $wide] [llength [dict get $mirror S]] [lindex [dict get $device D] 0 4] [pinwidths $path]
+} -result {4 2 1000 {D0 0.20 D1 0.20 DREF 0.20 G 0.20 X 1.00 VSS 0.20}}
+
+test block-wide-comment {a ; comment after the wide nets is not a net} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::block wide_comment -netlist [file join $cases block_cases.spice]
+    coalt::outdir ""
+    pinwidths [file join $folder wide_comment.mag]
+} -result {P 1.00 Q 0.20 VSS 0.20}
+
+test block-wide-outside {a wide line outside every subcircuit stops the call} -body {
+    badblock wide_outside -netlist [file join $cases block_wide_outside.spice]
+} -match glob -result {1 1 {coalt::block: */block_wide_outside.spice line 2: "\* coalt::block wide P" stands outside every subcircuit; a wide line belongs between .subckt and .ends}}
+
 # blocks inside blocks
 
 test block-two-levels {a block of blocks: the child's ports are Metal2 pins on the routing grid, the parent places two and passes the ring check as typed} -body {
