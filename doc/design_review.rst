@@ -14,7 +14,10 @@ driver's own runs are D1 onwards. The review of the schematic channel before its
 M10, and the review of the plan's changes that followed, by a reviewer given only the requirements
 and the change, gave Q1 to Q6. The input followers of OTA2 were reviewed in the same way, given
 only the requirements and that change, with ngspice probes at the corners and crossings, which
-gave O1 to O5.
+gave O1 to O5. The wide nets of coalt::block, the ports of several pins, the MIM capacitors that it
+draws, and the sink sub-block with its DAC rails fed from both ends were reviewed in the same way,
+given only the requirements and that change, with Magic, signoff DRC and LVS probes on a copy,
+which gave W1 to W9.
 No limit of the specification was eased for any finding.
 
 Each row names the test or run that covers it. Where that test or run does not exist yet, the row
@@ -595,3 +598,58 @@ says so, and the part it belongs to stands in signoff/pending.
        a fault is caught. c1_cut and c1_cut_hot stay in as listed misses with their figures.
      - The fault runs of every CI run, and the rows stim_channel:faults:c1_cut and
        stim_channel:faults:c1_cut_hot in signoff/pending.
+   * - W1
+     - medium
+     - A net that is not named wide but meets a wide pin (a mirror's S pins on a cascode node) was
+       narrowed without a message: 1 um stubs ending in a 0.2 um Via2 on a 0.3 um track.
+     - A net on a pin at least 1 um wide of a placed cell is wide, and its transistors are drawn
+       for it.
+     - The test block-wide-implied.
+   * - W2
+     - medium
+     - Routing only the last pin of each port left each DAC's left S pin unconnected, and DRC, LVS
+       (the cell joins its pins inside) and every block test still passed.
+     - A test that counts the wide stubs of a mirror's two S pins.
+     - The test block-wide-implied, which fails when the first pin is dropped (tried once by
+       editing the stub step).
+   * - W3
+     - medium
+     - A wide line placed above its ``.subckt`` was ignored, and the block was drawn narrow.
+     - A wide line outside every subcircuit of the file stops the call with its line.
+     - The test block-wide-outside.
+   * - W4
+     - low
+     - A wide net into a narrow pin that carries current (a DAC's drain pins, sink_bias's VSS) stays
+       narrow without a message.
+     - The library manual (coalt::block, Wide nets) says so. Those pins carry at most 64 uA (the
+       MSB) and their stubs are a few um long.
+     - Not covered by a test.
+   * - W5
+     - low
+     - The stub clearance check used the 0.21 um Metal2 space beside a 1 um stub, where the kit
+       needs 0.24 um. Pins on the 0.48 um grid never come that close today.
+     - The check uses the wide-metal space beside a wide stub.
+     - signoff's DRC of every block.
+   * - W6
+     - low
+     - With VSS wide in the sink, the replica OTAs' tail switches (1 um devices) get 1 um source pins
+       and grow 0.7 um.
+     - None: the area is small, and the library manual says so.
+     - Not covered by a test.
+   * - W7
+     - low
+     - In the sink the two ends of each DAC rail are joined through about 44 um of the 1 um Metal5
+       VSS strap, about 3.8 Ohm, close to the rail's own bus, so a figure with the two pins joined
+       ideally overstates the gain.
+     - The Sink driver document gives signoff's one-ended figure only.
+     - The Source rail section of the Sink driver document.
+   * - W8
+     - low
+     - A ``;`` comment after the wide nets was read as a net.
+     - The wide line is read with its ``;`` comment removed.
+     - The test block-wide-comment.
+   * - W9
+     - low
+     - hold.tcl took the first pin of each port and would lose the others.
+     - hold.tcl stops when a port of c1, s5 or MOP has more than one pin.
+     - The build of the hold cell (make cells).
