@@ -150,36 +150,63 @@ net, and prints the farthest unit. For signoff's extraction, after
    :header-rows: 1
 
    * - extraction
-     - pins seen
      - nearest unit (Ohm)
      - farthest unit (Ohm)
    * - signoff's pex with ``parasitics = "rc"``
-     - right only
      - 24.0
      - 31.6
-   * - Magic's extresist of build/mag/sinkdac.mag with both port labels
-     - both
-     - 22.4
-     - 27.9
 
-Signoff writes one label for each port into the GDS it extracts, so its netlist drives S from the
-right pin alone and gives the upper figure. The lower row came from the same extraction commands
-run on the cell as drawn, where both labels are ports. An ngspice operating point of the same
-resistor network with 1 A into the farthest unit's source (the deck that ``--deck`` writes) gave
-the same 31.6016 Ohm.
+Signoff's netlist drives S from the right pin alone, because the GDS it extracts carries one label
+for each port, and its figures are therefore those of a rail fed from one end, although in the sink
+both pins are wired to VSS. An ngspice operating point of the same resistor network with 1 A into the farthest
+unit's source (the deck that ``--deck`` writes) gave the same 31.6016 Ohm.
 
 About 9 Ohm of every unit's figure is its own Via1, which carries only that unit's current. The
 spread between units comes from the Metal2 tracks, 1.75 Ohm for each row of 3.98 um. Along the bus
 the units of one row differ by 0.26 Ohm.
 
-The error that the rail gives is estimated by hand. A unit whose source sits ΔV above that of the
-reference unit loses gm/I × ΔV of its current. The shared part of the path is at most the spread
-between the farthest and the nearest unit, and at most the DAC's whole current flows in it, so at
-full scale ΔV is at most 124 uA × 7.6 Ohm = 0.94 mV with signoff's figures. At the unit's gm/I of
-6.42 /V at tt and 7.43 /V at ff_cold (Unit sizing of the sink DAC, the table of the chosen unit)
-that is 0.60 % and 0.70 % of a unit. The error adds over the units that a code turns on, and is
-largest for the 16 MSB units at full scale, 16 × 0.70 % = 0.11 LSB. The INL that the rail can give
-is therefore under 0.11 LSB, against the limit of 1 LSB.
+The same script estimates the DNL and INL that the rail gives. Every unit's drain net names its
+group (D0 to D4 for the bits, DREF for the reference unit). For each code, every conducting unit
+and the reference unit drive 4 uA into their sources, the node voltages of the rail are solved with
+the pins at 0 V, and each bit loses gm/I times the mean rise of its sources over the reference
+unit's source. The gate is taken as common to every unit. The 32 DAC currents then give the DNL and
+INL against the end-point line, as benches/linearity.py takes them for the benches. With gm/I of
+6.42 /V at tt (Unit sizing of the sink DAC, the table of the chosen unit)::
+
+    python3 benches/rail_resistance.py build/signoff/stim_channel/netlists/sinkdac.spice --gm-id 6.42
+
+.. list-table::
+   :header-rows: 1
+
+   * - bit
+     - units
+     - source rise over the reference at code 31 (uV)
+     - current error at code 31 (LSB)
+   * - 0
+     - 1
+     - +35.8
+     - −0.00023
+   * - 1
+     - 2
+     - +17.9
+     - −0.00023
+   * - 2
+     - 4
+     - +7.0
+     - −0.00018
+   * - 3
+     - 8
+     - −1.0
+     - +0.00005
+   * - 4
+     - 16
+     - −4.2
+     - +0.00043
+
+Over the 32 codes the estimate is 0.0091 LSB of DNL and 0.0065 LSB of INL, against the limits of
+0.5 LSB and 1 LSB. The source voltages move with the code, because the other units' currents share
+the tracks and the bus. The largest DNL falls at the step from code 27 to 28 and not at the MSB
+transition.
 
 The dac_dc bench at tt, with no mismatch, on the channel's schematic with sinkdac replaced by its
 extraction, from ``signoff sim signoff/extracted_sinkdac.toml dac_dc --corner tt --samples 0 -j 1``
@@ -211,6 +238,13 @@ extraction of a pex run without the rc setting):
      - 8.3
 
 Both DACs give the same figures.
+
+The rail moves the simulated DNL by 0.0105 LSB and the INL by 0.0046 LSB, against 0.0091 LSB and
+0.0065 LSB from the estimate. The two agree within a factor of 1.5. The change of the largest figure
+is not quite the rail's own error, because that error adds at each code to the small nonlinearity
+that the c extraction already shows, with either sign. The estimate also leaves out the body effect,
+which makes it low. The units' bulk B is on VSS, and a rise of the source raises the source-bulk
+voltage as well, so the current falls by (gm + gmb) × ΔV rather than gm × ΔV.
 
 Benches
 -------
