@@ -129,6 +129,27 @@ Full scale is 248.2 uA to 248.4 uA, within 0.2 % of 31 times the 4 uA references
 read from the PSP model's ``vdss`` on the LSB unit, and the MSB and reference units give the same
 figure within 0.2 mV.
 
+Layout
+------
+
+The sink is the sub-block ``sink`` of design/stim_channel/stim_channel.spice, drawn by
+``coalt::block sink -netlist stim_channel.spice -place sink.place``. The placement file puts the two
+DACs in the bottom row and turns the bit switches over onto the channel above them, so that each
+DAC's drain pins and its switches' drains face one channel. The bit switches of the offset DAC and
+the reference replicas' cascodes come next, then MC1 with the replicas' pull-ups, the two replica
+OTAs with their compensation capacitors (each one MIM of 7 um by 7 um, drawn by coalt::block), and
+the block sink_bias on top. VX, O1 and VSS carry the sink's current and are wired 1 um wide (the
+netlist's ``* coalt::block wide`` line), MC1's drain and source and the bit switches' sources among
+them. Each DAC's two S pins are wired to the 1 um Metal5 VSS strap of the channel above the DACs,
+about 44 um of strap apart, or 3.8 Ohm at 0.088 Ohm per square. sink is a cell of signoff's library,
+compared in LVS with the channel's netlist, and passes ``coalt::check ring sink``.
+
+The block is 39315 um2 (``sink.area_um2`` of ``signoff run signoff/stim_channel.toml --only
+drc,lvs,pex``), of which sink_bias takes 10144 um2 and the two DACs 1485 um2 each. With the source
+sub-block's 18451 um2, the two drivers alone are over the 0.05 mm2 of the channel's stretch row for
+area. The Metal4 spines of the 22 ports and of 16 nets that run in more than one channel take 31 um
+of the block's 127 um width.
+
 Source rail
 -----------
 
