@@ -21,6 +21,7 @@ import sys
 
 import numpy
 
+import devices
 import linearity
 
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
@@ -48,24 +49,9 @@ def value(text):
 
 def logical_lines(path):
     try:
-        with open(path) as handle:
-            physical = handle.read().splitlines()
-    except OSError as error:
-        raise RailError(f"cannot read {path}: {error.strerror}") from error
-    except UnicodeDecodeError as error:
-        raise RailError(f"cannot read {path}: not a text file") from error
-    lines = []
-    for number, text in enumerate(physical, 1):
-        text = re.split(r"\s[;$]", text, maxsplit=1)[0].strip()
-        if not text or text[0] == "*":
-            continue
-        if text[0] == "+":
-            if not lines:
-                raise RailError(f"{path}:{number}: continuation line with nothing to continue")
-            lines[-1][1] += " " + text[1:]
-            continue
-        lines.append([number, text])
-    return lines
+        return devices.logical_lines(path)
+    except devices.DeviceError as error:
+        raise RailError(str(error)) from error
 
 
 def on_net(node, net):
