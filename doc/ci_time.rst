@@ -8,9 +8,9 @@ layout will make every bench slower (design review M2 and Q4), so the schematic 
 Whole run on two cores
 ----------------------
 
-The whole ``.ci/run`` of a clean clone of commit 65f2a4e, pinned with ``taskset -c 6,7`` to two
-cores of the eight-core development machine, took 47 min 3 s (2823 s). For its first 26 minutes a
-full signoff run of the same commit ran on the other six cores.
+The whole ``.ci/run`` of a clean clone of commit f73d83e, pinned with ``taskset -c 6,7`` to two
+cores of the eight-core development machine, took 50 min 28 s (3028 s). From its 7th to its 40th
+minute a whole ``.ci/run`` of a later commit ran on the other six cores.
 
 .. list-table::
    :header-rows: 1
@@ -19,17 +19,18 @@ full signoff run of the same commit ran on the other six cores.
      - wall time
    * - the package checks, the sequencer's Icarus bench and flop check, the unit sizing study, the
        cells, the Verilator models, the Tcl and Python tests and the layout checks
-     - 6 min 47 s
-   * - ``signoff run signoff/stim_channel.toml``, in which signoff's report gives 47 s for DRC, 100 s
-       each for extraction and LVS, 1579 s for the spec group and 837 s for the faults
-     - 40 min 16 s
+     - 6 min 48 s
+   * - ``signoff run signoff/stim_channel.toml``, in which signoff's report gives 48 s for DRC, 79 s
+       each for extraction and LVS, 1776 s for the spec group and 843 s for the faults
+     - 43 min 40 s
    * - whole ``.ci/run``
-     - 47 min 3 s
+     - 50 min 28 s
 
-The same run of commit 1a60014, before the saturation benches, the hold_step bench, the cells hold,
-source and lib_nested and five more faults, took 40 min 26 s, and of commit 736aec0, with nothing
-else simulating on the machine, 43 min 8 s. The 35-minute target is not met, and the 60-minute
-budget is.
+The seconds of each bench and fault, summed over its runs by ``python3 benches/solver_counts.py
+build/signoff/stim_channel`` in that clone, are charge 1277, charge_full 932, dac_dc 284, compliance
+268, alarm 241, replica 182, quiescent 85, settle 76, dac_step 60, hold_step 5 and s5_isolation 1,
+and for the faults c1_cut 1227, cascode_cut 522, c1_cut_hot 133, pg_pullup_cut 28 and s5_z_beside_a
+1. The 35-minute target is not met, and the 60-minute budget is.
 
 Solver counts
 -------------
