@@ -221,35 +221,13 @@ proc coalt::block::same {one two} {
     expr {$first(ino) != 0 && $first(dev) == $second(dev) && $first(ino) == $second(ino)}
 }
 
-# cards of a SPICE file, each with the line it starts on
-proc coalt::block::cards {path} {
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    set cards {}
-    set number 0
-    foreach line $lines {
-        incr number
-        set text [string trim [regsub {;.*} $line ""]]
-        if {$text eq "" || [string index $text 0] eq "*"} {
-            continue
-        }
-        if {[string index $text 0] eq "+" && [llength $cards]} {
-            lset cards end 1 "[lindex $cards end 1] [string range $text 1 end]"
-            continue
-        }
-        lappend cards [list $number $text]
-    }
-    return [list $cards $lines]
-}
-
 # the subcircuit NAME of a netlist: its ports, its instances in order, and
 # the first and last line of its text
 proc coalt::block::subcircuit {command path name} {
     if {![file isfile $path] || ![file readable $path]} {
         return -code error "$command: -netlist $path: no such file"
     }
-    lassign [cards $path] cards lines
+    lassign [coalt::spice::cards $path] cards lines
     set start [lsearch -nocase -regexp -index 1 $cards "^\\.subckt\\s+${name}(\\s|$)"]
     if {$start < 0} {
         set held [lmap card [lsearch -all -inline -nocase -regexp -index 1 $cards {^\.subckt\s}] {
@@ -502,7 +480,7 @@ proc coalt::block::cellports {where cell} {
         }
     }
     set path [file join $folder $cell.spice]
-    lassign [cards $path] cards
+    lassign [coalt::spice::cards $path] cards
     set card [lsearch -inline -nocase -regexp -index 1 $cards "^\\.subckt\\s+${cell}(\\s|$)"]
     if {$card eq ""} {
         return -code error "$where is of $cell, and $path holds no subcircuit $cell"
@@ -1305,7 +1283,7 @@ proc coalt::block::build {command name circuit parts geometry rows folder output
 
 # the input's own subcircuit, copied line for line
 proc coalt::block::copy {circuit netlist call path} {
-    lassign [cards $netlist] cards lines
+    lassign [coalt::spice::cards $netlist] cards lines
     set text "* copied by coalt::block from [file tail $netlist]: $call\n"
     foreach line [lrange $lines [dict get $circuit first]-1 [dict get $circuit last]-1] {
         append text $line\n

@@ -166,31 +166,24 @@ proc coalt::check::properties {path} {
 # Units of each group in a coalt subcircuit: every transistor whose gate is
 # not tied to its drain and source, counted by drain
 proc coalt::check::read_subckt {path name} {
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    set inside 0
+    lassign [coalt::spice::cards $path] cards
+    set start [lsearch -nocase -regexp -index 1 $cards "^\\.subckt\\s+${name}(\\s|$)"]
+    if {$start < 0} {
+        return -code error "[file tail $path]: no subcircuit $name"
+    }
     set counts {}
-    set found 0
-    foreach line $lines {
-        if {[regexp -nocase "^\\.subckt\\s+$name\\s" $line]} {
-            set inside 1
-            set found 1
-            continue
+    foreach card [lrange $cards $start+1 end] {
+        set text [lindex $card 1]
+        if {[regexp -nocase {^\.ends} $text]} {
+            break
         }
-        if {[regexp -nocase {^\.ends} $line]} {
-            set inside 0
-        }
-        if {!$inside || ![regexp {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_\S+)} $line -> drain gate source model]} {
+        if {![regexp {^X\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+(sg13_\S+)} $text -> drain gate source model]} {
             continue
         }
         if {$drain eq $gate && $gate eq $source} {
             continue
         }
         dict incr counts $drain
-    }
-    if {!$found} {
-        return -code error "[file tail $path]: no subcircuit $name"
     }
     return $counts
 }
@@ -673,14 +666,12 @@ proc coalt::check::ring_judge {layers devices rails} {
 # subcircuit has no B
 proc coalt::check::rails {name} {
     set path [cellfile $name spice]
-    set channel [open $path]
-    set text [regsub -all {\n\+} [read $channel] " "]
-    close $channel
-    set card [regexp -inline -nocase -line "^\\.subckt\\s+$name\\s+(.*)\$" $text]
-    if {![llength $card]} {
+    lassign [coalt::spice::cards $path] cards
+    set card [lsearch -inline -nocase -regexp -index 1 $cards "^\\.subckt\\s+$name\\s"]
+    if {$card eq ""} {
         return -code error "[file tail $path] holds no subcircuit $name"
     }
-    set ports [lmap port [lindex $card 1] {string toupper $port}]
+    set ports [lmap port [lrange [lindex $card 1] 2 end] {string toupper $port}]
     set properties [properties [cellfile $name mag]]
     set block [expr {[dict exists $properties coalt_command] && [dict get $properties coalt_command] eq "block"}]
     if {!$block && "B" in $ports} {

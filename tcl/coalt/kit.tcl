@@ -121,24 +121,10 @@ proc coalt::kit::models {} {
     return [file join $env(PDK_ROOT) $name libs.tech ngspice models]
 }
 
-# SPICE cards of a model file: comments dropped, continuations joined, lower case
+# SPICE cards of a model file in lower case; ngspice also ends a line at $
 proc coalt::kit::cards {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    set cards {}
-    foreach line [split $text \n] {
-        set line [string trim [regsub {[$;].*} $line ""]]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+" && [llength $cards]} {
-            lset cards end "[lindex $cards end] [string range $line 1 end]"
-            continue
-        }
-        lappend cards [string tolower $line]
-    }
-    return $cards
+    lassign [coalt::spice::cards $path {$;}] cards
+    return [lmap card $cards {string tolower [lindex $card 1]}]
 }
 
 # name=value pairs of a card, with spaces around = allowed

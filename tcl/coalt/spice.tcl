@@ -42,3 +42,27 @@ proc coalt::spice::value {text} {
     }
     return [expr {double($number) * $scale}]
 }
+
+# Cards of a SPICE file, each with the number of the line it starts on, and
+# the file's lines. Comment lines and text after an inline comment character
+# (INLINE, ; by default) are dropped, and + lines are joined to their card.
+proc coalt::spice::cards {path {inline ";"}} {
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set cards {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set text [string trim [regsub "\[$inline\].*" $line ""]]
+        if {$text eq "" || [string index $text 0] eq "*"} {
+            continue
+        }
+        if {[string index $text 0] eq "+" && [llength $cards]} {
+            lset cards end 1 "[lindex $cards end 1] [string range $text 1 end]"
+            continue
+        }
+        lappend cards [list $number $text]
+    }
+    return [list $cards $lines]
+}
