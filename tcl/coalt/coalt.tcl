@@ -8,7 +8,7 @@ namespace eval coalt {
     variable outdir ""
 }
 
-foreach part {kit options layout spice place mirror device pair tgate capbank block check} {
+foreach part {kit options layout spice draw place mirror device pair tgate capbank block check} {
     source [file join $coalt::library $part.tcl]
 }
 unset part

@@ -102,48 +102,17 @@ proc coalt::unit::draw {frame device x y drain {gateindex 0}} {
     coalt::layout::patch via1 $track $middle $via
 }
 
-# A tap ring of the device's tap type around a box, or only its top side
-# when SIDES is "top". Returns the outer box of what was drawn.
-proc coalt::unit::ring {device box sides} {
-    lassign $box left bottom right top
-    set width [coalt::kit::rule tap_width]
-    set outer [list [expr {$left - $width}] [expr {$bottom - $width}] \
-        [expr {$right + $width}] [expr {$top + $width}]]
-    lassign $outer l b r t
-    set bars [list [list $l $top $r $t]]
-    if {$sides eq "all"} {
-        lappend bars [list $l $b $r $bottom] [list $l $b $left $t] [list $right $b $r $t]
-    } else {
-        set outer [list $l $bottom $r $t]
-    }
-    foreach bar $bars {
-        lassign $bar x1 y1 x2 y2
-        coalt::layout::rect [dict get $device tap] $x1 $y1 $x2 $y2
-        coalt::layout::rect [dict get $device tapcontact] \
-            [expr {$x1 + 0.10}] [expr {$y1 + 0.10}] [expr {$x2 - 0.10}] [expr {$y2 - 0.10}]
-        coalt::layout::rect metal1 \
-            [expr {$x1 + 0.02}] [expr {$y1 + 0.02}] [expr {$x2 - 0.02}] [expr {$y2 - 0.02}]
-    }
-    return $outer
-}
-
 proc coalt::mirror {name args} {
     set command coalt::mirror
-    set call [concat [list $command $name] $args]
-    coalt::options::cellname $command $name
-    set options [coalt::options::parse $command {
+    lassign [coalt::draw::begin $command $name $args {
         -dev "" -w "" -l "" -ratio "" -ref 1 -pattern centroid -dummy 1 -ring ""
-    } {-dev -w -l -ratio} $args]
+    } {-dev -w -l -ratio}] call options
     dict with options {}
 
     # checks, all before anything is drawn
     set device [coalt::kit::device $command ${-dev}]
-    set w [coalt::options::length $command -w ${-w} [dict get $device wmin] \
-        "kit's minimum width"]
-    set w [coalt::options::length $command -w $w $coalt::kit::unit_wmin \
-        "smallest unit width (one contact and its enclosure)"]
-    set l [coalt::options::length $command -l ${-l} [dict get $device lmin] \
-        "kit's minimum length"]
+    set w [coalt::draw::unit_width $command -w ${-w} $device]
+    set l [coalt::draw::length $command ${-l} $device]
     if {![llength ${-ratio}]} {
         return -code error "$command: -ratio needs at least one unit count"
     }
@@ -163,11 +132,7 @@ proc coalt::mirror {name args} {
         set pattern interdigit
     }
     set dummy [coalt::options::count $command -dummy ${-dummy} 0]
-    set ring ${-ring}
-    if {$ring eq ""} {
-        set ring [dict get $device ring]
-    }
-    coalt::options::oneof $command -ring $ring [list [dict get $device ring] none]
+    set ring [coalt::draw::ring_option $command $device ${-ring}]
 
     set drains [lmap group $groups {lindex $group 0}]
     set gates [lmap drain $drains {list $drain G}]
@@ -234,188 +199,154 @@ proc coalt::unit::array {name call dev w l rows columns places dummy ring ports 
     lassign [pitch $w $l [llength $nets] [llength $gatenets]] xpitch ypitch
     set allrows [expr {$rows + 2 * $dummy}]
     set allcolumns [expr {$columns + 2 * $dummy}]
+    coalt::draw::rules wide widespace pinpitch half grid via buswidth buspitch margin
 
-    # the lower left of the well, ring or array sits at 0 0; without a ring the
-    # tap bar still reaches one tap width left of the array
-    if {$ring ne "none"} {
-        set xmargin [expr {[coalt::kit::rule ring_clearance] + [coalt::kit::rule tap_width]}]
-        set ymargin $xmargin
-    } else {
-        set xmargin [coalt::kit::rule tap_width]
-        set ymargin 0.0
-    }
-    if {[dict get $device polarity] eq "p"} {
-        set xmargin [expr {$xmargin + [coalt::kit::rule nwell_margin]}]
-        set ymargin [expr {$ymargin + [coalt::kit::rule nwell_margin]}]
-    }
-    set x0 [coalt::kit::snap [expr {$xmargin - [dict get $frame xmin]}]]
-    set y0 [coalt::kit::snap $ymargin]
-
-    # the left S pin stands over the first source track or clear of every
-    # track, and the array moves right until it does
-    set wide [coalt::kit::rule wide_width]
-    set widespace [coalt::kit::rule wide_space]
-    set pinpitch [coalt::kit::rule pin_pitch]
-    set half [expr {[coalt::kit::rule metal2_width] / 2.0}]
-    set grid [coalt::kit::rule grid]
-    set first {}
-    for {set c 0} {$c < min(2, $allcolumns)} {incr c} {
-        set active [expr {$c >= $dummy && $c < $dummy + $columns}]
-        foreach net $nets offset [dict get $frame tracks] {
-            if {$active || $net eq "S"} {
-                lappend first $net [expr {$c * $xpitch + $offset}]
-            }
-        }
-        if {$active} {
-            foreach offset [dict get $frame gatetracks] {
-                lappend first G [expr {$c * $xpitch + $offset}]
-            }
-        }
-    }
-    while {[set leftpin [leftpin $x0 $first $wide $widespace $half $pinpitch]] eq ""} {
-        set x0 [coalt::kit::snap [expr {$x0 + $grid}]]
-    }
-
-    coalt::layout::reset
-    set lines {}
-    set tracks {}
-    set model $dev
-    set body body
-    set size "w=[coalt::spice::number $w]u l=[coalt::spice::number $l]u ng=1"
-
-    for {set r 0} {$r < $allrows} {incr r} {
-        for {set c 0} {$c < $allcolumns} {incr c} {
-            set x [expr {$x0 + $c * $xpitch}]
-            set y [expr {$y0 + $r * $ypitch}]
-            set place [list [expr {$r - $dummy}] [expr {$c - $dummy}]]
-            if {[dict exists $places $place]} {
-                set net [dict get $places $place]
-                set gate [dict get [concat {*}$gates] $net]
-                coalt::unit::draw $frame $device $x $y [lsearch $nets $net] [lsearch $gatenets $gate]
-                lappend lines "XA${r}_$c $net $gate S $body $model $size"
-            } else {
-                coalt::unit::draw $frame $device $x $y ""
-                lappend lines "XD${r}_$c S S S $body $model $size"
-            }
-        }
-    }
-
-    # vertical tracks: all nets over active columns, the source alone over dummy columns
-    for {set c 0} {$c < $allcolumns} {incr c} {
-        set x [expr {$x0 + $c * $xpitch}]
-        set active [expr {$c >= $dummy && $c < $dummy + $columns}]
-        foreach net $nets trackx [dict get $frame tracks] {
-            if {$active || $net eq "S"} {
-                dict lappend tracks $net [expr {$x + $trackx}]
-            }
-        }
-        if {$active} {
-            foreach gate $gatenets trackx [dict get $frame gatetracks] {
-                dict lappend tracks $gate [expr {$x + $trackx}]
-            }
-        }
-    }
+    # the steps below run in this frame and share its variables
+    origin
+    draw_units
+    collect_tracks
 
     set array [list [expr {$x0 + [dict get $frame xmin]}] $y0 \
         [expr {$x0 + ($allcolumns - 1) * $xpitch + [dict get $frame xmax]}] \
         [expr {$y0 + ($allrows - 1) * $ypitch + [dict get $frame height]}]]
-    set clearance [coalt::kit::rule ring_clearance]
-    lassign $array left bottom right top
-    if {$ring ne "none"} {
-        set inner [list [expr {$left - $clearance}] [expr {$bottom - $clearance}] \
-            [expr {$right + $clearance}] [expr {$top + $clearance}]]
-        set outer [coalt::unit::ring $device $inner all]
-    } else {
-        # no ring: one tap bar above the array still ties the body
-        set inner [list $left $bottom $right [expr {$top + $clearance}]]
-        set outer [coalt::unit::ring $device $inner top]
-    }
+    lassign [coalt::draw::ring $device $array $ring] outer tapbar tapend
     lappend lines "XTAP $body B [dict get $device tapdevice]"
-    set tapbar [expr {[lindex $outer 3] - [coalt::kit::rule tap_width] / 2.0}]
-    set tapend [expr {[lindex $outer 2] - 0.02}]
-    if {[dict get $device polarity] eq "p"} {
-        set well [coalt::kit::rule nwell_margin]
-        lassign $outer left bottom right top
-        set outer [list [expr {$left - $well}] [expr {$bottom - $well}] \
-            [expr {$right + $well}] [expr {$top + $well}]]
-        coalt::layout::rect nwell {*}$outer
-    }
 
-    # buses over the array, one Metal3 line per net, and Metal2 pins above.
-    # The source bus is wide and has a pin at each end, and the right one keeps
-    # the wide spacing to the pins beside it.
-    set bustop [expr {[lindex $outer 3] + [coalt::kit::rule pin_margin]}]
-    set busnets [concat S $gatenets $drains]
-    set firstpin [expr {ceil(([lindex $outer 2] + [coalt::kit::rule pin_margin]) / $pinpitch)}]
-    set width [coalt::kit::rule bus_width]
-    set gap [expr {[coalt::kit::rule bus_pitch] - $width}]
-    set via [coalt::kit::rule via]
-    set apart [expr {int(ceil(($wide / 2.0 + $widespace + $half) / $pinpitch - 1e-9))}]
-    set trackbottom $y0
-    set pins {}
-    set slot $firstpin
-    foreach net $ports {
-        if {$net eq "S"} {
-            set slot [expr {$slot + $apart - 1}]
-        }
-        dict set pins $net [coalt::kit::snap [expr {$slot * $pinpitch}]]
-        set slot [expr {$slot + ($net eq "S" ? $apart : 1)}]
-    }
-    set top [expr {$bustop + [llength $busnets] * [coalt::kit::rule bus_pitch] + $wide - $width + \
-        [coalt::kit::rule pin_margin]}]
-    foreach net $busnets {
-        set xs [dict get $tracks $net]
-        set pin [dict get $pins $net]
-        if {$net eq "S"} {
-            set y [expr {$bustop + $wide / 2.0}]
-            set bustop [expr {$bustop + $wide + $gap}]
-            set reach [expr {$wide / 2.0 - 0.05}]
-            foreach x $xs {
-                coalt::layout::rect metal2 [expr {$x - $half}] $trackbottom [expr {$x + $half}] [expr {$y + $wide / 2.0}]
-                coalt::layout::rect via2 [expr {$x - $via / 2.0}] [expr {$y - $reach}] [expr {$x + $via / 2.0}] [expr {$y + $reach}]
-            }
-            coalt::layout::rect metal3 [expr {$leftpin - $wide / 2.0}] [expr {$y - $wide / 2.0}] \
-                [expr {$pin + $wide / 2.0}] [expr {$y + $wide / 2.0}]
-            foreach x [list $leftpin $pin] {
-                coalt::layout::rect via2 [expr {$x - $reach}] [expr {$y - $reach}] [expr {$x + $reach}] [expr {$y + $reach}]
-                coalt::layout::rect metal2 [expr {$x - $wide / 2.0}] [expr {$y - $wide / 2.0}] [expr {$x + $wide / 2.0}] $top
-            }
-            continue
-        }
-        set y [expr {$bustop + $width / 2.0}]
-        set bustop [expr {$bustop + [coalt::kit::rule bus_pitch]}]
-        foreach x $xs {
-            coalt::layout::rect metal2 [expr {$x - $half}] $trackbottom [expr {$x + $half}] [expr {$y + 0.15}]
-            coalt::layout::patch via2 $x $y $via
-        }
-        coalt::layout::rect metal3 [expr {min(0.0 + [lindex $xs 0], $pin) - 0.15}] [expr {$y - $width / 2.0}] \
-            [expr {$pin + 0.15}] [expr {$y + $width / 2.0}]
-        coalt::layout::patch via2 $pin $y $via
-        coalt::layout::rect metal2 [expr {$pin - $half}] [expr {$y - 0.15}] [expr {$pin + $half}] $top
-    }
-
-    # body pin, from the top side of the ring
-    set pin [dict get $pins B]
-    coalt::layout::rect metal1 $tapend [expr {$tapbar - 0.13}] [expr {$pin + 0.15}] [expr {$tapbar + 0.13}]
-    coalt::layout::patch via1 $pin $tapbar $via
-    coalt::layout::rect metal2 [expr {$pin - $half}] [expr {$tapbar - 0.15}] [expr {$pin + $half}] $top
-
-    set index 1
-    foreach net $ports {
-        set x [dict get $pins $net]
-        if {$net eq "S"} {
-            foreach x [list $leftpin $x] {
-                coalt::layout::pin S metal2 $index [expr {$x - $wide / 2.0}] [expr {$top - 0.2}] \
-                    [expr {$x + $wide / 2.0}] $top
-            }
-        } else {
-            coalt::layout::pin $net metal2 $index [expr {$x - $half}] [expr {$top - 0.2}] [expr {$x + $half}] $top
-        }
-        incr index
-    }
-
-    set folder [coalt::outdir]
-    coalt::layout::write $name $folder [dict merge $properties [dict create \
+    draw_buses
+    coalt::draw::body_pin [dict get $pins B] $tapbar $top $tapend
+    coalt::draw::ports $ports [dict replace $pins S [list $leftpin [dict get $pins S]]] $top \
+        [dict create S $wide]
+    coalt::draw::save $name $call $ports $lines [dict merge $properties [dict create \
         coalt_device $dev coalt_grid "$allrows $allcolumns $dummy"]]
-    coalt::spice::write $name $folder $call $ports $lines
+}
+
+# a step of coalt::unit::array: the array's origin, and the left S pin; runs in array's frame
+proc coalt::unit::origin {} {
+    uplevel 1 {
+        # the lower left of the well, ring or array sits at 0 0; without a ring the
+        # tap bar still reaches one tap width left of the array
+        lassign [coalt::draw::margins $device $ring] xmargin ymargin
+        set x0 [coalt::kit::snap [expr {$xmargin - [dict get $frame xmin]}]]
+        set y0 [coalt::kit::snap $ymargin]
+
+        # the left S pin stands over the first source track or clear of every
+        # track, and the array moves right until it does
+        set first {}
+        for {set c 0} {$c < min(2, $allcolumns)} {incr c} {
+            set active [expr {$c >= $dummy && $c < $dummy + $columns}]
+            foreach net $nets offset [dict get $frame tracks] {
+                if {$active || $net eq "S"} {
+                    lappend first $net [expr {$c * $xpitch + $offset}]
+                }
+            }
+            if {$active} {
+                foreach offset [dict get $frame gatetracks] {
+                    lappend first G [expr {$c * $xpitch + $offset}]
+                }
+            }
+        }
+        while {[set leftpin [leftpin $x0 $first $wide $widespace $half $pinpitch]] eq ""} {
+            set x0 [coalt::kit::snap [expr {$x0 + $grid}]]
+        }
+    }
+}
+
+# a step of coalt::unit::array: every unit and dummy, and its subcircuit line; runs in array's frame
+proc coalt::unit::draw_units {} {
+    uplevel 1 {
+        coalt::layout::reset
+        set lines {}
+        set model $dev
+        set body body
+        set size "w=[coalt::spice::number $w]u l=[coalt::spice::number $l]u ng=1"
+
+        for {set r 0} {$r < $allrows} {incr r} {
+            for {set c 0} {$c < $allcolumns} {incr c} {
+                set x [expr {$x0 + $c * $xpitch}]
+                set y [expr {$y0 + $r * $ypitch}]
+                set place [list [expr {$r - $dummy}] [expr {$c - $dummy}]]
+                if {[dict exists $places $place]} {
+                    set net [dict get $places $place]
+                    set gate [dict get [concat {*}$gates] $net]
+                    coalt::unit::draw $frame $device $x $y [lsearch $nets $net] [lsearch $gatenets $gate]
+                    lappend lines "XA${r}_$c $net $gate S $body $model $size"
+                } else {
+                    coalt::unit::draw $frame $device $x $y ""
+                    lappend lines "XD${r}_$c S S S $body $model $size"
+                }
+            }
+        }
+    }
+}
+
+# a step of coalt::unit::array: the x of every vertical track by net, all nets
+# over active columns and the source alone over dummy columns; runs in array's frame
+proc coalt::unit::collect_tracks {} {
+    uplevel 1 {
+        set tracks {}
+        for {set c 0} {$c < $allcolumns} {incr c} {
+            set x [expr {$x0 + $c * $xpitch}]
+            set active [expr {$c >= $dummy && $c < $dummy + $columns}]
+            foreach net $nets trackx [dict get $frame tracks] {
+                if {$active || $net eq "S"} {
+                    dict lappend tracks $net [expr {$x + $trackx}]
+                }
+            }
+            if {$active} {
+                foreach gate $gatenets trackx [dict get $frame gatetracks] {
+                    dict lappend tracks $gate [expr {$x + $trackx}]
+                }
+            }
+        }
+    }
+}
+
+# a step of coalt::unit::array: the Metal3 buses over the array, one per net,
+# and their Metal2 pins above; runs in array's frame
+proc coalt::unit::draw_buses {} {
+    uplevel 1 {
+        # The source bus is wide and has a pin at each end, and the right one
+        # keeps the wide spacing to the pins beside it.
+        set bustop [expr {[lindex $outer 3] + $margin}]
+        set busnets [concat S $gatenets $drains]
+        set firstpin [expr {ceil(([lindex $outer 2] + $margin) / $pinpitch)}]
+        set gap [expr {$buspitch - $buswidth}]
+        set apart [expr {int(ceil(($wide / 2.0 + $widespace + $half) / $pinpitch - 1e-9))}]
+        set pins {}
+        set slot $firstpin
+        foreach net $ports {
+            if {$net eq "S"} {
+                set slot [expr {$slot + $apart - 1}]
+            }
+            dict set pins $net [coalt::kit::snap [expr {$slot * $pinpitch}]]
+            set slot [expr {$slot + ($net eq "S" ? $apart : 1)}]
+        }
+        set top [expr {$bustop + [llength $busnets] * $buspitch + $wide - $buswidth + $margin}]
+        foreach net $busnets {
+            set xs [dict get $tracks $net]
+            set pin [dict get $pins $net]
+            if {$net eq "S"} {
+                set y [expr {$bustop + $wide / 2.0}]
+                set bustop [expr {$bustop + $wide + $gap}]
+                set reach [expr {$wide / 2.0 - 0.05}]
+                foreach x $xs {
+                    coalt::draw::riser $x $y0 [expr {$y + $wide / 2.0}]
+                    coalt::layout::rect via2 [expr {$x - $via / 2.0}] [expr {$y - $reach}] [expr {$x + $via / 2.0}] [expr {$y + $reach}]
+                }
+                coalt::layout::rect metal3 [expr {$leftpin - $wide / 2.0}] [expr {$y - $wide / 2.0}] \
+                    [expr {$pin + $wide / 2.0}] [expr {$y + $wide / 2.0}]
+                foreach x [list $leftpin $pin] {
+                    coalt::layout::rect via2 [expr {$x - $reach}] [expr {$y - $reach}] [expr {$x + $reach}] [expr {$y + $reach}]
+                    coalt::draw::riser $x [expr {$y - $wide / 2.0}] $top $wide
+                }
+                continue
+            }
+            set y [expr {$bustop + $buswidth / 2.0}]
+            set bustop [expr {$bustop + $buspitch}]
+            foreach x $xs {
+                coalt::draw::track $x $y0 $y
+            }
+            coalt::draw::bus $xs $pin $y $top
+        }
+    }
 }

@@ -2,19 +2,16 @@ namespace eval coalt::pair {}
 
 proc coalt::pair {name args} {
     set command coalt::pair
-    set call [concat [list $command $name] $args]
-    coalt::options::cellname $command $name
-    set options [coalt::options::parse $command {
+    lassign [coalt::draw::begin $command $name $args {
         -dev "" -w "" -l "" -nf 2 -pattern abba -dummy 1 -ring ""
-    } {-dev -w -l} $args]
+    } {-dev -w -l}] call options
     dict with options {}
 
     # checks, all before anything is drawn
     set device [coalt::kit::device $command ${-dev}]
     set w [coalt::options::length $command -w ${-w} [dict get $device wmin] \
         "kit's minimum width"]
-    set l [coalt::options::length $command -l ${-l} [dict get $device lmin] \
-        "kit's minimum length"]
+    set l [coalt::draw::length $command ${-l} $device]
     set units [coalt::options::count $command -nf ${-nf} 1]
     set unit [coalt::options::pieces $command $w $units unit]
     set pattern [coalt::options::oneof $command -pattern ${-pattern} {abba abab centroid}]
@@ -23,11 +20,7 @@ proc coalt::pair {name args} {
             two units of each half"
     }
     set dummy [coalt::options::count $command -dummy ${-dummy} 0]
-    set ring ${-ring}
-    if {$ring eq ""} {
-        set ring [dict get $device ring]
-    }
-    coalt::options::oneof $command -ring $ring [list [dict get $device ring] none]
+    set ring [coalt::draw::ring_option $command $device ${-ring}]
 
     set rows 1
     set order [coalt::pair::order $pattern $units]
