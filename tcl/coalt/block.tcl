@@ -11,9 +11,7 @@ namespace eval coalt::block {
 
 proc coalt::block {name args} {
     set command coalt::block
-    set call [concat [list $command $name] $args]
-    coalt::options::cellname $command $name
-    set options [coalt::options::parse $command {-netlist "" -place ""} {-netlist} $args]
+    lassign [coalt::draw::begin $command $name $args {-netlist "" -place ""} {-netlist}] call options
     set netlist [dict get $options -netlist]
     set placefile [dict get $options -place]
 
@@ -620,8 +618,22 @@ proc coalt::block::resistor {cell model w l} {
             return -code error "$option=${value}u must be at least 0.5 um and on the kit's 0.005 um grid"
         }
     }
+    resistor_generate $device $model $w $l $folder
+    set terminals [resistor_terminals $device $model $folder]
+    resistor_extblock $device $model $folder [dict get $terminals poly]
 
-    # the kit's generator; bar 0 keeps the end contacts square (CntB.h1)
+    coalt::layout::reset
+    coalt::layout::use $device XR 1 0 0 0 1 [dict get $terminals shift]
+    set ports [dict get $resistors $model]
+    lassign [resistor_wires $terminals] pins top
+    coalt::draw::ports $ports $pins $top
+    return [coalt::draw::save $cell "coalt::block resistor $model w=${w}u l=${l}u" $ports \
+        [list "XR [join $ports] $model w=[coalt::spice::number $w]u l=[coalt::spice::number $l]u"] \
+        [dict create coalt_command block coalt_device $model]]
+}
+
+# the kit's generator draws the resistor; bar 0 keeps the end contacts square (CntB.h1)
+proc coalt::block::resistor_generate {device model w l folder} {
     magic::load coalt_scratch -silent
     if {$device in [magic::cellname list allcells]} {
         magic::cellname delete $device
@@ -636,13 +648,18 @@ proc coalt::block::resistor {cell model w l} {
     magic::property gencell $model
     magic::property parameters $values
     savehere $device $folder
+}
 
-    # terminals at the two ends on the device's axis, the guard ring tied at
-    # the ring's top bar, which mirrors the bottom bar that carries the B label
-    set channel [open [file join $folder $device.mag]]
+# Terminals of the generated resistor in um, with the shift in nm that puts
+# its lower edge at y = 0: the two ends on the device's axis, and the guard
+# ring tied at its top bar, which mirrors the bottom bar that carries the B
+# label. The box of its poly in nm is kept for the EXTBlock.
+proc coalt::block::resistor_terminals {device model folder} {
+    set path [file join $folder $device.mag]
+    set channel [open $path]
     set text [read $channel]
     close $channel
-    lassign [coalt::layout::header [file join $folder $device.mag]] unit
+    lassign [coalt::layout::header $path] unit
     set labels {}
     foreach {-> x y name} [regexp -all -inline -line {^rlabel \S+ (-?\d+) (-?\d+) \S+ \S+ \d+ (\S+)$} $text] {
         dict set labels $name [list [expr {round($x * $unit)}] [expr {round($y * $unit)}]]
@@ -652,12 +669,17 @@ proc coalt::block::resistor {cell model w l} {
             return -code error "the kit's $model has no terminal $name"
         }
     }
-    set ring {}
-    foreach {-> a b c d} [regexp -all -inline -line {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} \
-            [lindex [regexp -inline {<< psubdiff >>\n(?:rect[^\n]*\n)+} $text] 0]] {
-        set ring [coalt::layout::grow $ring [lmap value [list $a $b $c $d] {expr {round($value * $unit)}}]]
+    set boxes {}
+    foreach layer {psubdiff poly} {
+        set box {}
+        foreach {-> a b c d} [regexp -all -inline -line {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} \
+                [lindex [regexp -inline "<< $layer >>\n(?:rect\[^\n\]*\n)+" $text] 0]] {
+            set box [coalt::layout::grow $box [lmap value [list $a $b $c $d] {expr {round($value * $unit)}}]]
+        }
+        dict set boxes $layer $box
     }
-    lassign [lindex [coalt::layout::header [file join $folder $device.mag]] 2] left bottom
+    set ring [dict get $boxes psubdiff]
+    lassign [lindex [coalt::layout::header $path] 2] left bottom
     set shift [expr {10 * int(ceil(-$bottom * $unit / 10.0))}]
     lassign [dict get $labels R1] x1 y1
     lassign [dict get $labels R2] x2 y2
@@ -665,20 +687,16 @@ proc coalt::block::resistor {cell model w l} {
     if {$x1 != 0 || $x2 != 0} {
         return -code error "the kit's $model is not centred on its axis"
     }
-    set y1 [expr {($y1 + $shift) / 1000.0}]
-    set y2 [expr {($y2 + $shift) / 1000.0}]
-    set bar [expr {(-$yb + $shift) / 1000.0}]
-    set outer [expr {[lindex $ring 2] / 1000.0}]
-    set ringtop [expr {([lindex $ring 3] + $shift) / 1000.0}]
+    return [dict create shift $shift \
+        y1 [expr {($y1 + $shift) / 1000.0}] y2 [expr {($y2 + $shift) / 1000.0}] \
+        bar [expr {(-$yb + $shift) / 1000.0}] outer [expr {[lindex $ring 2] / 1000.0}] \
+        ringtop [expr {([lindex $ring 3] + $shift) / 1000.0}] poly [dict get $boxes poly]]
+}
 
-    # Magic writes no EXTBlock over the resistor (the kit's DRC and LVS need
-    # it), so the drawn device goes out as GDS with its EXTBlock added, and comes
-    # back read-only so that Magic writes those GDS shapes unchanged
-    set poly {}
-    foreach {-> a b c d} [regexp -all -inline -line {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)$} \
-            [lindex [regexp -inline {<< poly >>\n(?:rect[^\n]*\n)+} $text] 0]] {
-        set poly [coalt::layout::grow $poly [lmap value [list $a $b $c $d] {expr {round($value * $unit)}}]]
-    }
+# Magic writes no EXTBlock over the resistor (the kit's DRC and LVS need
+# it), so the drawn device goes out as GDS with its EXTBlock added, and comes
+# back read-only so that Magic writes those GDS shapes unchanged
+proc coalt::block::resistor_extblock {device model folder poly} {
     lassign $poly a b c d
     set grow 180
     set gds [file join $folder $device.gds]
@@ -695,53 +713,38 @@ proc coalt::block::resistor {cell model w l} {
         return -code error "cannot read back the GDS of the kit's $model: $message"
     }
     savehere $device $folder
+}
 
-    coalt::layout::reset
-    coalt::layout::use $device XR 1 0 0 0 1 $shift
-    set pitch [coalt::kit::rule pin_pitch]
-    set half [expr {[coalt::kit::rule metal2_width] / 2.0}]
-    set via [coalt::kit::rule via]
-    set top [expr {$ringtop + [coalt::kit::rule pin_margin]}]
-    set pins [dict create PLUS 0.0 B $pitch MINUS [expr {3 * $pitch}]]
-
-    coalt::layout::rect metal2 -$half [expr {$y1 - 0.15}] $half $top
+# Metal2 from the resistor's ends and its ring up to the top edge; returns
+# the x of each pin and the top edge
+proc coalt::block::resistor_wires {terminals} {
+    dict with terminals {}
+    coalt::draw::rules pinpitch half margin
+    set top [expr {$ringtop + $margin}]
+    set pins [dict create PLUS 0.0 B $pinpitch MINUS [expr {3 * $pinpitch}]]
+    coalt::draw::riser 0.0 [expr {$y1 - 0.15}] $top
 
     # the pad reaches the ring's outer edge, so it leaves no notch beside the corner
     set pad [dict get $pins B]
     coalt::layout::rect metal1 [expr {$pad - 0.16}] [expr {$bar - 0.13}] [expr {$outer - 0.07}] [expr {$bar + 0.13}]
-    coalt::layout::patch via1 $pad $bar $via
-    coalt::layout::rect metal2 [expr {$pad - $half}] [expr {$bar - 0.15}] [expr {$pad + $half}] $top
+    coalt::draw::body_pin $pad $bar $top
 
     set pin [dict get $pins MINUS]
     coalt::layout::rect metal2 -$half [expr {$y2 - $half}] [expr {$pin + $half}] [expr {$y2 + $half}]
-    coalt::layout::rect metal2 [expr {$pin - $half}] [expr {$y2 - $half}] [expr {$pin + $half}] $top
-
-    set ports [dict get $resistors $model]
-    set index 1
-    foreach port $ports {
-        set x [dict get $pins $port]
-        coalt::layout::pin $port metal2 $index [expr {$x - $half}] [expr {$top - 0.2}] [expr {$x + $half}] $top
-        incr index
-    }
-    coalt::layout::write $cell $folder [dict create coalt_command block coalt_device $model]
-    coalt::spice::write $cell $folder "coalt::block resistor $model w=${w}u l=${l}u" $ports \
-        [list "XR [join $ports] $model w=[coalt::spice::number $w]u l=[coalt::spice::number $l]u"]
-    return $cell
+    coalt::draw::riser $pin [expr {$y2 - $half}] $top
+    return [list $pins $top]
 }
 
 # A kit MIM capacitor as a cell of one MIM, with both plates brought down to
 # Metal2 pins on the top edge
 proc coalt::block::capacitor {cell model w l} {
-    set folder [coalt::outdir]
     set plate [coalt::kit::mim_rule plate]
     set frame [coalt::capbank::frame $w $l]
     set bridge [coalt::kit::mim_rule topmetal_width]
     set pad [coalt::kit::mim_rule topvia_pad]
     set reach [expr {[coalt::kit::mim_rule topvia_cut] / 2.0 + [coalt::kit::mim_rule topvia_enclosure]}]
     set metalpad [coalt::kit::mim_rule metal_pad]
-    set via [coalt::kit::rule via]
-    set pitch [coalt::kit::rule pin_pitch]
-    set half [expr {[coalt::kit::rule metal2_width] / 2.0}]
+    coalt::draw::rules via pinpitch half margin
 
     # the plates, as in a capacitor bank
     coalt::layout::reset
@@ -752,7 +755,7 @@ proc coalt::block::capacitor {cell model w l} {
     coalt::layout::rect mimcc $plate $plate [expr {$plate + $w}] $ymim
 
     # MINUS from a Metal5 tab at the right end of the bottom plate
-    set xminus [coalt::kit::snap [expr {$pitch * floor(($right - $metalpad / 2.0) / $pitch + 1e-9)}]]
+    set xminus [coalt::kit::snap [expr {$pinpitch * floor(($right - $metalpad / 2.0) / $pinpitch + 1e-9)}]]
     set y [expr {$ymim + [coalt::kit::mim_rule stack_offset]}]
     coalt::layout::rect metal5 [expr {$xminus - $metalpad / 2.0}] [expr {$ymim + $plate / 2.0}] \
         [expr {$xminus + $metalpad / 2.0}] [expr {$y + $metalpad / 2.0}]
@@ -762,8 +765,8 @@ proc coalt::block::capacitor {cell model w l} {
     # Metal5 island left of MINUS, since a tab narrower than the frame leaves a
     # step that Magic counts under TM1.a. The island keeps the spacing that
     # Magic's deck asks of a TopVia1 from the Vmim.
-    set xplus [coalt::kit::snap [expr {min($pitch * ceil(($plate - $frame + $bridge / 2.0) / $pitch - 1e-9),
-        $xminus - 2 * $pitch)}]]
+    set xplus [coalt::kit::snap [expr {min($pinpitch * ceil(($plate - $frame + $bridge / 2.0) / $pinpitch - 1e-9),
+        $xminus - 2 * $pinpitch)}]]
     set yplus [coalt::kit::snap [expr {$ymim + [coalt::kit::mim_rule topvia_mim] + $pad / 2.0}]]
     coalt::layout::rect metal6 [expr {min($plate - $frame, $xplus - $bridge / 2.0)}] [expr {$plate - $frame}] \
         [expr {max($plate + $w + $frame, $xplus + $bridge / 2.0)}] [expr {$yplus + $reach}]
@@ -771,20 +774,15 @@ proc coalt::block::capacitor {cell model w l} {
     coalt::layout::patch via5 $xplus $yplus $pad
     coalt::capbank::stack $xplus $yplus $via $metalpad
 
-    set top [expr {[lindex [coalt::layout::bbox] 3] / 1000.0 + [coalt::kit::rule pin_margin]}]
+    set top [expr {[lindex [coalt::layout::bbox] 3] / 1000.0 + $margin}]
     set ports [dict get $coalt::kit::capacitors $model terminals]
-    set index 1
-    foreach port $ports x [list $xplus $xminus] from [list $yplus $y] {
-        coalt::layout::rect metal2 [expr {$x - $half}] $from [expr {$x + $half}] $top
-        coalt::layout::pin $port metal2 $index [expr {$x - $half}] [expr {$top - 0.2}] [expr {$x + $half}] $top
-        incr index
-    }
+    coalt::draw::riser $xplus $yplus $top
+    coalt::draw::riser $xminus $y $top
+    coalt::draw::ports $ports [dict create [lindex $ports 0] $xplus [lindex $ports 1] $xminus] $top
 
     set value "w=[coalt::spice::number $w]u l=[coalt::spice::number $l]u"
-    coalt::layout::write $cell $folder [dict create coalt_command block coalt_device $model]
-    coalt::spice::write $cell $folder "coalt::block capacitor $model $value" $ports \
-        [list "XC [join $ports] $model $value"]
-    return $cell
+    return [coalt::draw::save $cell "coalt::block capacitor $model $value" $ports \
+        [list "XC [join $ports] $model $value"] [dict create coalt_command block coalt_device $model]]
 }
 
 # Save a cell under its own name in FOLDER. Saved by path, Magic would rename
@@ -1216,7 +1214,8 @@ proc coalt::block::draw_spines {} {
         # each port comes down from its spine to a Metal2 pin at the top edge, on
         # the routing grid, as a library cell's pins are, so that a parent block
         # reaches it the same way; a wide net's pin is as wide as its wires
-        set index 1
+        set pins {}
+        set pinwidths {}
         foreach net $ports {
             set x [expr {[dict get $spines $net] / 1000.0}]
             set y [expr {($blocktop + $margin / 2) / 1000.0}]
@@ -1227,11 +1226,11 @@ proc coalt::block::draw_spines {} {
             coalt::layout::patch via3 $x $y $cut
             coalt::layout::rect metal3 [expr {$x - $side}] [expr {$y - $reach}] [expr {$x + $side}] [expr {$y + $reach}]
             coalt::layout::patch via2 $x $y $cut
-            coalt::layout::rect metal2 [expr {$x - $side}] [expr {$y - $reach}] [expr {$x + $side}] [expr {$top / 1000.0}]
-            coalt::layout::pin $net metal2 $index [expr {$x - $side}] [expr {($top - 200) / 1000.0}] \
-                [expr {$x + $side}] [expr {$top / 1000.0}]
-            incr index
+            coalt::draw::riser $x [expr {$y - $reach}] [expr {$top / 1000.0}] [expr {$pinwidth / 1000.0}]
+            dict set pins $net $x
+            dict set pinwidths $net [expr {$pinwidth / 1000.0}]
         }
+        coalt::draw::ports $ports $pins [expr {$top / 1000.0}] $pinwidths
     }
 }
 
