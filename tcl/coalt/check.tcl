@@ -220,10 +220,26 @@ proc coalt::check::place {pitches device} {
 # Findings of the centroid check on extracted DEVICES against the subcircuit's
 # unit COUNTS. STEP is the routing grid in um.
 proc coalt::check::centroid_judge {devices counts step} {
-    set findings {}
+    set source [common_source $devices]
+    if {$source eq ""} {
+        return [list [list "no active units, only dummies"] ""]
+    }
+    set pitches [grid $devices]
+    lassign [group_units $devices $counts $source $pitches] findings units occupied
+    lassign [centroid_offsets $units $pitches $step] offsets worst
+    lappend findings {*}$offsets {*}[symmetry $units] {*}[unit_counts $units $counts]
+    foreach group [lsort [dict keys $units]] {
+        lappend findings {*}[surrounded $group [dict get $units $group] $occupied]
+    }
 
-    # failing a group name, the common source is the diffusion net that most
-    # active units share
+    lassign $worst excess group offset tolerance
+    set summary " (worst group $group, [um $offset] um from the centre, tolerance [um $tolerance] um)"
+    return [list $findings $summary]
+}
+
+# failing a group name, the common source is the diffusion net that most
+# active units share; "" when there are only dummies
+proc coalt::check::common_source {devices} {
     set shared {}
     foreach device $devices {
         lassign [dict get $device terminals] first second
@@ -235,13 +251,15 @@ proc coalt::check::centroid_judge {devices counts step} {
         }
     }
     if {![dict size $shared]} {
-        return [list [list "no active units, only dummies"] ""]
+        return ""
     }
-    set source [lindex [lsort -stride 2 -index 1 -integer -decreasing $shared] 0]
+    return [lindex [lsort -stride 2 -index 1 -integer -decreasing $shared] 0]
+}
 
-    set pitches [grid $devices]
-    lassign [dict get $pitches x] x0 xpitch
-    lassign [dict get $pitches y] y0 ypitch
+# The active units by group, each as row, column, x and y, the places that
+# hold a unit or a dummy, and a finding for each device off the grid
+proc coalt::check::group_units {devices counts source pitches} {
+    set findings {}
     set occupied {}
     set units {}
     foreach device $devices {
@@ -267,8 +285,14 @@ proc coalt::check::centroid_judge {devices counts step} {
         }
         dict lappend units $group [list {*}$place $x $y]
     }
+    return [list $findings $units $occupied]
+}
 
-    # array centre and extent over the active units
+# Findings of each group's centroid against the centre of the active units,
+# and the group furthest over its best offset as {excess group offset tolerance}
+proc coalt::check::centroid_offsets {units pitches step} {
+    set xpitch [lindex [dict get $pitches x] 1]
+    set ypitch [lindex [dict get $pitches y] 1]
     set all [concat {*}[dict values $units]]
     set rows [lsort -integer -unique [lmap unit $all {lindex $unit 0}]]
     set columns [lsort -integer -unique [lmap unit $all {lindex $unit 1}]]
@@ -279,6 +303,7 @@ proc coalt::check::centroid_judge {devices counts step} {
     set evenx [expr {([lindex $columns end] - [lindex $columns 0] + 1) % 2 == 0}]
     set eveny [expr {([lindex $rows end] - [lindex $rows 0] + 1) % 2 == 0}]
 
+    set findings {}
     set worst ""
     foreach group [lsort [dict keys $units]] {
         set members [dict get $units $group]
@@ -306,10 +331,15 @@ proc coalt::check::centroid_judge {devices counts step} {
             set worst [list $excess $group $offset $tolerance]
         }
     }
+    return [list $findings $worst]
+}
 
-    # point symmetry through the array centre: a unit whose mirror image
-    # belongs to another group counts, and only the odd unit of an odd group
-    # may do so
+# Point symmetry through the array centre: a unit whose mirror image belongs
+# to another group counts, and only the odd unit of an odd group may do so
+proc coalt::check::symmetry {units} {
+    set all [concat {*}[dict values $units]]
+    set rows [lsort -integer -unique [lmap unit $all {lindex $unit 0}]]
+    set columns [lsort -integer -unique [lmap unit $all {lindex $unit 1}]]
     set owner {}
     dict for {group members} $units {
         foreach unit $members {
@@ -318,6 +348,7 @@ proc coalt::check::centroid_judge {devices counts step} {
     }
     set rowsum [expr {[lindex $rows 0] + [lindex $rows end]}]
     set columnsum [expr {[lindex $columns 0] + [lindex $columns end]}]
+    set findings {}
     foreach group [lsort [dict keys $units]] {
         set members [dict get $units $group]
         set crossed 0
@@ -334,8 +365,12 @@ proc coalt::check::centroid_judge {devices counts step} {
                 centre belongs to another group, over the $allowed allowed"
         }
     }
+    return $findings
+}
 
-    # unit counts against the subcircuit
+# unit counts by group against the subcircuit
+proc coalt::check::unit_counts {units counts} {
+    set findings {}
     foreach group [lsort -unique [concat [dict keys $units] [dict keys $counts]]] {
         set drawn [expr {[dict exists $units $group] ? [llength [dict get $units $group]] : 0}]
         set listed [expr {[dict exists $counts $group] ? [dict get $counts $group] : 0}]
@@ -343,14 +378,7 @@ proc coalt::check::centroid_judge {devices counts step} {
             lappend findings "$group has $drawn units drawn and $listed in the subcircuit"
         }
     }
-
-    foreach group [lsort [dict keys $units]] {
-        lappend findings {*}[surrounded $group [dict get $units $group] $occupied]
-    }
-
-    lassign $worst excess group offset tolerance
-    set summary " (worst group $group, [um $offset] um from the centre, tolerance [um $tolerance] um)"
-    return [list $findings $summary]
+    return $findings
 }
 
 # every active unit needs a unit or a dummy on all eight sides; UNITS are
