@@ -596,7 +596,7 @@ Instances
 ~~~~~~~~~
 
 Every line between ``.subckt`` and ``.ends`` must be an X instance: its nets, then a device or cell
-name, then ``key=value`` parameters. Comment lines and ``+`` continuations are read as in SPICE.
+name, then ``key=value`` parameters. The netlist is read as described in Reading SPICE.
 
 .. list-table:: What each instance is drawn as
    :header-rows: 1
@@ -851,6 +851,15 @@ other devices.
 ``make check-layout`` runs the centroid check on every built array and pair whose pattern is meant
 to be common-centroid, the neighbour check on every cell drawn with dummies, and the ring check, as
 typed, on every built cell.
+
+Reading SPICE
+-------------
+
+Every SPICE file that coalt reads is read by one card reader: a block's netlist, the subcircuit of
+a cell that a block places, the subcircuit that ``coalt::check`` reads beside a cell, and the
+kit's MIM model files. A line that begins with ``*`` is a comment, text after ``;`` is dropped, and
+a line that begins with ``+`` continues the card above it, also across comment lines. In the kit's
+model files ``$`` also starts an inline comment, as in ngspice.
 
 coalt::outdir
 -------------
