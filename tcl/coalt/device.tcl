@@ -18,7 +18,7 @@ proc coalt::device {name args} {
     set wide [coalt::options::subset $command -wide ${-wide} {D S}]
 
     coalt::draw::rules contact enclosure spacing endcap via metalend buswidth buspitch half viaend \
-        tap pinpitch margin
+        pinpitch margin
     set pad [expr {$contact + 2 * $metalend}]
     set pitch [expr {$l + 2 * $spacing + $contact}]
     set length [expr {2 * $enclosure + $contact + $fingers * $pitch}]

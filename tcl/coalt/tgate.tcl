@@ -16,7 +16,7 @@ proc coalt::tgate {name args} {
     set widths [coalt::tgate::widths $command $options $dummy]
     set device [coalt::kit::device $command sg13_hv_pmos]
     set l [coalt::draw::length $command ${-l} $device]
-    coalt::draw::rules clearance tap well via half pinpitch buspitch buswidth margin
+    coalt::draw::rules clearance tap well via pinpitch buspitch buswidth margin
 
     # Pass device and dummy sit side by side in one row. Z is the lower strap
     # of every diffusion and leaves downwards to a bus under both rings; A is
