@@ -383,7 +383,6 @@ proc coalt::block::implied {command path parts wide} {
 # Equal devices share one cell, named after the first instance.
 proc coalt::block::resolve {command path name instances {wide {}}} {
     variable resistors
-    variable parameters
     set parts {}
     set shared {}
     dict for {instance entry} $instances {
@@ -418,42 +417,13 @@ proc coalt::block::resolve {command path name instances {wide {}}} {
             continue
         }
 
-        # sizes in um, rounded on the kit grid
-        set sizes {}
-        foreach key [dict keys $values] {
-            if {$key ni [dict get $parameters $kind]} {
-                return -code error "$where: $model takes [join [dict get $parameters $kind] {, }],\
-                    not $key"
-            }
-        }
-        foreach key {w l} {
-            if {![dict exists $values $key]} {
-                return -code error "$where: $model needs $key"
-            }
-            if {[catch {coalt::spice::value [dict get $values $key]} value]} {
-                return -code error "$where: $key=[dict get $values $key] is not a SPICE number"
-            }
-            dict set sizes $key [coalt::spice::number [expr {$value * 1e6}]]
-        }
+        set sizes [sizes $where $kind $model $values]
         set widened {}
         if {$kind eq "transistor"} {
-            set fingers [expr {[dict exists $values ng] ? [dict get $values ng] : 1}]
-            dict set sizes ng $fingers
             foreach port {D S} net [lmap index {0 2} {lindex $nets $index}] {
                 if {$net in $wide} {
                     lappend widened $port
                 }
-            }
-        }
-
-        # the MIM limits are held on the sides as written, before rounding
-        if {$kind eq "capacitor"} {
-            set sides [lmap key {w l} {
-                set side [format %.6f [expr {[coalt::spice::value [dict get $values $key]] * 1e6}]]
-                string trimright [string trimright $side 0] .
-            }]
-            if {[catch {coalt::capbank::limits {*}$sides [dict get $coalt::kit::capacitors $model]} message]} {
-                return -code error "$where: w=[dict get $values w] l=[dict get $values l]: $message"
             }
         }
         dict set part wide $widened
@@ -466,6 +436,41 @@ proc coalt::block::resolve {command path name instances {wide {}}} {
         dict set parts $instance $part
     }
     return $parts
+}
+
+# sizes of a kit device in um, rounded on the kit grid, with ng for a
+# transistor; a capacitor's sides are held to the MIM limits as written
+proc coalt::block::sizes {where kind model values} {
+    variable parameters
+    foreach key [dict keys $values] {
+        if {$key ni [dict get $parameters $kind]} {
+            return -code error "$where: $model takes [join [dict get $parameters $kind] {, }],\
+                not $key"
+        }
+    }
+    set sizes {}
+    foreach key {w l} {
+        if {![dict exists $values $key]} {
+            return -code error "$where: $model needs $key"
+        }
+        if {[catch {coalt::spice::value [dict get $values $key]} value]} {
+            return -code error "$where: $key=[dict get $values $key] is not a SPICE number"
+        }
+        dict set sizes $key [coalt::spice::number [expr {$value * 1e6}]]
+    }
+    if {$kind eq "transistor"} {
+        dict set sizes ng [expr {[dict exists $values ng] ? [dict get $values ng] : 1}]
+    }
+    if {$kind eq "capacitor"} {
+        set sides [lmap key {w l} {
+            set side [format %.6f [expr {[coalt::spice::value [dict get $values $key]] * 1e6}]]
+            string trimright [string trimright $side 0] .
+        }]
+        if {[catch {coalt::capbank::limits {*}$sides [dict get $coalt::kit::capacitors $model]} message]} {
+            return -code error "$where: w=[dict get $values w] l=[dict get $values l]: $message"
+        }
+    }
+    return $sizes
 }
 
 # ports of a cell in the output folder, from its subcircuit
