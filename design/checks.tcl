@@ -44,6 +44,7 @@ foreach {check cell} {
     ring hold
     ring source
     ring sink
+    ring monitor
     ring sink_bias
     ring lib_btied
     ring lib_nested

@@ -69,8 +69,8 @@ chain to the output.
      - two inverters from LN
      - 2 um and 1 um by 0.45 um
 
-CMP2's pair is drawn in the channel netlist from single devices. It has no library cell yet, so its
-A B B A order is only that of the netlist until the channel is laid out.
+CMP2's pair is four single devices in the channel netlist and has no library cell. Its A B B A
+order is held in the monitor's layout (see Layout).
 
 CMP1 runs only while CAT is high and CMP2 only while ANO is high. A series switch opens each tail
 outside its phase, and small switches hold the first-stage output (KA low, LA high) and the
@@ -396,6 +396,102 @@ tests/python/test_quiescent.py runs the deck's measurement block on tests/cases/
 where 10 uA flows throughout, 200 uA more in SMP and in the gaps after SMP and CAT, and 1 mA in CAT
 and ANO, which must not count. The hand sum is 24.0 uA. A case without an SHT source must print no
 idd_ua.
+
+Layout
+------
+
+The monitor is the sub-block ``monitor`` of design/stim_channel/stim_channel.spice, drawn by
+``coalt::block monitor -netlist stim_channel.spice -place monitor.place``. It has four rows. The two
+lower rows hold CMP1 with the VBN follower and face one channel, and the two upper rows hold CMP2
+with the VBP follower and face the next. Every inner net of a comparator, its reference included,
+is therefore wired in one channel, and only the 16 ports need Metal4 spines.
+
+CMP1's pair cmp1_in stands at the left end of the second row with its load mirror ``XK4``, ``XK5``
+beside it. Its pins are at its right end, above the tail ``XK1``, ``XK2`` and the followers ``XVN1``,
+``XVN2`` in the row below. The pair's two S pins are 1 um wide, so the block wires SK 1 um wide and
+draws ``XK2``'s drain wide.
+
+CMP2's pair ``XL3`` to ``XL6`` is placed in the third row in the netlist's order, O2, VBP, VBP, O2.
+The four are one cell in one orientation at a pitch of 7.68 um, so the centroids of the two halves
+coincide. ``XL2`` and ``XL11``, both 2 um by 4 um NMOS, stand on either side at the same 2.3 um gap.
+The block draws no dummies, so the two outer devices have a different neighbour than the two inner
+ones. Each device sits inside its own tap ring, and the next cell is beyond that ring and the 2 um
+gap between cells. LVS accepts the four in any order, so tests/python/test_monitor_layout.py reads the
+drawn monitor and fails when the halves' centroids are more than 0.48 um apart, when the devices
+differ in cell or orientation, or when they are not on one row. signoff's fault monitor_pair_apart
+places the halves side by side (O2, O2, VBP, VBP), which LVS passes and the test fails.
+
+monitor is a cell of signoff's library, compared in LVS with the channel's netlist, and passes
+``coalt::check ring monitor`` (52 transistors, the units and dummies of cmp1_in included). The
+neighbour rule is judged on cmp1_in, which the block places unchanged, by ``coalt::check neighbours
+cmp1_in`` (4 active units and 14 dummies). On a block the neighbour check cannot run. It reads
+Magic's extraction of the top cell, which holds no devices of its own, and fails with ``cannot
+run``.
+
+The block is 98.55 um by 96.52 um, 9538.7 um2 (``monitor.area_um2`` of ``signoff run
+signoff/stim_channel.toml --only drc,lvs,pex -j 2``). The same run's extraction holds 588.3 fF of
+wiring capacitance.
+
+Alarm after extraction
+~~~~~~~~~~~~~~~~~~~~~~
+
+signoff/extracted_monitor.toml, a configuration run by hand outside CI, puts the extracted monitor
+in place of its subcircuit in the channel's schematic. signoff takes a subcircuit from the file of
+the cell that instantiates it before it looks at other cells, and the channel's netlist holds
+monitor itself. The configuration therefore reads a copy of the channel's netlist without that
+subcircuit::
+
+    signoff extract signoff/stim_channel.toml monitor
+    sed '/^\.subckt monitor /,/^\.ends monitor/d' design/stim_channel/stim_channel.spice > build/extracted/stim_channel_without_monitor.spice
+    signoff sim signoff/extracted_monitor.toml alarm --samples 0 --corner tt,ss_hot -j 2 --out build/signoff/extracted_monitor
+
+The schematic's figures are from ``signoff sim signoff/stim_channel.toml alarm --schematic --samples
+0 --corner tt,ss_hot -j 2 --out build/signoff/alarm_schematic``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - monitor
+     - O1 − VBN at 8 kOhm (mV)
+     - O1 − VBN at 12 kOhm (mV)
+     - VBP − O2 at 8 kOhm (mV)
+     - VBP − O2 at 12 kOhm (mV)
+     - flags at 3, 8 and 12 kOhm
+   * - tt
+     - schematic
+     - 712.69
+     - −588.84
+     - 744.92
+     - −966.21
+     - 0, 0, 1
+   * - tt
+     - extracted
+     - 712.69
+     - −588.84
+     - 744.94
+     - −966.19
+     - 0, 0, 1
+   * - ss, 85 °C, wcs
+     - schematic
+     - 640.17
+     - −622.58
+     - 679.81
+     - −985.95
+     - 0, 0, 1
+   * - ss, 85 °C, wcs
+     - extracted
+     - 640.17
+     - −622.58
+     - 679.83
+     - −985.95
+     - 0, 0, 1
+
+The flags are those of both phases, from the latch and from the comparators alike. The margins are
+read 1 us before each phase ends, where the wiring capacitance no longer matters, and move by at
+most 0.02 mV. Read from the raw files of the same runs, the outputs at 12 kOhm cross half the supply
+0.11 us after their phase starts with the extracted monitor, against 0.07 us to 0.08 us with the
+schematic, well inside the 2 us blanking time. The other three corners were not run.
 
 Benches
 -------

@@ -30,6 +30,10 @@ coalt::block sink_bias -netlist [file join [file dirname [info script]] sink_bia
 # the source sub-block of the channel, from the channel's own netlist
 coalt::block source -netlist [file join [file dirname [info script]] stim_channel.spice]
 
+# the compliance monitor, each comparator in two rows with its reference
+coalt::block monitor -netlist [file join [file dirname [info script]] stim_channel.spice] \
+    -place [file join [file dirname [info script]] monitor.place]
+
 # the sink sub-block, from the channel's own netlist, its DACs at the bottom
 coalt::block sink -netlist [file join [file dirname [info script]] stim_channel.spice] \
     -place [file join [file dirname [info script]] sink.place]
