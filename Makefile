@@ -9,9 +9,9 @@ MAG := $(BUILD)/mag
 export TCLLIBPATH := $(CURDIR)/tcl
 
 LIBRARY := $(wildcard tcl/coalt/*.tcl)
-CELLS := sinkdac cmp1_in mc1 scn ota1_in s5 s5_bare c1 lib_pmirror lib_interdigit lib_row lib_m00 lib_m24 lib_m32 lib_m33 lib_m30 lib_m39 hold sink_bias source sink lib_btied lib_nested lib_wide lib_pwide lib_cap
+CELLS := sinkdac cmp1_in mc1 scn ota1_in s5 s5_bare c1 lib_pmirror lib_interdigit lib_row lib_m00 lib_m24 lib_m32 lib_m33 lib_m30 lib_m39 hold sink_bias source switches sink lib_btied lib_nested lib_wide lib_pwide lib_cap
 SCRIPTS := design/stim_channel/cells.tcl design/library/cells.tcl
-NETLISTS := design/stim_channel/hold.tcl design/stim_channel/stim_channel.spice design/stim_channel/sink_bias.spice design/stim_channel/sink.place design/library/lib_btied.spice design/library/lib_btied.place design/library/lib_nested.spice design/library/lib_cap.spice
+NETLISTS := design/stim_channel/hold.tcl design/stim_channel/stim_channel.spice design/stim_channel/sink_bias.spice design/stim_channel/sink.place design/stim_channel/switches.place design/library/lib_btied.spice design/library/lib_btied.place design/library/lib_nested.spice design/library/lib_cap.spice
 SIZES := $(BUILD)/sizes.tcl
 STUDY := tcl/study/sigma.tcl tcl/study/unit_sigma.tcl
 

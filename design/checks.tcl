@@ -43,6 +43,7 @@ foreach {check cell} {
     ring c1
     ring hold
     ring source
+    ring switches
     ring sink
     ring sink_bias
     ring lib_btied

@@ -262,6 +262,8 @@ simulation, and charge's 40 samples a quarter. Both follow the time grid of the 
 clock edge, which stays (Measured levers, design review D1). The extracted channel adds 12 to 16 %
 per time point with C-only extraction and about 40 % with "rc" on sinkdac (design review M2 and M8),
 so the two-core run is expected to pass 60 minutes with the layout unless the switches are drawn
-with fewer, wider fingers or the full-timing bench gets a grid that holds its figures. The replica
+with fewer, wider fingers or the full-timing bench gets a grid that holds its figures. The switches
+are now drawn in fingers of 20 um, 67 transistors where 114 were (Source driver, Switches
+sub-block), and the run with the extracted channel has not been timed. The replica
 bench is to be replaced by a closed-loop response on the extracted channel (design review M9), so
 its six AC sweeps were not shortened.

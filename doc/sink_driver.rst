@@ -150,6 +150,9 @@ sub-block's 18451 um2, the two drivers alone are over the 0.05 mm2 of the channe
 area. The Metal4 spines of the 22 ports and of 16 nets that run in more than one channel take 31 um
 of the block's 127 um width.
 
+The sink's switches SC and SRH are drawn in the sub-block switches, in fingers of 20 um (Source
+driver, Switches sub-block).
+
 Source rail
 -----------
 

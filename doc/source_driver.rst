@@ -617,6 +617,111 @@ of single mismatch samples moved by up to 0.0135 percentage points (sample 12, 0
 tt (0.116 % to 0.128 %) and compliance_anodic by 0.0004 percentage points, because the solver orders
 the equations differently.
 
+Switches sub-block
+------------------
+
+The switches, the dumps and the control inverters but SG's are the sub-block ``switches`` of
+design/stim_channel/stim_channel.spice, drawn by ``coalt::block switches -netlist stim_channel.spice
+-place switches.place``. O1, O2, AE and RE carry the drivers' current, as do VDD and VSS through SRH
+and SRL, and all six are wired 1 um wide (the netlist's ``* coalt::block wide`` line).
+
+The switches that carry 248 uA take the two upper rows and face the channel between them, one row
+below the port pins: SC, SRH, DN and the shorting PMOS from below, and SA, SRL, SS and DP turned
+over from above. SA and SC sit at the right ends of their rows, next to the spines, with SRL and SRH
+beside them. The spines stand in the order of the subcircuit's ports, and O1 and O2 follow RE there,
+so the six wide nets have the six spines nearest the rows. The inverters fill the two lower rows,
+their NMOS devices and the shorting NMOS below and their PMOS devices turned over onto the same
+channel, which then needs one VSS strap and one VDD strap instead of two of each. switches is a cell
+of signoff's library, compared in LVS with the channel's netlist, and passes ``coalt::check ring
+switches``. The block is 11237 um2 (``switches.area_um2`` of ``signoff run signoff/stim_channel.toml
+--only drc,lvs,pex``).
+
+Every finger is a device of its own in the extracted netlist, so the wide switches are drawn in
+fingers of 20 um, with W and L as in the Switches table. SSN, DP, SHAN and SHRN are single fingers of
+10 um and the inverters keep their fingers. The extracted switches holds 67 transistors, where the
+earlier fingers give 114. The library cell scn, SC's NMOS at the channel's size, follows with three
+fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - fingers before
+     - fingers now
+   * - SAP
+     - 30 of 10 um
+     - 15 of 20 um
+   * - SAN
+     - 10 of 10 um
+     - 5 of 20 um
+   * - SCP, SRH
+     - 16 of 10 um
+     - 8 of 20 um
+   * - SCN, SRL
+     - 6 of 10 um
+     - 3 of 20 um
+   * - SSP
+     - 4 of 10 um
+     - 2 of 20 um
+   * - SHAP, SHRP, DN
+     - 2 of 10 um
+     - 1 of 20 um
+
+The rows that depend on the switches were run on the schematic before and after the change,
+``signoff sim signoff/stim_channel.toml compliance charge --schematic --samples 0 -j 2``, which runs
+the charge bench at tt only, and ``signoff sim signoff/stim_channel.toml charge --schematic --corner
+CORNER --samples 0 -j 2`` at the other four corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cath_err_pct before
+     - after
+     - an_err_pct before
+     - after
+     - charge mismatch_pct before
+     - after
+   * - tt
+     - 0.12783
+     - 0.11895
+     - 0.001532
+     - 0.0015723
+     - 0.027175
+     - 0.027215
+   * - ss_hot
+     - 0.08734
+     - 0.087262
+     - 0.021047
+     - 0.021007
+     - 0.020241
+     - 0.020241
+   * - ff_cold
+     - 0.16899
+     - 0.16633
+     - 0.004515
+     - 0.004636
+     - 0.023061
+     - 0.023222
+   * - sf
+     - 0.12319
+     - 0.12329
+     - 0.0014513
+     - 0.001532
+     - 0.027417
+     - 0.027417
+   * - fs
+     - 0.1234
+     - 0.12064
+     - 0.0018142
+     - 0.0015723
+     - 0.0279
+     - 0.028384
+
+Every change is below 0.009 percentage points in compliance and 0.0005 percentage points in charge,
+inside the solver's spread seen when the netlist was split into sub-blocks (Layout), so every switch
+keeps its new fingers. MC2's least gate voltage (``pg_min_v``, row pg_floor) stayed at 0.834 V at tt.
+
 Hold step
 ---------
 

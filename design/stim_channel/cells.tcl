@@ -11,7 +11,7 @@ coalt::pair cmp1_in -dev sg13_hv_pmos -w 8 -l 1 -pattern abba -ring nwell
 
 # single devices at the channel's sizes: the sink cascode MC1, the cathodic switch SC's NMOS, an OTA1 input device
 coalt::device mc1 -dev sg13_hv_nmos -w 200 -l 2 -nf 20
-coalt::device scn -dev sg13_hv_nmos -w 60 -l 0.45 -nf 6
+coalt::device scn -dev sg13_hv_nmos -w 60 -l 0.45 -nf 3
 coalt::device ota1_in -dev sg13_hv_pmos -w 4 -l 2 -nf 1
 
 # hold switch S5 as typed in the requirements, and the same switch without dummies for the injection bench
@@ -29,6 +29,10 @@ coalt::block sink_bias -netlist [file join [file dirname [info script]] sink_bia
 
 # the source sub-block of the channel, from the channel's own netlist
 coalt::block source -netlist [file join [file dirname [info script]] stim_channel.spice]
+
+# the switches sub-block, the current-carrying switches in one channel under the ports
+coalt::block switches -netlist [file join [file dirname [info script]] stim_channel.spice] \
+    -place [file join [file dirname [info script]] switches.place]
 
 # the sink sub-block, from the channel's own netlist, its DACs at the bottom
 coalt::block sink -netlist [file join [file dirname [info script]] stim_channel.spice] \

@@ -104,30 +104,36 @@ XIG2 SGB SG VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 .ends source
 
 * the switches of the four phases, the dumps, and the control inverters but SG's
-.subckt switches VDD VSS AE RE VSH EN SMP CAT ANO SHT DN DP ANOB CATB ENB O1 O2
+.subckt switches VDD VSS AE RE O1 O2 VSH EN SMP CAT ANO SHT DN DP ANOB CATB ENB
+* the drivers' current runs through O1, O2, AE and RE, and through VDD and VSS in SRH and SRL
+* coalt::block wide O1 O2 AE RE VDD VSS
+
+* fingers of 20 um where the width allows, because every finger is a device of its own in the
+* extracted netlist
+
 * cathodic switches: O1 to AE, RE to VDD
-XSCN O1 CAT AE VSS sg13_hv_nmos w=60u l=0.45u ng=6
-XSCP O1 CATB AE VDD sg13_hv_pmos w=160u l=0.45u ng=16
-XSRH RE CATB VDD VDD sg13_hv_pmos w=160u l=0.45u ng=16
+XSCN O1 CAT AE VSS sg13_hv_nmos w=60u l=0.45u ng=3
+XSCP O1 CATB AE VDD sg13_hv_pmos w=160u l=0.45u ng=8
+XSRH RE CATB VDD VDD sg13_hv_pmos w=160u l=0.45u ng=8
 
 * sampling: O1 to O2. The NMOS half follows SMP through two inverters, so DN closes before SS
 * opens and O1 never floats at the end of sampling
 XSSN O1 SMPD O2 VSS sg13_hv_nmos w=10u l=0.45u ng=1
-XSSP O1 SMPB O2 VDD sg13_hv_pmos w=40u l=0.45u ng=4
+XSSP O1 SMPB O2 VDD sg13_hv_pmos w=40u l=0.45u ng=2
 
 * anodic switches: O2 to AE, RE to VSS
-XSAN O2 ANO AE VSS sg13_hv_nmos w=100u l=0.45u ng=10
-XSAP O2 ANOB AE VDD sg13_hv_pmos w=300u l=0.45u ng=30
-XSRL RE ANO VSS VSS sg13_hv_nmos w=60u l=0.45u ng=6
+XSAN O2 ANO AE VSS sg13_hv_nmos w=100u l=0.45u ng=5
+XSAP O2 ANOB AE VDD sg13_hv_pmos w=300u l=0.45u ng=15
+XSRL RE ANO VSS VSS sg13_hv_nmos w=60u l=0.45u ng=3
 
 * shorting: AE and RE to VSH
 XSHAN AE SHT VSH VSS sg13_hv_nmos w=10u l=0.45u ng=1
-XSHAP AE SHTB VSH VDD sg13_hv_pmos w=20u l=0.45u ng=2
+XSHAP AE SHTB VSH VDD sg13_hv_pmos w=20u l=0.45u ng=1
 XSHRN RE SHT VSH VSS sg13_hv_nmos w=10u l=0.45u ng=1
-XSHRP RE SHTB VSH VDD sg13_hv_pmos w=20u l=0.45u ng=2
+XSHRP RE SHTB VSH VDD sg13_hv_pmos w=20u l=0.45u ng=1
 
 * dumps between phases: O1 to VDD, O2 to VSS
-XDN O1 DNB VDD VDD sg13_hv_pmos w=20u l=0.45u ng=2
+XDN O1 DNB VDD VDD sg13_hv_pmos w=20u l=0.45u ng=1
 XDP O2 DP VSS VSS sg13_hv_nmos w=10u l=0.45u ng=1
 
 * control inverters
@@ -201,6 +207,6 @@ XL16 CMPA LM VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1
 XSINK VDD VSS IREF_THR IREF_OFF IBIAS THR0 THR1 THR2 THR3 THR4 OFF0 OFF1 OFF2 OFF3 OFF4 EN BN BP
 + ENB NG O1 VREFP sink
 XSOURCE VDD VSS EN SG BN CATB O2 PG VREFP source
-XSWITCHES VDD VSS AE RE VSH EN SMP CAT ANO SHT DN DP ANOB CATB ENB O1 O2 switches
+XSWITCHES VDD VSS AE RE O1 O2 VSH EN SMP CAT ANO SHT DN DP ANOB CATB ENB switches
 XMONITOR VDD VSS EN CAT ANO CMPC CMPA ANOB BN BP CATB ENB NG O1 O2 PG monitor
 .ends stim_channel

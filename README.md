@@ -72,9 +72,10 @@ and lib_btied (two NMOS mirrors with their sources and bodies on one rail) from 
 Both pass DRC, LVS and extraction in signoff and the ring check, as do lib_nested, a block with
 lib_btied as an instance, and lib_cap, an NMOS with three kit MIM capacitors, two of them of one
 size. The channel's netlist is four sub-blocks (sink, source, switches and
-monitor); of these the sink and the source are drawn and signed off, with the row hold_step on the
-source's extraction. Their nets that carry the drivers' current are wired 1 um wide, and each DAC's
-1 um source rail leaves sinkdac at both ends. The channel itself is not laid out.
+monitor); of these the sink, the source and the switches are drawn and signed off, with the row
+hold_step on the source's extraction. Their nets that carry the drivers' current are wired 1 um wide,
+and each DAC's 1 um source rail leaves sinkdac at both ends. The wide switches are drawn in fingers
+of 20 um, so the extracted switches hold 67 transistors. The channel itself is not laid out.
 S5's sizes come from a study of its leakage against its charge injection, run by `make s5-sizing`
 outside CI (see S5 hold switch). coalt::tgate takes the hold port Z out at the cell's lower edge and
 A at its upper edge, and signoff holds the extracted s5's feedthrough from A to Z in the row
