@@ -43,9 +43,12 @@ foreach {check cell} {
     ring c1
     ring hold
     ring source
+    neighbours source
     ring switches
     ring sink
+    neighbours sink
     ring monitor
+    neighbours monitor
     ring sink_bias
     ring lib_btied
     ring lib_nested

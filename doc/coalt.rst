@@ -836,7 +836,10 @@ A ``row`` array fails this check, because its groups are not interleaved.
 places around every other unit must hold a unit or a dummy. In a transmission gate
 (``coalt::tgate -dummy half``), the unit beside each pass device along its row must be a
 compensation device of the same kind, with its two diffusions on one net. The check reads which
-command drew the cell from the cell's properties, and fails on a cell drawn without dummies.
+command drew the cell from the cell's properties, and fails on a cell drawn without dummies. On a
+block (``coalt::block``, or the hold cell) it judges every cell that the block places, at any depth,
+that was drawn with dummies, each as it would be judged alone, and each finding starts with that
+cell's name. A block that places no such cell fails.
 
 ``ring`` flattens the cell, keeping only the top cell's labels, so that a block's supply names
 reach the bodies of the transistors in its subcells. It then floods the layout from outside its bounding box. Every NMOS gate must

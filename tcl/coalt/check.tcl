@@ -490,6 +490,56 @@ proc coalt::check::compensated_judge {devices} {
     return [list $findings " ($count pass devices, each with its compensation device)"]
 }
 
+# whether a cell that coalt drew was drawn with dummies
+proc coalt::check::dummied {properties} {
+    switch -- [dict get $properties coalt_command] {
+        tgate {
+            return [expr {[dict exists $properties coalt_dummy] && [dict get $properties coalt_dummy] ne "none"}]
+        }
+        mirror - pair - capbank {
+            return [expr {[dict exists $properties coalt_grid] && [lindex [dict get $properties coalt_grid] 2] > 0}]
+        }
+    }
+    return 0
+}
+
+# The neighbour rule on a block: every cell that it places, at any depth, and
+# that was drawn with dummies is judged as it would be alone
+proc coalt::check::placed_neighbours {name} {
+    set findings {}
+    set judged {}
+    set queue [list $name]
+    set seen {}
+    while {[llength $queue]} {
+        set queue [lassign $queue cell]
+        set channel [open [cellfile $cell mag]]
+        set text [read $channel]
+        close $channel
+        foreach {-> child} [regexp -all -inline -line {^use (\S+) \S+} $text] {
+            if {[dict exists $seen $child]} {
+                continue
+            }
+            dict set seen $child 1
+            set properties [properties [cellfile $child mag]]
+            if {![dict exists $properties coalt_command]} {
+                continue
+            }
+            if {[dummied $properties]} {
+                lassign [neighbours $child] found
+                lappend findings {*}[lmap finding $found {string cat "$child: " $finding}]
+                lappend judged $child
+            } elseif {[dict get $properties coalt_command] in {block hold} &&
+                    ![dict exists $properties coalt_device]} {
+                lappend queue $child
+            }
+        }
+    }
+    if {![llength $judged]} {
+        return -code error "$name places no cell drawn with dummies"
+    }
+    return [list $findings " ([join [lsort $judged] {, }] judged, each as drawn alone)"]
+}
+
 proc coalt::check::neighbours {name args} {
     if {[llength $args]} {
         return -code error "coalt::check neighbours takes no options"
@@ -497,6 +547,9 @@ proc coalt::check::neighbours {name args} {
     set properties [properties [cellfile $name mag]]
     if {![dict exists $properties coalt_command]} {
         return -code error "$name.mag was not drawn by a coalt command"
+    }
+    if {[dict get $properties coalt_command] in {block hold} && ![dict exists $properties coalt_device]} {
+        return [placed_neighbours $name]
     }
     set devices [read_ext [extract $name]]
     switch -- [dict get $properties coalt_command] {

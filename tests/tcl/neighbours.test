@@ -115,6 +115,49 @@ test neighbours-no-dummies {a device drawn without dummies is not a cell of the 
     list $failed $message
 } -result {1 {coalt::check neighbours single: FAIL, 1 findings}} -output {*cannot run: single is drawn by coalt::device, which places no dummies*} -match glob
 
+# blocks: each placed cell drawn with dummies is judged as drawn alone
+
+set btied [file normalize [file join [file dirname [info script]] .. .. design library lib_btied.spice]]
+
+test neighbours-block {a block of two mirrors drawn with dummies passes, naming the cell it judged} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::mirror lib_interdigit -dev sg13_hv_nmos -w 1 -l 0.5 -ratio {2 2} -ref 1 -pattern interdigit -dummy 1 -ring psub
+    coalt::block lib_btied -netlist $btied
+    set result [coalt::check neighbours lib_btied]
+    coalt::outdir ""
+    set result
+} -result PASS -output {*neighbours lib_btied: PASS (lib_interdigit judged, each as drawn alone)*} -match glob
+
+test neighbours-block-finding {a placed cell that breaks the rule fails the block, named in each finding} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::mirror lib_interdigit -dev sg13_hv_nmos -w 1 -l 0.5 -ratio {2 2} -ref 1 -pattern interdigit -dummy 0 -ring psub
+    coalt::block lib_btied -netlist $btied
+
+    # the mirror says that it has dummies, and has none
+    set path [file join $folder lib_interdigit.mag]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub -line {^(string coalt_grid \d+ \d+) 0$} $text {\1 1}]
+    close $channel
+    set failed [catch {coalt::check neighbours lib_btied} message]
+    coalt::outdir ""
+    list $failed $message
+} -result {1 {coalt::check neighbours lib_btied: FAIL, 32 findings}} -output {*neighbours lib_btied: lib_interdigit: * unit at row 0 column 0 has no unit or dummy at*} -match glob
+
+test neighbours-block-none {a block that places no cell drawn with dummies fails} -body {
+    set folder [scratch]
+    coalt::outdir $folder
+    coalt::mirror lib_interdigit -dev sg13_hv_nmos -w 1 -l 0.5 -ratio {2 2} -ref 1 -pattern interdigit -dummy 0 -ring psub
+    coalt::block lib_btied -netlist $btied
+    set failed [catch {coalt::check neighbours lib_btied} message]
+    coalt::outdir ""
+    list $failed $message
+} -result {1 {coalt::check neighbours lib_btied: FAIL, 1 findings}} -output {*cannot run: lib_btied places no cell drawn with dummies*} -match glob
+
 test neighbours-missing {a cell that was never drawn fails} -body {
     set folder [scratch]
     coalt::outdir $folder
