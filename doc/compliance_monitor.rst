@@ -17,9 +17,9 @@ MC1 at its length (2 um) and a twentieth of its width, and it carries 1 uA from 
 current density of 0.1 uA/um against MC1's 1.24 uA/um at full scale. MC1 leaves saturation when O1
 falls below about NG − VT, and the follower's gate-source voltage at that low density is near its
 threshold, so VBN sits near MC1's saturation edge and follows it over process and temperature
-(0.52 V to 0.65 V over the five corners, below). VBP is the mirror image: the PMOS
-follower ``XVP1``, a copy of MC2 at its length (0.5 um) and a twentieth of its width, sits one
-gate-source voltage above MC2's gate PG and carries 1 uA from the BP mirror.
+(Thresholds and margins). VBP is the mirror image: the PMOS follower ``XVP1``, a copy of MC2 at its
+length (0.5 um) and a twentieth of its width, sits one gate-source voltage above MC2's gate PG and
+carries 1 uA from the BP mirror.
 
 When a driver runs out of headroom, its OTA drives the cascode gate towards its rail to hold VX or
 VY. NG then rises to OTA1's ceiling and PG falls towards OTA2's tail node, so VBN rises and VBP
@@ -75,12 +75,12 @@ A B B A order is only that of the netlist until the channel is laid out.
 CMP1 runs only while CAT is high and CMP2 only while ANO is high. A series switch opens each tail
 outside its phase, and small switches hold the first-stage output (KA low, LA high) and the
 second-stage output (KN high, LN low) whenever the phase control or EN is low. Both outputs are
-then low and the comparators draw no current. The hold on EN matters because CAT high with EN low
-(as in the replica bench's start-up test) otherwise left KN floating at the output inverter's input,
-and the compliance and replica operating points failed to converge. The followers are biased from
-BN and BP, so they are off whenever EN is low.
+then low and the comparators draw no current. The hold on EN is needed because CAT can be high
+while EN is low (the replica bench's start-up test does this), and a floating KN at the output
+inverter's input kept the compliance and replica operating points from converging. The followers
+are biased from BN and BP, so they are off whenever EN is low.
 
-.. list-table:: Ports
+.. list-table:: Ports of the sub-block ``monitor``
    :header-rows: 1
 
    * - port
@@ -92,6 +92,24 @@ BN and BP, so they are off whenever EN is low.
    * - CMPA
      - digital out
      - high while ANO is high and O2 is above VBP
+   * - O1, O2
+     - in
+     - the drivers' output nodes
+   * - NG, PG
+     - in
+     - the gates of MC1 and MC2, for VBN and VBP
+   * - CAT, CATB, ANO, ANOB
+     - in
+     - the phase controls and their complements, which enable CMP1 and CMP2
+   * - EN, ENB
+     - in
+     - channel enable and its complement
+   * - BN, BP
+     - in
+     - NMOS and PMOS bias from ``sink_bias``
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground
 
 Thresholds and margins
 ----------------------
@@ -102,65 +120,49 @@ prints the latch's two flags for each load (``cath_*`` and ``an_*``, which the r
 comparator outputs read over the same phases (``cmp_cath_*`` and ``cmp_an_*``), and the voltage
 across each comparator's inputs 1 us before each phase ends (``o1_vbn_*_mv`` = O1 − VBN and
 ``vbp_o2_*_mv`` = VBP − O2, so that a positive figure is on the silent side). From ``signoff sim
-signoff/stim_channel.toml alarm --schematic --samples 0 -j 5 --out build/signoff/alarm_cosim``:
+signoff/stim_channel.toml alarm --schematic --samples 0 -j 2``, in mV:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - O1 − VBN at 8 kOhm (mV)
-     - O1 − VBN at 12 kOhm (mV)
-     - VBP − O2 at 8 kOhm (mV)
-     - VBP − O2 at 12 kOhm (mV)
+     - O1 − VBN at 3, 8, 12 kOhm
+     - VBP − O2 at 3, 8, 12 kOhm
      - flags at 3, 8 and 12 kOhm, both phases, latch and comparators
    * - tt
-     - 713
-     - −589
-     - 750
-     - −273
+     - 1955, 713, −589
+     - 1992, 745, −966
      - 0, 0, 1
    * - ss, 85 °C, wcs
-     - 640
-     - −623
-     - 689
-     - −302
+     - 1883, 640, −623
+     - 1929, 680, −986
      - 0, 0, 1
    * - ff, −40 °C, bcs
-     - 780
-     - −550
-     - 812
-     - −242
+     - 2022, 780, −550
+     - 2055, 808, −940
      - 0, 0, 1
    * - sf
-     - 712
-     - −545
-     - 748
-     - −316
+     - 1956, 712, −545
+     - 1993, 746, −1026
      - 0, 0, 1
    * - fs
-     - 713
-     - −634
-     - 755
-     - −230
+     - 1954, 713, −634
+     - 1992, 744, −905
      - 0, 0, 1
 
-The same figures from the bench's earlier form, with pulse sources for the phases and the flags
-read from the comparators alone (``signoff sim signoff/stim_channel.toml alarm compliance quiescent
---schematic --samples 0 -j 3 --out build/signoff/monitor_corners``), differ by at most 2 mV.
+Read from the raw files of the same runs at the same instants, VBN is 0.52 V to 0.65 V at 8 kOhm
+and rises to 0.88 V to 0.98 V at 12 kOhm, where O1 is 0.33 V to 0.36 V. VBP is 2.68 V to 2.80 V at
+8 kOhm and falls to 1.92 V to 2.04 V at 12 kOhm, where O2 is 2.92 V to 2.96 V. O2 cannot rise above
+VY, so the source's loss of headroom shows mostly as the fall of PG, which OTA2 drives towards its
+tail to hold VY and which the followers let go low. VBP follows PG, and the smaller margins at
+12 kOhm are therefore those of the sink. At 3 and 8 kOhm neither output rises above 0.1 mV at any
+point of either phase, the blanking time included. At 12 kOhm both outputs cross half the supply
+0.07 us to 0.09 us after their phase starts.
 
-Read from the raw files of the same runs, VBN is 0.52 V to 0.65 V at 8 kOhm and rises to 0.88 V to
-0.98 V at 12 kOhm, where O1 is 0.33 V to 0.36 V. VBP is 2.69 V to 2.80 V at 8 kOhm and falls to
-2.62 V to 2.70 V at 12 kOhm, where O2 is 2.92 V to 2.95 V. The smallest margin is on the source
-side at 12 kOhm (230 mV at fs), because O2 cannot rise above VY, which OTA2 holds near VREFP. At
-3 and 8 kOhm neither output leaves 0 V at any point of either phase, the blanking time included. At
-12 kOhm both outputs cross half the supply 0.07 us to 0.09 us after their phase starts.
-
-Under mismatch, ``signoff sim signoff/margins.toml alarm --schematic --samples 40 -j 1 --out
-build/signoff/margins_mc40`` runs the alarm bench at tt with signoff's fixed seeds, every device of
-the channel drawn, the comparators and the followers included. signoff/margins.toml is run by hand
-and holds each margin to its sign and each flag to its row. 38 of the 40 samples ran, and samples
-24 and 29 stopped at the operating point at t = 0 of one load (8 kOhm in sample 24) with a time step
-too small in the transient fallback, so their flags are not measured:
+Under mismatch, ``signoff sim signoff/margins.toml alarm --schematic --samples 40 -j 2`` runs the
+alarm bench at tt with signoff's fixed seeds, every device of the channel drawn, the comparators and
+the followers included. signoff/margins.toml is run by hand and holds each margin to its sign and
+each flag to its row. All 40 samples ran:
 
 .. list-table::
    :header-rows: 1
@@ -170,28 +172,28 @@ too small in the transient fallback, so their flags are not measured:
      - mean (mV)
      - sigma (mV)
    * - O1 − VBN at 8 kOhm
-     - 673
-     - 710
-     - 23
+     - 647
+     - 712
+     - 25
    * - VBN − O1 at 12 kOhm
-     - 527
-     - 590
-     - 26
+     - 535
+     - 588
+     - 28
    * - VBP − O2 at 8 kOhm
-     - 704
-     - 753
-     - 21
+     - 690
+     - 745
+     - 23
    * - O2 − VBP at 12 kOhm
-     - 231
-     - 270
-     - 20
+     - 928
+     - 966
+     - 21
 
-Every flag of the 38 samples is that of the corners (silent at 3 and 8 kOhm, raised at 12 kOhm, in
-both phases). The least anodic margin at 12 kOhm is about 12 sigma from zero. Most of the spread
-at 8 kOhm is the spread of the full-scale current, which moves O1 and O2 by 8 kOhm times the current
-error. The comparators' own offsets were not simulated separately. With 8 um by 1 um a side, area scaling
-puts them at a few millivolts, which the samples' flags include and which is small against every
-margin above.
+Every flag of the 40 samples is that of the corners (silent at 3 and 8 kOhm, raised at 12 kOhm, in
+both phases), and every mean is more than 20 sigma from zero. Most of the spread at 8 kOhm is the
+spread of the full-scale current, which moves O1 and O2 by 8 kOhm times the current error. The
+comparators' own offsets were not simulated separately. With 8 um by 1 um a side, area scaling puts
+them at a few millivolts, which the samples' flags include and which is small against every margin
+above.
 
 A second simulation holds the cathodic sense and threshold in DC. ``signoff sim
 signoff/crossings.toml monitor_op --schematic --samples 0 -j 2 --corner tt,ss_hot,ff_cold,sf,fs``
@@ -231,13 +233,18 @@ holds the cathodic phase and steps the load by 100 Ohm from 8 kOhm until CMPC is
      - 0.597
      - 247.99
 
+At ff_cold the operating point at 8.7 kOhm failed gmin and source stepping and then stopped in its
+transient fallback with a time step too small at node ithr, so signoff voids that corner's run.
+The deck went on from the next load, and the ff_cold figures above are those that it printed. The
+other four corners ran cleanly.
+
 CMP1 therefore trips between the 8 kOhm and 12 kOhm points at every corner, before the sink has lost
 any current, which agrees with the transient flags. At 8 kOhm and tt the same bench gives O1 =
-1.298 V and VBN = 0.585 V, 712.6 mV apart, against the alarm bench's o1_vbn_8k_mv of 712.7 mV.
-The electrode voltage at the trip is 2.63 V to 2.78 V, so the alarm stays silent over the 2.4 V
-range of the compliance rows. A 100 Ohm step moves O1 by about 25 mV, so the
-step and not the comparator's offset sets how far O1 is below VBN at the trip. The anodic side has
-no DC equivalent, because the source's gate is held on C1 only after a sampling phase.
+1.298 V and VBN = 0.585 V, 712.7 mV apart, as the alarm bench gives in its transient. The electrode
+voltage at the trip is 2.63 V to 2.78 V, so the alarm stays silent over the 2.4 V range of the
+compliance rows. A 100 Ohm step moves O1 by about 25 mV, so the step and not the comparator's offset
+sets how far O1 is below VBN at the trip. The anodic side has no DC equivalent, because the
+source's gate is held on C1 only after a sampling phase.
 
 Alarm sampling
 --------------
@@ -257,56 +264,69 @@ time, a pulse that ends before it, a rise in the other phase and after the phase
 just below and above the threshold, loads in both orders, a latch flag without its comparator, and
 a missing vector, a missing file and a garbled file, which must fail.
 
-Anodic compliance
------------------
+Compliance
+----------
 
-The compliance bench's cathodic half is unchanged. Its anodic half runs one transient after the
-operating points: CAT falls at 2 us, SMP samples the full-scale current from 4 us to 54 us with SG
-falling 1 us before it, DP dumps O2 for 10 us, and ANO then stays high. The load stays at 1 kOhm
-for 26 us, which gives the reference current, and then takes the cathodic half's 12 load values in
-steps of 10 us, up to the one that puts 2.42 V on the electrode at the cathodic current. A behavioural
-source in series with ``rload`` takes back the part of its current that the step's load does not
-carry, and it is zero while ANO is low, so the operating points see the same circuit as before. The
-current is read 0.1 us before each step ends. From ``build/signoff/monitor_corners``:
+The compliance bench holds each driver's current while the load rises. Its cathodic half is a set
+of operating points with SG high, first at full scale into 1 kOhm, which gives the reference
+current, and then at 12 load values up to the one that puts 2.42 V on the electrode. Its anodic
+half is one transient after the operating points. CAT falls at 2 us, SMP samples the full-scale
+current from 4 us to 54 us with SG falling 1 us before it, DP dumps O2 for 10 us, and ANO then
+stays high. The load stays at 1 kOhm for 26 us and then takes the same 12 values in steps of 10 us.
+A behavioural source beside ``rload`` takes back the part of its current that the step's load does
+not carry, and it is zero while ANO is low, so the operating points do not see it. The current is
+read 0.1 us before each step ends, and the error is the largest change of the current from the
+1 kOhm figure. At ff_cold the operating points need more than ngspice's default 100 Newton steps,
+so the bench sets ``itl1=500``. From ``signoff sim signoff/stim_channel.toml compliance
+--schematic --samples 0 -j 2``:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - cath_err_pct (%)
+     - cath_ua (uA)
+     - cath_top_v (V)
      - an_err_pct (%)
      - an_ua (uA)
      - an_top_v (V)
-     - cath_err_pct (%)
    * - tt
-     - 0.0128
-     - 248.10
-     - 2.418
-     - 0.1225
+     - 0.1278
+     - 248.31
+     - 2.417
+     - 0.0015
+     - 248.04
+     - 2.417
    * - ss, 85 °C, wcs
-     - 0.0627
-     - 248.09
-     - 2.417
      - 0.0873
+     - 248.21
+     - 2.418
+     - 0.0210
+     - 248.01
+     - 2.418
    * - ff, −40 °C, bcs
-     - 0.0110
-     - 248.11
-     - 2.417
-     - 0.1654
+     - 0.1690
+     - 248.41
+     - 2.416
+     - 0.0045
+     - 248.06
+     - 2.416
    * - sf
-     - 0.0071
-     - 248.09
+     - 0.1232
+     - 248.30
+     - 2.417
+     - 0.0015
+     - 248.04
      - 2.418
-     - 0.1226
    * - fs
-     - 0.0446
-     - 248.16
+     - 0.1234
+     - 248.30
+     - 2.417
+     - 0.0018
+     - 248.04
      - 2.418
-     - 0.1223
 
-The specification's limit is 1 %. At ff_cold the operating points needed more than ngspice's default
-100 Newton steps once the monitor was in the netlist or the anodic sources were in the deck, so the
-bench sets ``itl1=500``. The cathodic figures at tt are those of the sink driver before the monitor
-(0.12251 %).
+The specification's limit is 1 % for both halves.
 
 Quiescent current
 -----------------
@@ -316,11 +336,11 @@ because the reference DACs will draw their currents from VDD. It first prints th
 with every control low (``idd_low_ua``, an operating point at t = 0 where every phase source is low),
 then runs one full-timing period and integrates the supply current over SMP, the three gaps and
 SHT. ``idd_ua`` is that charge divided by the 1000 us of those windows, and ``sht_ua`` is the mean
-current during SHT.
+current during SHT. The integration takes steps of at most 0.2 us, as the charge benches do,
+because with 1 us steps the run stopped at ANO rising at ff_cold with a time step too small at
+node ithr.
 
-``signoff sim signoff/stim_channel.toml quiescent --schematic --samples 0 -j 1 --corner
-tt,ss_hot,sf,fs --out build/signoff/quiescent_rest`` and the same command with ``--corner ff_cold``
-gave:
+From ``signoff sim signoff/stim_channel.toml quiescent --schematic --samples 0 -j 2``:
 
 .. list-table::
    :header-rows: 1
@@ -335,62 +355,60 @@ gave:
      - sht_ua (uA)
      - idd_low_ua (uA)
    * - tt
-     - 29.03
-     - 14.07
-     - 2.834
-     - 2.832
+     - 29.29
+     - 14.26
+     - 2.874
+     - 2.857
      - 0.101
-     - 9.201
+     - 9.200
      - 10.00
      - 10.00
    * - ss, 85 °C, wcs
-     - 29.02
-     - 14.06
-     - 2.830
-     - 2.823
+     - 29.28
+     - 14.26
+     - 2.870
+     - 2.852
      - 0.101
      - 9.201
      - 10.00
      - 10.00
    * - ff, −40 °C, bcs
-     - 29.05
-     - 14.07
-     - 2.838
-     - 2.833
+     - 29.30
+     - 14.27
+     - 2.878
+     - 2.852
      - 0.102
      - 9.201
      - 10.00
      - 10.00
    * - sf
-     - 29.03
-     - 14.07
-     - 2.834
-     - 2.832
+     - 29.29
+     - 14.26
+     - 2.874
+     - 2.857
      - 0.101
      - 9.201
      - 10.00
      - 10.00
    * - fs
-     - 29.04
-     - 14.07
-     - 2.834
-     - 2.834
+     - 29.29
+     - 14.26
+     - 2.874
+     - 2.857
      - 0.101
      - 9.200
      - 10.00
      - 10.00
 
-The specification's limit is 60 uA. The integration takes steps of at most 0.2 us, as the charge
-benches do. With 1 us steps the run stopped at ANO rising at ff_cold with a time step too small at
-node ithr.
+The specification's limit is 60 uA.
 
 At tt, a hand sum from other benches agrees within 0.1 %. In sampling the channel carries the
-full-scale 248 uA through the source and the sink, 23.7 uA of bias (settle bench, bias_ua) and
-10 uA of references, 281.7 uA for 50 us (14.08 nC against the printed 14.07 nC). The two dump gaps
-carry the same current for 10 us each (2.82 nC against 2.83 nC each), and the last gap and SHT
-carry the 10 uA of references (0.10 nC and 9.20 nC). The sum is 29.01 uA against the printed
-29.03 uA. With every control low and in shorting the channel draws only the reference currents,
-which keep their path through the reference units.
+full-scale 248 uA through the source and the sink, the settle bench's 27.65 uA of bias (Source
+driver, Results on the schematic) and the 10 uA of references, 285.65 uA for 50 us, or 14.28 nC
+against the printed 14.26 nC. The two dump gaps carry the same current for 10 us each (2.86 nC
+against 2.87 nC and 2.86 nC), and the last gap and SHT carry the 10 uA of references (0.10 nC and
+9.20 nC). The sum is 29.30 uA against the printed 29.29 uA. With every control low and in shorting
+the channel draws only the reference currents, which keep their path through the reference units.
 
 tests/python/test_quiescent.py runs the deck's measurement block on tests/cases/quiescent_resistive.cir,
 where 10 uA flows throughout, 200 uA more in SMP and in the gaps after SMP and CAT, and 1 mA in CAT
@@ -421,58 +439,3 @@ Benches
      - cathodic phase held, load stepped by 100 Ohm from 8 kOhm until CMPC is high; by hand
        (signoff/crossings.toml), not in CI
      - trip_kohm, trip_o1_v, trip_vbn_v, trip_ua, o1_8k_v, vbn_8k_v
-
-Changes to other figures
-------------------------
-
-The monitor loads NG, PG, O1 and O2 with a few gates. At tt, ``signoff sim signoff/stim_channel.toml
-BENCH --schematic --samples 0 --corner tt`` gave, before and after:
-
-.. list-table::
-   :header-rows: 1
-
-   * - bench
-     - figure
-     - before
-     - after
-   * - compliance
-     - cath_err_pct (%)
-     - 0.12251
-     - 0.12251
-   * - charge
-     - mismatch_pct (%)
-     - 0.03661
-     - 0.03621
-   * - dac_dc
-     - thr_dnl_lsb, thr_inl_lsb
-     - 0.0029538, 0.017482
-     - 0.0029538, 0.017481
-   * - replica
-     - thr_pm_deg, ota1_pm_deg
-     - 75.11, 84.76
-     - 75.07, 84.96
-   * - replica
-     - idd_off_ua
-     - 4.79
-     - 3.87
-   * - settle
-     - settle_us, copied_ua, bias_ua
-     - 0.722, 248.0, 22.60
-     - 0.742, 249.0, 23.65
-
-The charge, dac_dc and settle figures after the change come from the netlist before the holds on EN
-(``XK12``, ``XK13``, ``XL17``, ``XL18``) were added. With them, ``signoff run
-signoff/stim_channel.toml -j 2 --out build/signoff/full_run`` gave the same dac_dc figures and a
-settle_us of 0.739 at tt, and its 40 charge samples at tt all ran (0.035 % worst).
-
-The settle bench takes the copied current as the supply current less the same current with both
-codes at 0. Its full-scale supply current rose by 2.03 uA, the current of the two followers, but
-its reading with the codes at 0 rose by only 1.05 uA, so one follower carries no current when the
-codes are 0, and the difference shows as 1 uA more copied current.
-
-The replica and dac_dc benches reach their operating points at every corner, with 1 TOhm from
-every node to ground (``rshunt``) because S5 is open in both. In ``signoff run
-signoff/stim_channel.toml -j 4`` at 08792d7 the replica margins were 72.6 degrees (replica loops)
-and 84.5 degrees (OTA1) worst, both at ff_cold. dac_dc sweeps each DAC's code in one DC analysis
-(CI time document, Measured levers). tests/python/test_dac_benches.py holds the LSB of the
-transient steps within 0.2 % of the DC sweep's on a copy of sinkdac with 14 MSB units, and passes.

@@ -41,7 +41,7 @@ says so, and the part it belongs to stands in signoff/pending.
        closed at first, and D3 reversed that order.
      - The Icarus bench of the sequencer (SG falls one clock before SMP) and the seq_sg_late fault.
        The charge bench at tt with SMP or DN moved by ±0.5 ns: 0.0363 % to 0.0370 % with SG leading
-       by 1 us, and up to 1.28 % with SG falling with SMP (Source driver, Skew of SS and DN). The
+       by 1 us, and up to 1.28 % with SG falling with SMP, run on the pulse include before D3. The
        charge rows on the schematic.
    * - R2
      - high
@@ -95,7 +95,8 @@ says so, and the part it belongs to stands in signoff/pending.
        in the S5 hold switch document. In the channel at ff and 85 °C the hold node rose by 356 uV
        over CAT, 1.50 pA, and the row charge_mismatch_full_hot of the project's configuration holds
        charge_full there (0.429 % in the whole run of the CI time document, of which about 0.2
-       points are the simulator error of D1) (Source driver, Leakage over the hold).
+       points are the simulator error of D1). The 356 uV came from charge_full on the pulse include
+       with MOP at 100 um by 0.5 um.
    * - R7
      - medium
      - At a hold voltage of 2.4 V the NMOS half of S5 is off, so the PMOS alone injects 1.7 fC to
@@ -104,7 +105,8 @@ says so, and the part it belongs to stands in signoff/pending.
      - The injection bench on s5 and s5_bare at the five corners, in the S5 hold switch document
        (1.58 fC to 1.83 fC without dummies and 0.13 fC to 0.17 fC with them on the schematic). The
        charge bench with s5_bare in place of s5 gave 0.20 % to 0.38 %, and with s5 0.014 % to
-       0.049 %, so the 0.1 % stretch row is met on the schematic (Source driver, Dummies of S5).
+       0.049 %, so the 0.1 % stretch row is met on the schematic. Both were run on the pulse include
+       before D3, with s5_bare swapped in on a copy of the tree.
    * - R8
      - medium
      - A unit of W = 4 um and L = 2 um gives 0.54 LSB at 4 sigma of DNL at ff_cold (gm/I of 9.8 /V,
@@ -138,7 +140,8 @@ says so, and the part it belongs to stands in signoff/pending.
      - The edge charges of CAT and ANO must agree within 25 pC, and the charge bench prints the charge
        in the first and last microsecond of each phase.
      - The charge bench's edge figures, cat_first_pc to ano_last_pc. CAT's and ANO's edge charges
-       differ by 0.25 pC to 0.71 pC at the five corners (Source driver, Results on the schematic).
+       differ by 0.25 pC to 0.71 pC at the five corners in the review's run. The present figures are
+       in the Source driver document, section Results on the schematic.
    * - N1
      - high
      - THR and OFF drive the sink's drain switches directly. With both codes at 31, sampling stores
@@ -355,8 +358,8 @@ says so, and the part it belongs to stands in signoff/pending.
        ss_hot; ``signoff sim signoff/stim_channel.toml charge_full --schematic --samples 0`` and the
        same with signoff/paired.toml, on a copy of b26b890 without the clock-edge source of
        charge_full). Not fixed: the full-timing rows stand in signoff/pending with this error.
-     - The runs in the Source driver document, section Time step, and the paired run
-       (signoff/paired.toml, by hand outside CI, build/signoff/paired_one_cap at cba8768).
+     - The paired run (signoff/paired.toml, by hand outside CI), with its figures in the Source
+       driver document, section Time step.
    * - D2
      - low
      - With ideal current sources into the reference inputs, charge_full stopped with a time step too
@@ -376,7 +379,7 @@ says so, and the part it belongs to stands in signoff/pending.
      - SS's NMOS half follows SMP through two inverters, so DN closes before SS opens. Once SG leads
        by 1 us the order does not reach the hold node: ±0.5 ns on either edge moved the mismatch by
        under 0.001 percentage points.
-     - The skew runs in the Source driver document, and charge and charge_full at the five corners
+     - The skew runs of R1, and charge and charge_full at the five corners
        and over 40 samples, driven from the sequencer.
    * - D4
      - high
@@ -495,8 +498,9 @@ says so, and the part it belongs to stands in signoff/pending.
        monitor documents read as a log of changes.
      - The LSB rows keep the delivered current, and each figure is given once, with the command that
        makes it.
-     - Not done in full. The paragraphs of the Source driver and Compliance monitor documents on the
-       benches that the CI time work changed were rewritten.
+     - The Source driver and Compliance monitor documents, which give each figure once with the
+       command that made it. The settling time is in the Source driver document, section Results
+       on the schematic.
    * - Q1
      - high
      - The block router cannot keep HOLD apart. The source sub-block drawn with it gave HOLD 14.1 fF

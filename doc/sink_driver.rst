@@ -332,7 +332,12 @@ fixed-seed mismatch samples of dac_dc at tt and the five corners of the specific
      - 72.6 degrees at ff_cold
    * - ota1_margin (own row)
      - at least 60 degrees
-     - 84.3 degrees at ff_cold
+     - 84.5 degrees at ff_cold
+
+The rows of the replica bench are from ``signoff sim signoff/stim_channel.toml replica --schematic
+--samples 0 -j 2``, and ``signoff sim signoff/stim_channel.toml dac_dc --schematic --samples 0
+-j 2`` gave the LSBs of the table. Both benches reach their operating points at all five corners,
+ff_cold and sf included.
 
 The LSB rows hold without mismatch, as the specification locks them. Under the 40 mismatch samples
 at tt the LSB spreads from 3.85 uA to 4.13 uA (sigma 0.053 uA and 0.056 uA), because a single reference unit
@@ -340,7 +345,7 @@ sets it. That spread is printed by signoff and not held.
 
 With every control low the channel draws only the 10 uA of the bench's own reference and bias
 sources, the replica cascode gates sit at VDD and each DAC gate at one VGS (0.86 V to 0.91 V).
-Start-up after EN rises takes 0.40 us to 0.49 us to 0.1 % of the final current, set by OTA1
+Start-up after EN rises takes 0.52 us to 0.59 us to 0.1 % of the final current, set by OTA1
 charging the gate of MC1.
 
 The replica bench opens each loop at a twin of a named transistor, so it needs the schematic's

@@ -5,8 +5,8 @@ The source driver pushes the anodic current into the active electrode. Its outpu
 sg13_hv_pmos with its source on VDD, copies the sink's current during sampling and returns it in
 the anodic phase. In sampling the sink pulls its full-scale current through SS, the PMOS cascode MC2
 and MOP, and S5 connects MOP's gate to the cascode's outer node O2. MOP is then diode-connected
-through the cascode, and C1 stores the gate voltage at which MOP carries exactly the sink's current.
-S5 opens 1 us before sampling ends. In the anodic phase SA connects O2 to AE and SRL pulls RE to VSS,
+through the cascode, and C1 stores the gate voltage at which MOP carries the sink's current. S5
+opens 1 us before sampling ends. In the anodic phase SA connects O2 to AE and SRL pulls RE to VSS,
 so MOP, with its gate held on C1, delivers the stored current. OTA2 holds MOP's drain VY at VREFP by
 driving the gate of MC2, so MOP sees the same drain voltage while it is sampled and while it
 delivers. The circuit follows the dynamic current copy of "A Precise Charge Balancing and
@@ -47,31 +47,62 @@ Circuit
    * - MC2 gate pull-ups ``XPG``, ``XPGC``
      - sg13_hv_pmos on EN and on CATB, pull MC2's gate to VDD while EN is low and in CAT
      - 1 um by 0.45 um each
+   * - SG inverter ``XIG1``, ``XIG2``
+     - SGB from SG, beside S5
+     - 2 um and 1 um by 0.45 um
    * - VREFP in ``sink_bias``
      - 4 uA from an NMOS mirror of BN through two rppd segments from VDD
      - 0.5 um by 100 um each, as for VREFN; 2.879 V at tt
-   * - control inverters
-     - SMPB, ANOB, SGB, SHTB, DNB from their inputs
-     - ANOB as CATB (8 um and 4 um), the others 1 um to 4 um
 
 VREFP is made as VREFN is, so both references follow rppd and the bias current together. OTA2
 compares VY with VREFP, both near VDD. With the inputs straight on the pair, XP2's drain (MC2's
-gate) stood only about VGS(XP2) − VSG(MC2) above the tail, whatever the supply, and XP2 left
-saturation at fs. The followers move both inputs one VGS down, so the tail sits about two VGS
-below VY while MC2's gate stays one VSG below it. Their mismatch adds to OTA2's offset, which is the
-same in sampling and in the anodic phase and so does not move the copy. The followers and their
-sinks are matched pairs, to be drawn in common centroid beside XP1 and XP2.
+gate) would stand only about VGS(XP2) − VSG(MC2) above the tail, whatever the supply, and XP2
+leaves saturation at fs (design review M4). The followers move both inputs one VGS down, so the
+tail sits about two VGS below VY while MC2's gate stays one VSG below it. Their mismatch adds to
+OTA2's offset, which is the same in sampling and in the anodic phase and so does not move the copy.
+The followers and their sinks are matched pairs, to be drawn in common centroid beside XP1 and XP2.
 
-In CAT, O2 floats up to VDD and VY follows, so OTA2 drives MC2's gate to its floor. With the
-followers that floor is low, and when DP then pulls O2 down in about 2 ns, MC2's gate capacitance
-carried its gate to about 1.5 V below VSS. XPGC holds MC2 off in CAT, so its gate starts from VDD
-when DP closes. The charge bench prints the least voltage of MC2's gate as ``pg_min_v``, and the
-project's row pg_floor holds it at −0.3 V or more at tt; the fault pg_pullup_cut leaves XPGC out.
+In CAT, O2 floats up to VDD and VY follows, so OTA2 would drive MC2's gate to its floor, which the
+followers make low. DP's edge on O2 would then carry that gate well below VSS (design review O2).
+XPGC holds MC2 off in CAT, so its gate starts from VDD when DP closes. The charge bench prints the
+least voltage of MC2's gate as ``pg_min_v``, and the project's row pg_floor holds it at −0.3 V or
+more at tt. The fault pg_pullup_cut leaves XPGC out.
 
 In sampling MOP is diode-connected through MC2 and S5, so MC2's VDS is VSG(MOP) − (VDD − VREFP),
-0.35 V less than MOP's own VSG. At code 1 MOP's VSG is lowest, and with MOP at 100 um by 0.5 um
-MC2 stood 10 mV inside the linear region at ss_hot. MOP at 90 um by 1 um raises its VSG at low
-current and keeps its own margin at full scale (Saturation margins below).
+0.35 V less than MOP's own VSG. MOP's VSG is lowest at code 1, which therefore sets MC2's margin.
+MOP is 1 um long so that its VSG at low current keeps MC2 in saturation, while MOP keeps its own
+margin at full scale (Saturation margins).
+
+.. list-table:: Ports of the sub-block ``source``
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - VDD, VSS
+     - supply
+     - 3.3 V and ground
+   * - EN
+     - in
+     - channel enable, which pulls MC2's gate to VDD while low
+   * - SG
+     - in
+     - S5's control, high from the start of sampling to 1 us before its end
+   * - CATB
+     - in
+     - CAT inverted, from the switches sub-block, which holds MC2 off while low
+   * - BN
+     - in
+     - NMOS bias from ``sink_bias``, for OTA2's tail and the followers' sinks
+   * - VREFP
+     - in
+     - OTA2's reference, from ``sink_bias``
+   * - O2
+     - in and out
+     - MC2's drain, to SS, SA and DP and to CMP2
+   * - PG
+     - out
+     - MC2's gate, to the VBP follower of the compliance monitor
 
 Switches
 --------
@@ -119,43 +150,30 @@ Switches
 Every switch has L = 0.45 um. SC, SA and the shorting switches are transmission gates, because AE
 and RE swing over the rail range. SRH, SRL, DN and DP each see one rail only. The phase inputs
 drive the switches directly, so only SHT's switches are on while EN is low in shorting. With EN low
-the OTA2 tail, the VREFP branch and MC2 are off.
+the OTA2 tail, the VREFP branch and MC2 are off. The control inverters (SMPB, SMPD, ANOB, CATB,
+SHTB, DNB and ENB) are in the switches sub-block, ANOB and CATB at 8 um and 4 um and the others at
+1 um to 4 um.
 
-SA was sized from a DC probe of the transmission gate alone, carrying 248 uA, with its node swept from
-0.2 V to 3.0 V. At 100 um and 300 um its resistance peaks at 29 ohm at tt and 39 ohm at ss, 85 °C,
-near 2.0 V. The first size, equal to SC (60 um and 160 um), peaked at 54 ohm at tt and 71 ohm at ss,
-85 °C. SC keeps its size, so that the sink is unchanged, and therefore it stays above 40 ohm between
-about 1.4 V and 2.8 V. In the charge bench at tt, SC drops 12 mV at 2.55 V (49 ohm), SRH 8 mV and
-SRL 6 mV.
+SA is wider than SC so that its drop at the compliance point takes little of the source's
+headroom. SC keeps the size that the sink was designed with.
 
 Hold node
 ---------
 
-S5 opens on SG, 1 us before DN closes and SS opens. SS's NMOS half is driven from SMP through two
-inverters and its PMOS half and DN through one, so DN closes before SS opens and O1 never floats.
-With SS opening first, as first drawn, O1 fell with the sink's 248 uA for one gate delay, and the
-charge bench driven from the sequencer stopped with a time step too small at that edge at tt, sf
-and fs. The skew runs below show that the order costs nothing in charge once SG leads. When SS
-opens, O2 rises to VDD and VY follows,
-and MOP's gate-drain capacitance lifts HOLD by 4.5 mV. When DP pulls O2 down before the anodic
-phase, VY returns to VREFP and HOLD returns within 0.1 mV of its sampled value, so the step costs
-almost nothing in charge.
+S5 opens on SG, 1 us before DN closes and SS opens, so the hold node is isolated before any switch
+on O1 or O2 moves. SS's NMOS half is driven from SMP through two inverters and its PMOS half and DN
+through one, so DN closes before SS opens and O1 never floats with the sink's current (design
+review D3). Once SG leads, the skew between SS and DN does not reach the hold node (design review
+R1).
 
-With ngspice's default gmin of 1 pS, HOLD fell by 24 uV/us at tt throughout the cathodic and
-anodic phases, about 100 pA out of the node, and the anodic charge came out 2.7 % high. The same
-bench with an ideal 4 pF capacitor in place of c1, with one 51 um by 51 um cap_cmim, or with gmin at
-1e-15 showed no droop, and a DC operating point with HOLD forced to 2.41 V drew 1 pA. The drain is
-therefore gmin across the 41 capacitor units, not a leakage of the circuit, so the charge benches
-set gmin to 1e-15. At that gmin, 3 of signoff's 40 mismatch samples at tt stopped at EN rising with
-a time step too small, and the charge benches integrate with gear, which ran all three.
+When SS opens, O2 rises to VDD and VY follows, and MOP's gate-drain capacitance lifts HOLD. When DP
+pulls O2 down before the anodic phase, VY returns to VREFP and HOLD returns close to its sampled
+value, so the step costs almost nothing in charge. What remains as S5 opens and O2 falls to its
+anodic level is held by the row hold_step (Hold step).
 
-The benches of the cathodic phase (dac_dc, dac_step, sink_op and replica) hold SG low, as in
-CAT, and set rshunt to 1 TOhm, because the hold node then has no DC path. With SG high instead, the
-operating points failed at ff_cold, and with SG low and no rshunt every operating point fell back
-to a transient one. With rshunt the LSB, linearity, compliance and loop-margin figures are those
-of the sink driver before the source was added (4.0077 uA to 4.0129 uA, 0.165 % and 72.6 degrees
-at worst over the five corners). The compliance bench holds SG high in its operating points and
-samples before its anodic transient (see Compliance monitor).
+In the full timing C1 holds for about 2 ms. Through CAT, O2 sits at VDD, the bias at which S5
+leaks most, and that leakage is largest at ff and 85 °C (S5 hold switch document). The project's
+row charge_mismatch_full_hot runs the full timing at that point.
 
 Saturation margins
 ------------------
@@ -183,12 +201,13 @@ current, and the least of all is ``sat_margin_sink_mv`` or ``sat_margin_source_m
    * - source
      - MOP, MC2, OTA2's input pair and its two followers
 
-The bit switches conduct in the linear region by design and are left out; their drop is taken off
+The bit switches conduct in the linear region by design and are left out. Their drop is taken off
 the units' margin, since the units' drains sit below VX by that drop. The project's rows
 saturation_sink and saturation_source hold each at 50 mV or more at every corner.
 
-``signoff sim signoff/crossings.toml sink_op source_op --schematic --samples 0 -j 6`` gave, in mV,
-with the device and condition that set the least:
+``signoff sim signoff/crossings.toml sink_op source_op --corner tt,ss_hot,ff_cold,sf,fs
+--schematic --samples 0 -j 2`` gave, in mV, with the device and condition that set the least
+(``command.log`` of each run names the device):
 
 .. list-table::
    :header-rows: 1
@@ -199,40 +218,41 @@ with the device and condition that set the least:
      - source
      - where
    * - tt
-     - 150
-     - LSB unit, every condition
-     - 119
-     - MOP, full scale
+     - 150.1
+     - LSB unit, CAT at the compliance point, full scale
+     - 119.3
+     - MOP, ANO at the compliance point, full scale
    * - ss, 85 °C, wcs
-     - 162
-     - LSB unit, every condition
-     - 58
+     - 162.0
+     - the same
+     - 58.1
      - MC2, sampling at code 1
    * - ff, −40 °C, bcs
-     - 138
-     - LSB unit, every condition
-     - 117
-     - MOP, full scale
+     - 137.6
+     - the same
+     - 116.7
+     - MOP, ANO at the compliance point, full scale
    * - sf
-     - 148
-     - LSB unit, every condition
-     - 117
+     - 147.9
+     - the same
+     - 117.2
      - MC2, sampling at code 1
    * - fs
-     - 152
-     - LSB unit, every condition
-     - 118
-     - MOP, full scale
+     - 152.4
+     - the same
+     - 117.6
+     - MOP, ANO at the compliance point, full scale
 
-The crossings are in the Corner crossings document. In the same run OTA2's pair and its followers
-stood at least 846 mV from saturation at the five corners, MC1 at least 170 mV, the replica
-cascodes at least 219 mV and the OTAs' other input devices at least 246 mV.
+In every condition the sink's least is the LSB unit (``xthr.xa2_4``) or, at code 1, the reference
+unit within 0.2 mV of it. In the same runs OTA2's pair and its followers stood at least 846 mV from
+saturation, MC1 at least 170 mV, the replica cascodes at least 219 mV and the other input devices
+of the OTAs at least 246 mV. The crossings are in the Corner crossings document.
 
-By hand at tt, for the LSB unit of the threshold DAC (xthr.xa2_4, 3 um by 3 um at 4 uA) in the
-cathodic phase at full scale into 1 kOhm: its drain sits at 0.409 V, VGS is 0.885 V and the model's
-VTH 0.577 V. In strong inversion VDS,sat is (VGS − VTH)/n, 0.308 V for n = 1 and 0.237 V for
-n = 1.3, so the margin lies between 101 mV and 172 mV. The bench gives 150.2 mV (the model's
-``vdss`` of 0.259 V, n = 1.19). A doubled VDS,sat would give −109 mV and a swapped sense −150 mV.
+By hand at tt, for the LSB unit of the threshold DAC (3 um by 3 um at 4 uA) in the cathodic phase
+at full scale into 1 kOhm: its drain sits at 0.409 V, VGS is 0.885 V and the model's VTH 0.577 V.
+In strong inversion VDS,sat is (VGS − VTH)/n, 0.308 V for n = 1 and 0.237 V for n = 1.3, so the
+margin lies between 101 mV and 172 mV. The bench gives 150.2 mV (the model's ``vdss`` of 0.259 V,
+n = 1.19). A doubled VDS,sat would give −109 mV and a swapped sense −150 mV.
 
 Benches
 -------
@@ -247,8 +267,8 @@ Benches
      - one short-timing period driven by the sequencer through d_cosim
        (``benches/sequencer_short.inc``), codes 31 and 31, 3 kOhm between AE and RE;
        ``benches/charge.py`` reads charge.raw
-     - mismatch_pct, qcat_nc, qan_nc; from the post script mismatch_raw_pct, mismatch_gap_pp,
-       cat_first_pc, cat_last_pc, ano_first_pc, ano_last_pc
+     - mismatch_pct, qcat_nc, qan_nc, pg_min_v; from the post script mismatch_raw_pct,
+       mismatch_gap_pp, cat_first_pc, cat_last_pc, ano_first_pc, ano_last_pc
    * - ``benches/charge_full.sp``
      - the same with the full timing (``benches/sequencer_full.inc``)
      - the same
@@ -259,24 +279,28 @@ Benches
    * - ``benches/saturation.py source`` (bench ``source_op``)
      - operating points in sampling and in ANO (Saturation margins)
      - margin_CONDITION_mv for each condition, sat_margin_source_mv
+   * - ``benches/hold_step.sp``
+     - the source sub-block alone, S5 opening and O2 falling (Hold step)
+     - hold_change_mv, hold_step_mv, vy_change_mv
 
 The charge benches and the alarm bench run the Verilator model of the sequencer and alarm latch
 (build/cosim/, built by ``make``) on a 1 MHz d_osc clock, with START held high and both code inputs
 at 31. Its outputs leave the bridges with 5 ns edges and reach the channel's pins through 2 kOhm
-into 1 pF each, as from a logic output through its wiring. A piecewise-linear source in each
-include, which drives only a resistor, puts a breakpoint on every clock edge where a phase control
-changes and at the end of its 5 ns ramp. Without it the alarm bench stopped with a time step too
-small at SMP falling at ff_cold. The charge decks add a pulse source with a breakpoint on every
-clock edge, because their mismatch follows the time grid (Time step below). Without those edges
-charge gave 0.0353 % instead of 0.0236 % at tt, and charge_full 0.051 % instead of 0.400 % (CI time
-document, Measured levers). Straight from the bridges, the charge bench stopped with a time step too
-small at 0.5 us with 1 ns edges, at ANO rising with 5 ns edges and in 1 of 40 mismatch samples with
-20 ns edges, and through 2 kOhm alone at sf and fs at SMP falling. The pulse includes
-``benches/phases_short.inc`` and ``benches/phases_full.inc`` give the same period with 5 ns edges for the settle bench, the skew runs
-and the tests: SMP from 2 us for 50 us, SG falling 1 us before SMP, DN in the gap after SMP, CAT, DP
-in the gap after CAT, ANO, and SHT after the third gap. EN is high from the start of SMP to the end
-of ANO. tests/python/test_cosim.py holds every edge of the sequencer's short timing to within 5 ns
-of the short pulse include, relative to SMP rising.
+into 1 pF each, as from a logic output through its wiring. Straight from the bridges the charge
+bench stopped with a time step too small on the edges of the controls (design review D2). A
+piecewise-linear source in each include, which drives only a resistor, puts a breakpoint on every
+clock edge where a phase control changes and at the end of its 5 ns ramp, which the alarm bench
+needs at ff_cold. The charge decks add a pulse source with a breakpoint on every clock edge, because
+their mismatch follows the time grid (Time step, and the CI time document, section Measured
+levers). Each reference input (IREF_THR, IREF_OFF and IBIAS) carries 1 pF to ground, as the wiring
+from the reference DACs will, because ideal current sources into bare gates stopped the charge
+benches with a time step too small at the phase edges.
+
+The pulse includes ``benches/phases_short.inc`` and ``benches/phases_full.inc`` give the same
+period with 5 ns edges for the settle bench and the tests: SMP from 2 us for 50 us, SG falling 1 us
+before SMP, DN in the gap after SMP, CAT, DP in the gap after CAT, ANO, and SHT after the third gap.
+EN is high from the start of SMP to the end of ANO. tests/python/test_cosim.py holds every edge of
+the sequencer's short timing to within 5 ns of the short pulse include, relative to SMP rising.
 
 Each charge window starts 5 us before its phase's rising edge and ends 5 us after its falling edge,
 half-way into the gaps, so the switch edges and the tail after a switch opens are counted. The deck
@@ -286,16 +310,28 @@ including the interpolated ends. The edge charges (first and last microsecond of
 from the post script only, because ``integ`` does not interpolate inside a time step. The post
 script also reads the deck's mismatch_pct from run.log and prints mismatch_gap_pp, the difference
 of the two in percentage points, which the project's rows charge_agreement and
-charge_full_agreement hold under 0.01. Both charge decks cap the time step at 0.2 us (see Time step
-below) and end 2.5 us after the anodic window, because no figure reads SHT. S5 is open at t = 0, so
-HOLD has no DC path there, and an initial condition holds it at VDD for the transient's operating
-point only.
+charge_full_agreement hold under 0.01. Both charge decks cap the time step at 0.2 us (Time step)
+and end 2.5 us after the anodic window, because no figure reads SHT. S5 is open at t = 0, so HOLD
+has no DC path there, and an initial condition holds it at VDD for the transient's operating point
+only.
 
-The settle bench gives the channel its own supply and takes the copied current as that supply's
-current less the same current with both codes at 0 (22.5 uA to 22.7 uA of bias). settle_us is the
-first time point after the last one outside 0.1 % of the final value, counted from SMP's rising edge.
-Its print step of 0.5 us sets its resolution. A run of the same deck with 10 ns steps at tt gave
-0.485 us, against 0.454 us with the 0.5 us step.
+The benches that hold C1 set gmin to 1e-15, because ngspice's default of 1 pS across the 41 units
+of c1 drains the hold node many times faster than S5 leaks. At that gmin trapezoidal steps stopped
+some mismatch samples at EN rising, and those benches integrate with gear.
+
+The settle bench gives the channel its own supply. It runs sampling at full scale and again with
+both codes at 0, and takes the copied current as the difference of the two supply currents and the
+bias as the supply current with the codes at 0. settle_us is the first time point after the last
+one outside 0.1 % of the final value, counted from SMP's rising edge. The transient's print step is
+0.5 us, so the figure is coarse, which the 10 us of the stretch row allows. Bias branches that
+change with the code are part of copied_ua, so it is not the error of the copy, which the charge
+benches give.
+
+The benches of the cathodic phase (dac_dc, dac_step and replica) hold SG low, as in CAT, and so
+does sink_op in its cathodic conditions. The hold node then has no DC path, so dac_dc, dac_step and
+sink_op set rshunt to 1 TOhm, and replica sets 100 GOhm, with which its start-up transient's
+operating point also converges at sf. The compliance bench holds SG high in its operating points
+and samples before its anodic transient (Compliance monitor, Compliance).
 
 tests/python/test_charge.py checks the post script against hand charges and runs the deck's
 measurement block on tests/cases/charge_resistive.cir, where 250 uA in the cathodic window and
@@ -303,44 +339,115 @@ measurement block on tests/cases/charge_resistive.cir, where 250 uA in the catho
 holds that S5's Z, which carries every dummy, is on MOP's gate and C1's top plate and that A is on
 the cascode's drain O2.
 
-Each reference input of the benches (IREF_THR, IREF_OFF and IBIAS) carries 1 pF to ground, as the
-wiring from the reference DACs will. With ideal current sources into bare gates, charge_full
-stopped with a time step too small at node ithr at ss_hot and sf on the edges of CAT and ANO, and
-one of the 40 mismatch samples of charge stopped the same way at ANO rising.
+Results on the schematic
+------------------------
+
+The five corners, from ``signoff sim signoff/stim_channel.toml charge --corner
+tt,ss_hot,ff_cold,sf,fs --schematic --samples 0 -j 2`` and ``signoff sim
+signoff/stim_channel.toml charge_full --schematic --samples 0 -j 2``, which also runs the row
+charge_mismatch_full_hot at ff and 85 °C. Mismatch is in percent and is the deck's figure. The raw
+file's figure agreed within 2e-5 percentage points in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - charge
+     - charge_full
+     - charge edges CAT, ANO (pC)
+     - pg_min_v (V)
+   * - tt
+     - 0.0272
+     - 0.266
+     - 495.85, 495.14
+     - 0.834
+   * - ss, 85 °C, wcs
+     - 0.0202
+     - 0.195
+     - 495.83, 495.18
+     - 0.509
+   * - ff, −40 °C, bcs
+     - 0.0231
+     - 0.258
+     - 495.91, 495.21
+     - 0.905
+   * - sf
+     - 0.0274
+     - 0.277
+     - 495.92, 495.13
+     - 0.684
+   * - fs
+     - 0.0279
+     - 0.264
+     - 496.09, 495.16
+     - 0.877
+   * - ff, 85 °C, bcs (row charge_mismatch_full_hot)
+     -
+     - 0.198
+     -
+     -
+
+The cathodic charge is 24.80 nC in the short timing and 248.0 nC in the full timing at every
+corner, and the anodic charge is the smaller in every run. The edge charges are the sums of the
+first and last microsecond of each phase from the short timing. Those of CAT and ANO differ by
+0.65 pC to 0.93 pC, against the 25 pC of the edge budget. The row pg_floor reads pg_min_v at tt
+only. The full-timing figures carry the simulator error of c1's network (Time step). Every figure
+meets the 1 % limit, and the short timing meets the 0.1 % stretch row.
+
+``signoff sim signoff/stim_channel.toml charge --corner tt --schematic --samples 40 -j 2`` ran
+all 40 of signoff's fixed-seed mismatch samples at tt. Their mismatch lies between 0.0105 % and
+0.0270 % (sample 1), and the deck's and the raw file's figures agree within 3.6e-5 percentage
+points.
+
+The settle bench, from ``signoff sim signoff/stim_channel.toml settle --schematic --samples 0
+-j 2``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settle_us (us)
+     - copied_ua (uA)
+     - bias_ua (uA)
+   * - tt
+     - 0.815
+     - 248.96
+     - 27.65
+   * - ss, 85 °C, wcs
+     - 0.853
+     - 248.89
+     - 27.61
+   * - ff, −40 °C, bcs
+     - 0.724
+     - 250.04
+     - 26.72
+   * - sf
+     - 0.819
+     - 248.96
+     - 27.63
+   * - fs
+     - 0.758
+     - 248.96
+     - 27.67
+
+The stretch row sampling_settle_stretch allows 10 us.
 
 Time step
 ---------
 
 Each unit of c1 is the kit's cap_cmim, which puts 55 mOhm in series with its capacitor, so the hold
-node is joined to 41 internal nodes with a time constant of about 5 fs. With the time step capped
-only by the print step (20 us in the full timing), the hold node crept up by 0.7 mV per ms at
-ff_cold throughout both phases and charge_full gave 0.716 %. The creep follows the step and not
-the circuit. The same deck at ff_cold gave 0.45 % with a 1 us cap and 0.022 % with 0.2 us, and one
-51 um by 51 um cap_cmim in place of c1 gave 0.027 % without a cap. Tighter tolerances (abstol of
-1e-15 and vntol of 1e-9, or reltol of 1e-5) left it as it was.
+node is joined to 41 internal nodes with a time constant of about 5 fs. Through the hold the node
+creeps by an amount that follows the time grid and not the circuit, and no tolerance setting
+removes it (design review D1). The charge benches cap the time step at 0.2 us and put a breakpoint
+on every clock edge, which holds the grid the same from run to run. The short timing, with 110 us
+of hold, is little exposed. The full timing, with about 2 ms of hold, is not.
 
-At ss_hot the creep remains at 0.2 us. charge_full gave 0.391 % there at 0.2 us, 0.207 % at 0.1 us
-and 0.353 % at 0.2 us with abstol of 1e-15. With c1 replaced by 41 ideal 97.28 fF capacitors it gave
-0.0148 %, with 41 ideal capacitors each behind 55 mOhm 0.060 %, and with one 51 um unit 0.0117 %.
-The full-timing figures at ss_hot therefore carry up to about 0.38 percentage points of simulator
-error, in the direction of a lower anodic charge. The cut C1 of the c1_cut fault, 40 times smaller,
-moved the same figure only to 0.593 %, which a leakage into the hold node would have multiplied
-many times. The benches keep the 0.2 us cap, which holds the CI time, and the short timing, with
-110 us of hold, is far less exposed (0.049 % worst).
-
-A review of the change ran the row charge_mismatch_full_hot (ff, 85 °C, bcs) at several steps. It
-gave 0.180 % at 0.2 us, 0.326 % at 0.1 us, 0.530 % at 0.05 us and 0.142 % at 0.025 us, while one
-ideal capacitor of c1's value gave 0.223 % at every step. ngspice's KLU solver gave 0.361 % at
-0.2 us. The error therefore takes either sign, and in ten mismatch samples at that point it
-reached +0.55 percentage points. These runs used copies of the decks that signoff wrote, with the
-pulse includes and before design review D3, run with ngspice alone.
-
-The paired run ``signoff sim signoff/paired.toml charge_full --schematic --samples 0 -j 5 --out
-build/signoff/paired_one_cap`` (and ``--corner ff_cold --at temp=85`` for the hot row) runs the
-same deck with c1 as one capacitor of the kit's MIM core with the capacitance of its 41 units at
-each corner and without their series resistors (benches/c1_one_capacitor.spice). A ramp through
-both forms at wcs drew the same 4.382 uA per V/us. Mismatch in percent, the drawn network from the
-clean-clone .ci/run at cba8768:
+``signoff/paired.toml`` runs the same deck with c1 as one capacitor of the kit's MIM core with the
+capacitance of its 41 units at each corner and without their series resistors
+(benches/c1_one_capacitor.spice). It is run by hand, outside CI, as ``signoff sim
+signoff/paired.toml charge_full --schematic --samples 0 -j 2`` and, for the hot row, with
+``--corner ff_cold --at temp=85``. Mismatch in percent, c1 as drawn from the runs of Results on the
+schematic:
 
 .. list-table::
    :header-rows: 1
@@ -350,252 +457,76 @@ clean-clone .ci/run at cba8768:
      - one capacitor
      - difference (percentage points)
    * - tt
-     - 0.400
-     - 0.026
-     - 0.374
+     - −0.266
+     - +0.004
+     - −0.271
    * - ss, 85 °C, wcs
-     - 0.289
-     - 0.012
-     - 0.277
+     - −0.195
+     - −0.021
+     - −0.175
    * - ff, −40 °C, bcs
-     - 0.366
-     - 0.028
-     - 0.339
+     - −0.258
+     - +0.008
+     - −0.265
    * - sf
-     - 0.416
-     - 0.020
-     - 0.396
+     - −0.277
+     - +0.005
+     - −0.282
    * - fs
-     - 0.366
-     - 0.047
-     - 0.319
+     - −0.264
+     - +0.003
+     - −0.267
    * - ff, 85 °C, bcs
-     - 0.428
-     - 0.224
-     - 0.205
+     - −0.198
+     - −0.066
+     - −0.132
 
-With one capacitor the full timing is as balanced as the short timing at the five corners, and the
-hot row keeps 0.22 % from S5's leakage, as the earlier run with an ideal capacitor found. The
-drawn network adds 0.21 to 0.40 percentage points at these six points, in every case toward a
-lower anodic charge. The full-timing rows therefore carry that error, and stand in signoff/pending
-with it (design review D1).
-
-Results on the schematic
-------------------------
-
-The five corners, from ``signoff sim signoff/stim_channel.toml charge charge_full --schematic
---samples 0`` on a copy of the commit that made the sequencer's edges breakpoints (mismatch in
-percent, the deck's figure; the raw file's figure agreed within 0.00003 percentage points in every
-run):
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - charge
-     - charge_full
-     - charge edges CAT, ANO (pC)
-   * - tt
-     - 0.0228
-     - 0.400
-     - 495.98, 495.23
-   * - ss, 85 °C, wcs
-     - 0.0028
-     - 0.289
-     - 496.01, 495.33
-   * - ff, −40 °C, bcs
-     - 0.0189
-     - 0.366
-     - 495.92, 495.28
-   * - sf
-     - 0.0293
-     - 0.416
-     - 496.10, 495.18
-   * - fs
-     - 0.0006
-     - 0.366
-     - 495.87, 495.35
-   * - ff, 85 °C, bcs (row charge_mismatch_full_hot)
-     -
-     - 0.428
-     -
-
-The edge charges are the sums of the first and last microsecond of each phase from the short
-timing. Those of CAT and ANO differ by 0.52 pC to 0.92 pC, against the 25 pC of the edge budget.
-The cathodic charge is 24.80 nC in the short timing and 248.0 nC in the full timing at every
-corner. The full-timing figures carry the simulator error of the Time step section, and with the
-breakpoints on every sequencer edge they lie between 0.29 % and 0.43 %, where the pulse includes
-gave 0.02 % to 0.39 %.
-
-``signoff sim signoff/stim_channel.toml charge --schematic --corner tt --samples 40`` on the same
-copy ran all 40 fixed-seed mismatch samples, from 0.0022 % to 0.0304 % (sample 35), and the agreement
-of the two computations was 3.5e-5 percentage points at worst. Every figure meets the 1 % limit and
-the 0.1 % stretch row of the short timing.
-
-``signoff sim signoff/stim_channel.toml settle --schematic --samples 0``, on a copy of the commit
-that moved DN ahead of SS, gave settle_us of 0.694 (tt), 0.775 (ss_hot), 0.677 (ff_cold),
-0.720 (sf) and 0.740 (fs), against the 10 us of the stretch row, with 248.0 uA copied at every
-corner and 22.5 uA to 22.7 uA of bias.
-
-Skew of SS and DN
------------------
-
-S5 opens on SG one clock before SMP falls, so SS and DN switch 1 us after the hold node is
-isolated. The charge bench's phase include takes the skew of SMP's falling edge (ss_skew), of DN's
-rising edge (dn_skew) and the lead of SG (sg_lead) as parameters. These runs were made before the
-charge bench was driven from the sequencer and before DN was moved ahead of SS (design review D3),
-so SS's NMOS half still followed SMP directly. At tt, from ``signoff sim signoff/stim_channel.toml
-charge --schematic --corner tt --samples 0 --at ss_skew=-0.5n,0.5n`` and the like on that commit
-(mismatch in percent):
-
-.. list-table::
-   :header-rows: 1
-
-   * - SG lead
-     - no skew
-     - SS −0.5 ns
-     - SS +0.5 ns
-     - DN −0.5 ns
-     - DN +0.5 ns
-   * - 1 us (the design)
-     - 0.0366
-     - 0.0363
-     - 0.0370
-     - 0.0364
-     - 0.0364
-   * - none, SG with SMP
-     - 0.0154
-     - 0.263
-     - 0.0249
-     - 1.279
-     - 0.0635
-
-With the lead, a skew of 0.5 ns either way moves the mismatch by less than 0.001 percentage points.
-Without it, DN closing 0.5 ns before S5 opens pulls the hold node toward VDD through SS and breaks
-the 1 % limit.
-
-Dummies of S5
--------------
-
-The same benches with s5_bare (``-dummy none``) in place of s5, on a copy of the tree in which XS5 and
-the benches' include name s5_bare, made with the pulse includes before DN was moved ahead of SS:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - charge, s5
-     - charge, s5_bare
-     - charge_full, s5
-     - charge_full, s5_bare
-   * - tt
-     - 0.0366
-     - 0.253
-     - 0.0506
-     - 0.157
-   * - ss, 85 °C, wcs
-     - 0.0140
-     - 0.228
-     - 0.391
-     - 0.596
-   * - ff, −40 °C, bcs
-     - 0.0222
-     - 0.377
-     - 0.0217
-     - 0.340
-   * - sf
-     - 0.0219
-     - 0.293
-     - 0.0626
-     - 0.196
-   * - fs
-     - 0.0490
-     - 0.202
-     - 0.120
-     - 0.109
-   * - ff, 85 °C, bcs
-     -
-     -
-     - 0.180
-     - 0.546
-
-Without its dummies S5 takes 0.20 % to 0.38 % off the anodic charge of the short timing, in line
-with the 0.26 % to 0.36 % of design review R7, and with them the short-timing mismatch stays under
-0.05 % (mismatch in percent, from ``signoff sim signoff/stim_channel.toml charge charge_full
---schematic --samples 0`` on that copy).
-
-Leakage over the hold
----------------------
-
-At ff, 85 °C, bcs, in charge_full with the pulse include and every node of the hold saved, HOLD rose by 356 uV over the
-1 ms of CAT, while O2 sat at VDD, and fell by 11 uV over ANO, while O2 sat at 0.75 V. With 4.05 pF of
-c1 and about 0.15 pF of the gate of MOP as it was then (100 um by 0.5 um), the rise is 1.50 pA into the hold node, which is the 1.50 pA to
-1.57 pA that the S5 hold switch document gives for s5 with A at VDD, and under the 1.6 pA budget. The
-same run at ff, −40 °C, moved HOLD by 6 uV over CAT. The anodic current is 0.18 % low at ff and
-85 °C, the figure of the row charge_mismatch_full_hot.
+The sign is that of the anodic charge's excess. With one capacitor the full timing is within 0.021 %
+at the five corners, as balanced as the short timing, and the hot row, where S5 leaks most, keeps
+0.066 %. The drawn network takes 0.13 to 0.28 percentage points off the anodic charge at these six
+points. The full-timing rows therefore carry that error, and stand in signoff/pending with it
+(design review D1).
 
 Hold switch after extraction
 ----------------------------
 
 The channel is not laid out yet, so its rows run on the schematic. signoff/extracted_s5.toml, a
-configuration run by hand outside CI, puts the extracted s5 (from ``signoff extract
-signoff/stim_channel.toml s5``) in place of s5's subcircuit in the channel's schematic::
+configuration run by hand outside CI, puts the extracted s5 in place of s5's subcircuit in the
+channel's schematic::
 
     signoff extract signoff/stim_channel.toml s5
-    signoff sim signoff/extracted_s5.toml charge charge_full --schematic --samples 0 -j 6 --out build/signoff/extracted_s5
-    signoff sim signoff/extracted_s5.toml charge_full --schematic --samples 0 --corner ff_cold --at temp=85 --out build/signoff/extracted_s5_hot
+    signoff sim signoff/extracted_s5.toml charge --schematic --samples 0 -j 2
 
-These runs, and the same charge deck with the schematic s5 (``signoff sim
-signoff/stim_channel.toml charge --schematic --samples 0 -j 5``), were made at commit 1a60014,
-with MOP at 100 um by 0.5 um and OTA2 without its followers; the charge_full column of the schematic
-s5 is the two-core run of the CI time document. Mismatch in percent, with the sign of the anodic
-charge's excess (+ where the anodic charge is the larger):
+Short-timing mismatch in percent, with the sign of the anodic charge's excess, against the
+schematic s5 of Results on the schematic:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - charge, schematic s5
-     - charge, extracted s5
-     - charge_full, schematic s5
-     - charge_full, extracted s5
+     - schematic s5
+     - extracted s5
    * - tt
-     - −0.023
-     - +0.021
-     - −0.400
-     - −0.365
+     - −0.0274
+     - −0.0016
    * - ss, 85 °C, wcs
-     - −0.003
-     - +0.031
-     - −0.289
-     - −0.247
+     - −0.0202
+     - −0.0012
    * - ff, −40 °C, bcs
-     - −0.019
-     - +0.042
-     - −0.366
-     - −0.311
+     - −0.0234
+     - +0.0121
    * - sf
-     - −0.029
-     - +0.018
-     - −0.417
-     - −0.379
+     - −0.0274
+     - −0.0012
    * - fs
-     - −0.002
-     - +0.041
-     - −0.368
-     - −0.331
-   * - ff, 85 °C, bcs
-     -
-     -
-     - −0.429
-     - −0.371
+     - −0.0278
+     - −0.0040
 
-charge_mismatch at tt is 0.021 % with the extracted s5, under the 0.1 % that the hold node's plan
-asks of it. The extracted s5 moves the short timing by +0.04 to +0.06 percentage points towards
-the anodic side: O2's fall of about 1.65 V in the anodic phase through the 0.132 fF between A and Z
-lowers HOLD by 54 uV, which raised MOP's current, at its gm/I of 6.35 /V then, by 0.034 %, and the rest comes
-from the enables' coupling to A while S5 opens (S5 hold switch, A and Z apart). The full timing
-moves by the same amount, inside the simulator error of design review D1.
+charge_mismatch at tt is 0.0016 % with the extracted s5, under the 0.1 % that the hold node's plan
+asks of it. The extracted s5 moves the short timing by +0.019 to +0.036 percentage points towards
+the anodic side, through the capacitance between A and Z as O2 falls in the anodic phase and the
+enables' coupling to A while S5 opens (S5 hold switch, A and Z apart). The full timing was not run
+with the extracted s5.
 
 Layout
 ------
@@ -648,15 +579,7 @@ The c1_cut fault (tests/faults/c1_cut.patch) netlists C1 in the hold subcircuit 
 8 um unit, 97 fF. In signoff's fault runs of ``signoff run signoff/stim_channel.toml`` at commit
 40bba1b it gave charge_full of 0.007 % at tt, 0.249 % at ss_hot, 0.030 % at ff_cold, 0.018 % at sf
 and 0.039 % at fs, and 0.620 % at ff and 85 °C, so it breaks neither charge_mismatch_full nor
-charge_mismatch_full_hot, and both entries, c1_cut and c1_cut_hot, are listed misses. With MOP at
-90 um by 1 um the hold node keeps 0.30 pF of MOP's gate beside the cut C1, twice the gate of the
-earlier 100 um by 0.5 um MOP, with which the same fault gave 3.36 % at ff and 85 °C (design review
-O6). The design is not made weaker to catch the fault.
-
-Sink driver unchanged
----------------------
-
-``signoff sim signoff/stim_channel.toml dac_dc --schematic
---corner tt --samples 0`` gave thr_dnl_lsb = 0.0029539, thr_inl_lsb = 0.017482 and thr_lsb_ua =
-4.0101 before and after the source driver was added, and ``compliance`` at tt gave cath_err_pct =
-0.12251 before and after.
+charge_mismatch_full_hot, and both entries, c1_cut and c1_cut_hot, are listed misses. The hold node
+keeps 0.30 pF of MOP's gate beside the cut C1, three times the cut C1 itself, so S5's leakage moves
+it far less than 97 fF alone would (design review O6). The design is not made weaker to catch the
+fault.
