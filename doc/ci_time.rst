@@ -8,9 +8,9 @@ layout will make every bench slower (design review M2 and Q4), so the schematic 
 Whole run on two cores
 ----------------------
 
-The whole ``.ci/run`` of a clean clone of commit f73d83e, pinned with ``taskset -c 6,7`` to two
-cores of the eight-core development machine, took 50 min 28 s (3028 s). From its 7th to its 40th
-minute a whole ``.ci/run`` of a later commit ran on the other six cores.
+The whole ``.ci/run`` of a clean clone of commit 103c1af, pinned with ``taskset -c 4,5`` to two
+cores of the eight-core development machine, took 54 min 33 s (3273 s). Through most of it two to
+four single-threaded ngspice runs of by-hand schematic benches ran on the other cores.
 
 .. list-table::
    :header-rows: 1
@@ -19,18 +19,20 @@ minute a whole ``.ci/run`` of a later commit ran on the other six cores.
      - wall time
    * - the package checks, the sequencer's Icarus bench and flop check, the unit sizing study, the
        cells, the Verilator models, the Tcl and Python tests and the layout checks
-     - 6 min 48 s
-   * - ``signoff run signoff/stim_channel.toml``, in which signoff's report gives 48 s for DRC, 79 s
-       each for extraction and LVS, 1776 s for the spec group and 843 s for the faults
-     - 43 min 40 s
+     - 7 min 20 s
+   * - ``signoff run signoff/stim_channel.toml``, in which signoff's report gives 93 s for DRC, 194 s
+       each for extraction and LVS, 1840 s for the spec group and 993 s for the faults
+     - 47 min 13 s
    * - whole ``.ci/run``
-     - 50 min 28 s
+     - 54 min 33 s
 
 The seconds of each bench and fault, summed over its runs by ``python3 benches/solver_counts.py
-build/signoff/stim_channel`` in that clone, are charge 1277, charge_full 932, dac_dc 284, compliance
-268, alarm 241, replica 182, quiescent 85, settle 76, dac_step 60, hold_step 5 and s5_isolation 1,
-and for the faults c1_cut 1227, cascode_cut 522, c1_cut_hot 133, pg_pullup_cut 28 and s5_z_beside_a
-1. The 35-minute target is not met, and the 60-minute budget is.
+build/signoff/stim_channel`` in that clone, are charge 1406, charge_full 999, compliance 288, dac_dc
+272, alarm 189, replica 178, settle 69, quiescent 67, dac_step 56, hold_step 4 and s5_isolation 1,
+and for the faults c1_cut 1276, cascode_cut 536, c1_cut_hot 175, pg_pullup_cut 32 and s5_z_beside_a
+2. The layout faults (the dummy, centroid and ring faults, msb_14_units_lvs and monitor_pair_apart)
+rebuild the cells and run their own checks. The 35-minute target is not met, and the 60-minute
+budget is, with 5 min 27 s to spare.
 
 Solver counts
 -------------

@@ -291,12 +291,12 @@ so the bench sets ``itl1=500``. From ``signoff sim signoff/stim_channel.toml com
      - an_ua (uA)
      - an_top_v (V)
    * - tt
-     - 0.1278
-     - 248.31
+     - 0.1190
+     - 248.29
      - 2.417
-     - 0.0015
+     - 0.0016
      - 248.04
-     - 2.417
+     - 2.418
    * - ss, 85 °C, wcs
      - 0.0873
      - 248.21
@@ -305,24 +305,24 @@ so the bench sets ``itl1=500``. From ``signoff sim signoff/stim_channel.toml com
      - 248.01
      - 2.418
    * - ff, −40 °C, bcs
-     - 0.1690
+     - 0.1663
      - 248.41
      - 2.416
-     - 0.0045
+     - 0.0046
      - 248.06
-     - 2.416
+     - 2.417
    * - sf
-     - 0.1232
+     - 0.1233
      - 248.30
      - 2.417
      - 0.0015
      - 248.04
      - 2.418
    * - fs
-     - 0.1234
-     - 248.30
+     - 0.1206
+     - 248.29
      - 2.417
-     - 0.0018
+     - 0.0016
      - 248.04
      - 2.418
 

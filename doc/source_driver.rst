@@ -358,28 +358,28 @@ file's figure agreed within 2e-5 percentage points in every run.
      - pg_min_v (V)
    * - tt
      - 0.0272
-     - 0.266
-     - 495.85, 495.14
+     - 0.267
+     - 495.83, 495.14
      - 0.834
    * - ss, 85 °C, wcs
      - 0.0202
-     - 0.195
-     - 495.83, 495.18
-     - 0.509
+     - 0.196
+     - 495.81, 495.18
+     - 0.504
    * - ff, −40 °C, bcs
-     - 0.0231
-     - 0.258
-     - 495.91, 495.21
+     - 0.0232
+     - 0.257
+     - 495.92, 495.20
      - 0.905
    * - sf
      - 0.0274
      - 0.277
-     - 495.92, 495.13
-     - 0.684
+     - 495.91, 495.13
+     - 0.680
    * - fs
-     - 0.0279
-     - 0.264
-     - 496.09, 495.16
+     - 0.0284
+     - 0.263
+     - 496.09, 495.15
      - 0.877
    * - ff, 85 °C, bcs (row charge_mismatch_full_hot)
      -
@@ -390,13 +390,13 @@ file's figure agreed within 2e-5 percentage points in every run.
 The cathodic charge is 24.80 nC in the short timing and 248.0 nC in the full timing at every
 corner, and the anodic charge is the smaller in every run. The edge charges are the sums of the
 first and last microsecond of each phase from the short timing. Those of CAT and ANO differ by
-0.65 pC to 0.93 pC, against the 25 pC of the edge budget. The row pg_floor reads pg_min_v at tt
+0.63 pC to 0.94 pC, against the 25 pC of the edge budget. The row pg_floor reads pg_min_v at tt
 only. The full-timing figures carry the simulator error of c1's network (Time step). Every figure
 meets the 1 % limit, and the short timing meets the 0.1 % stretch row.
 
 ``signoff sim signoff/stim_channel.toml charge --corner tt --schematic --samples 40 -j 2`` ran
-all 40 of signoff's fixed-seed mismatch samples at tt. Their mismatch lies between 0.0105 % and
-0.0270 % (sample 1), and the deck's and the raw file's figures agree within 3.6e-5 percentage
+all 40 of signoff's fixed-seed mismatch samples at tt. Their mismatch lies between 0.0109 % and
+0.0266 % (sample 1), and the deck's and the raw file's figures agree within 3.5e-5 percentage
 points.
 
 The settle bench, from ``signoff sim signoff/stim_channel.toml settle --schematic --samples 0
@@ -410,23 +410,23 @@ The settle bench, from ``signoff sim signoff/stim_channel.toml settle --schemati
      - copied_ua (uA)
      - bias_ua (uA)
    * - tt
-     - 0.815
+     - 0.799
      - 248.96
      - 27.65
    * - ss, 85 °C, wcs
-     - 0.853
+     - 0.833
      - 248.89
      - 27.61
    * - ff, −40 °C, bcs
-     - 0.724
+     - 0.717
      - 250.04
      - 26.72
    * - sf
-     - 0.819
+     - 0.800
      - 248.96
      - 27.63
    * - fs
-     - 0.758
+     - 0.751
      - 248.96
      - 27.67
 
@@ -568,90 +568,30 @@ switches``. The block is 11237 um2 (``switches.area_um2`` of ``signoff run signo
 --only drc,lvs,pex``).
 
 Every finger is a device of its own in the extracted netlist, so the wide switches are drawn in
-fingers of 20 um, with W and L as in the Switches table. SSN, DP, SHAN and SHRN are single fingers of
-10 um and the inverters keep their fingers. The extracted switches holds 67 transistors, where the
-earlier fingers give 114. The library cell scn, SC's NMOS at the channel's size, follows with three
-fingers.
+fingers of 20 um, with W and L as in the Switches table, and the extracted switches holds 67
+transistors. SSN, DP, SHAN and SHRN are single fingers of 10 um and the inverters keep their fingers.
+The library cell scn, SC's NMOS at the channel's size, has the same three fingers.
 
 .. list-table::
    :header-rows: 1
 
    * - device
-     - fingers before
-     - fingers now
+     - fingers
    * - SAP
-     - 30 of 10 um
      - 15 of 20 um
    * - SAN
-     - 10 of 10 um
      - 5 of 20 um
    * - SCP, SRH
-     - 16 of 10 um
      - 8 of 20 um
    * - SCN, SRL
-     - 6 of 10 um
      - 3 of 20 um
    * - SSP
-     - 4 of 10 um
      - 2 of 20 um
    * - SHAP, SHRP, DN
-     - 2 of 10 um
      - 1 of 20 um
 
-The rows that depend on the switches were run on the schematic before and after the change,
-``signoff sim signoff/stim_channel.toml compliance charge --schematic --samples 0 -j 2``, which runs
-the charge bench at tt only, and ``signoff sim signoff/stim_channel.toml charge --schematic --corner
-CORNER --samples 0 -j 2`` at the other four corners:
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - cath_err_pct before
-     - after
-     - an_err_pct before
-     - after
-     - charge mismatch_pct before
-     - after
-   * - tt
-     - 0.12783
-     - 0.11895
-     - 0.001532
-     - 0.0015723
-     - 0.027175
-     - 0.027215
-   * - ss_hot
-     - 0.08734
-     - 0.087262
-     - 0.021047
-     - 0.021007
-     - 0.020241
-     - 0.020241
-   * - ff_cold
-     - 0.16899
-     - 0.16633
-     - 0.004515
-     - 0.004636
-     - 0.023061
-     - 0.023222
-   * - sf
-     - 0.12319
-     - 0.12329
-     - 0.0014513
-     - 0.001532
-     - 0.027417
-     - 0.027417
-   * - fs
-     - 0.1234
-     - 0.12064
-     - 0.0018142
-     - 0.0015723
-     - 0.0279
-     - 0.028384
-
-Every change is below 0.009 percentage points in compliance and 0.0005 percentage points in charge,
-inside the solver's spread seen when the netlist was split into sub-blocks (Layout), so every switch
-keeps its new fingers. MC2's least gate voltage (``pg_min_v``, row pg_floor) stayed at 0.834 V at tt.
+The rows that depend on the switches' on-resistance and charge (Results on the schematic here, and
+Compliance in the Compliance monitor document) were run again with these fingers.
 
 Hold step
 ---------
