@@ -1001,7 +1001,7 @@ proc coalt::block::stack {} {
             if {$used} {
                 incr size [expr {2 * $margin}]
                 foreach net [dict get $tracks $k] {
-                    incr size [expr {[trackwidth $net] + $pitch - $width}]
+                    incr size [expr {[wirewidth $net] + $pitch - $width}]
                 }
             } elseif {$k > 0 && $k < $count || $size} {
                 incr size [expr {2 * $margin}]
@@ -1014,10 +1014,10 @@ proc coalt::block::stack {} {
             }
             set level [expr {$y + [llength $low] * $strappitch + $margin}]
             foreach net [dict get $tracks $k] {
-                set level [expr {$level + [trackwidth $net] / 2}]
+                set level [expr {$level + [wirewidth $net] / 2}]
                 dict set levels $net $k up $level
                 dict set levels $net $k down $level
-                set level [expr {$level + [trackwidth $net] / 2 + $pitch - $width}]
+                set level [expr {$level + [wirewidth $net] / 2 + $pitch - $width}]
             }
             dict set channels $k $y
             set y [expr {10 * int(ceil(($y + $size) / 10.0))}]
@@ -1045,7 +1045,7 @@ proc coalt::block::spines {} {
             }
             if {$net in $ports || [dict size [dict get $crossing $net]] > 1 || $net in $supplies} {
                 if {$previous ne ""} {
-                    set step [expr {([spinewidth $previous] + [spinewidth $net]) / 2 + $pitch - $width}]
+                    set step [expr {([wirewidth $previous] + [wirewidth $net]) / 2 + $pitch - $width}]
                     set spinex [expr {$spinex + $grid * max(2, int(ceil(double($step) / $grid)))}]
                 }
                 dict set spines $net $spinex
@@ -1088,7 +1088,7 @@ proc coalt::block::draw_stubs {} {
                 lassign $stub net x direction instance port py1 py2 stubwidth
                 lassign [dict get $placed $instance] index orientation a d e c x1 f
                 set ty [dict get $levels $net $k $direction]
-                set cut [cutsize $stubwidth [expr {$net in $supplies ? $strap : [trackwidth $net]}]]
+                set cut [cutsize $stubwidth [expr {$net in $supplies ? $strap : [wirewidth $net]}]]
                 set over [expr {$cut / 2 + 50}]
                 if {$direction eq "up"} {
                     set from [expr {min($e * $py1 + $f, $e * $py2 + $f)}]
@@ -1151,7 +1151,7 @@ proc coalt::block::draw_trunks {} {
                 set ty [dict get $levels $net $k $direction]
                 set reach $ends
                 if {[dict exists $spines $net]} {
-                    set spinecut [cutsize [spinewidth $net] [expr {$net in $supplies ? $strap : [trackwidth $net]}]]
+                    set spinecut [cutsize [wirewidth $net] [expr {$net in $supplies ? $strap : [wirewidth $net]}]]
                     lappend reach [list [dict get $spines $net] [expr {$spinecut / 2 + 50}]]
                 }
                 if {[llength $reach] < 2} {
@@ -1160,7 +1160,7 @@ proc coalt::block::draw_trunks {} {
                 set low [tcl::mathfunc::min {*}[lmap end $reach {expr {[lindex $end 0] - [lindex $end 1]}}]]
                 set high [tcl::mathfunc::max {*}[lmap end $reach {expr {[lindex $end 0] + [lindex $end 1]}}]]
                 if {$net ni $supplies} {
-                    set trackhalf [expr {[trackwidth $net] / 2}]
+                    set trackhalf [expr {[wirewidth $net] / 2}]
                     coalt::layout::rect metal3 [expr {$low / 1000.0}] [expr {($ty - $trackhalf) / 1000.0}] \
                         [expr {$high / 1000.0}] [expr {($ty + $trackhalf) / 1000.0}]
                     continue
@@ -1204,8 +1204,8 @@ proc coalt::block::draw_spines {} {
                 lappend ys {*}[lsort -unique [dict values $sides]]
             }
             set layer [expr {$net in $supplies ? "via4" : "via3"}]
-            set spine [spinewidth $net]
-            set cut [cutsize $spine [expr {$net in $supplies ? $strap : [trackwidth $net]}]]
+            set spine [wirewidth $net]
+            set cut [cutsize $spine [expr {$net in $supplies ? $strap : [wirewidth $net]}]]
             foreach ty $ys {
                 coalt::layout::patch $layer [expr {$x / 1000.0}] [expr {$ty / 1000.0}] [expr {$cut / 1000.0}]
             }
@@ -1239,13 +1239,8 @@ proc coalt::block::draw_spines {} {
     }
 }
 
-# width in nm of the Metal3 track of a net, and of its Metal4 spine; run from build's frame
-proc coalt::block::trackwidth {net} {
-    upvar 1 wide wide widewidth widewidth width width
-    expr {$net in $wide ? $widewidth : $width}
-}
-
-proc coalt::block::spinewidth {net} {
+# width in nm of a net's Metal3 tracks and Metal4 spine; run from build's frame
+proc coalt::block::wirewidth {net} {
     upvar 1 wide wide widewidth widewidth width width
     expr {$net in $wide ? $widewidth : $width}
 }
