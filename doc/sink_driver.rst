@@ -141,7 +141,8 @@ OTAs with their compensation capacitors (each one MIM of 7 um by 7 um, drawn by 
 the block sink_bias on top. VX, O1 and VSS carry the sink's current and are wired 1 um wide (the
 netlist's ``* coalt::block wide`` line), MC1's drain and source and the bit switches' sources among
 them. Each DAC's two S pins are wired to the 1 um Metal5 VSS strap of the channel above the DACs,
-about 44 um of strap apart, or 3.8 Ohm at 0.088 Ohm per square. sink is a cell of signoff's library,
+about 44 um of strap apart, or 3.8 Ohm at the 0.088 Ohm per square of Metal5 in the kit's typical
+extraction style (libs.tech/magic/ihp-sg13g2-extract.tech), a hand figure. sink is a cell of signoff's library,
 compared in LVS with the channel's netlist, and passes ``coalt::check ring sink``.
 
 The block is 39315 um2 (``sink.area_um2`` of ``signoff run signoff/stim_channel.toml --only
