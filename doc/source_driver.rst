@@ -569,7 +569,7 @@ switches``. The block is 11237 um2 (``switches.area_um2`` of ``signoff run signo
 
 Every finger is a device of its own in the extracted netlist, so the wide switches are drawn in
 fingers of 20 um, with W and L as in the Switches table, and the extracted switches holds 67
-transistors (signoff's LVS of ``signoff run signoff/stim_channel.toml --only drc,lvs,pex``). SSN, DP, SHAN and SHRN are single fingers of 10 um and the inverters keep their fingers.
+transistors (``ring switches`` of ``make check-layout``). SSN, DP, SHAN and SHRN are single fingers of 10 um and the inverters keep their fingers.
 The library cell scn, SC's NMOS at the channel's size, has the same three fingers.
 
 .. list-table::
