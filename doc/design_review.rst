@@ -17,7 +17,7 @@ only the requirements and that change, with ngspice probes at the corners and cr
 gave O1 to O5. The wide nets of coalt::block, the ports of several pins, the MIM capacitors that it
 draws, and the sink sub-block with its DAC rails fed from both ends were reviewed in the same way,
 given only the requirements and that change, with Magic, signoff DRC and LVS probes on a copy,
-which gave W1 to W9.
+which gave W1 to W9. A finding on the extracted sink sub-block is E1.
 No limit of the specification was eased for any finding.
 
 Each row names the test or run that covers it. Where that test or run does not exist yet, the row
@@ -657,3 +657,8 @@ says so, and the part it belongs to stands in signoff/pending.
      - hold.tcl took the first pin of each port and would lose the others.
      - hold.tcl stops when a port of c1, s5 or MOP has more than one pin.
      - The build of the hold cell (make cells).
+   * - E1
+     - low
+     - On the extracted sink at ff_cold the offset DAC's replica loop falls below 60 degrees.
+     - None: the loop stays stable and no requirement limits a phase margin.
+     - Not covered by a project run; both replica rows stay in signoff/pending.

@@ -333,7 +333,8 @@ fixed-seed mismatch samples of dac_dc at tt and the five corners of the specific
      - 0.17 % at ff_cold
    * - replica_margin_threshold, replica_margin_offset (own rows)
      - at least 60 degrees
-     - 72.6 degrees at ff_cold
+     - 72.6 degrees at ff_cold on the schematic; on the extracted sink the offset DAC's loop falls
+       below 60 degrees at ff_cold
    * - ota1_margin (own row)
      - at least 60 degrees
      - 84.5 degrees at ff_cold
